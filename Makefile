@@ -1,0 +1,45 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+NETLIST := build/netlist
+
+LEAF_CELLS := alym_cell alym_cell_fixed0 alym_cell_fixed1 alym_decoder alym_wldrv \
+	alym_precharge alym_wdrv alym_sense alym_sae_timer alym_ctrl alym_inlatch alym_calpower
+LEAF_NETLISTS := $(LEAF_CELLS:%=$(NETLIST)/%.spice)
+DECKS := benches/macro.sp benches/access.sp benches/energy.sp benches/standby.sp
+
+.PHONY: all netlists check test clean
+
+# MAIN JOB
+all: netlists $(NETLIST)/alym_cal.spice $(DECKS)
+	signoff sim signoff/alym.toml macro --corner tt
+
+netlists: $(LEAF_NETLISTS) $(NETLIST)/alym_cal.spice
+
+# One schematic at a time, each with its own undo store: xschem runs started
+# together can exit 1 without writing a netlist.
+$(NETLIST)/%.spice: xschem/%.sch
+	@mkdir -p $(NETLIST) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(abspath $(NETLIST)) --netlist_filename $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*" >&2; rm -f $@; exit 1; }
+
+# BENCH DECKS
+$(DECKS) &: benches/gen_benches.py tools/alym_stimulus.py
+	$(PYTHON) benches/gen_benches.py
+
+# TESTS AND SIGN-OFF
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlists $(DECKS) test
+	signoff run signoff/alym.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
+
+-include syn/alym_cal.mk

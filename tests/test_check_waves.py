@@ -1,0 +1,165 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import alym_stimulus as stim  # noqa: E402
+import check_waves  # noqa: E402
+
+VDD = 1.2
+TCK = 8e-9
+CASES = ROOT / "tests" / "cases" / "waves"
+
+
+def edge(index):
+    return TCK * (index + 0.5)
+
+
+class Pins:
+    """Ideal pin waveforms on a 20 ps grid: each pin is a list of (time, level) steps."""
+
+    def __init__(self, edges):
+        self.end = edge(edges) + TCK / 4
+        self.steps = {name: [(0.0, 0)] for name in
+                      [f"q{bit}" for bit in range(16)] + ["ready", "fail", "tap0", "tap1", "tap2"]}
+
+    def set(self, name, at, level):
+        self.steps[name].append((at, level))
+
+    def set_word(self, prefix, bits, at, word, delays=None):
+        for bit in range(bits):
+            delay = (delays or {}).get(bit, 0.0)
+            self.set(f"{prefix}{bit}", at + delay, word >> bit & 1)
+
+    def level(self, name, at):
+        value = 0
+        for when, level in sorted(self.steps[name]):
+            if when <= at:
+                value = level
+        return value
+
+    def write(self, path):
+        names = list(self.steps)
+        rows = ["time v(clk) " + " ".join(f"v({name})" for name in names)]
+        step = 20e-12
+        for index in range(int(self.end / step)):
+            at = index * step
+            phase = (at - TCK / 2) % TCK
+            clock = VDD if at >= TCK / 2 and phase < TCK / 2 else 0.0
+            rows.append(f"{at:.6e} {clock} " + " ".join(str(VDD * self.level(name, at)) for name in names))
+        path.write_text("\n".join(rows) + "\n")
+        return path
+
+
+def macro_pins(calibration_edges=4, first_tap=2, fail=False, corrupt=None):
+    """An ideal macro: READY after the given clocks, Q 3 ns after each read's edge."""
+    ops = stim.macro_ops()
+    pins = Pins(stim.FIRST_OP_EDGE + len(ops) + 2)
+    ready_edge = stim.RESET_CLOCKS + calibration_edges - 1
+    pins.set_word("tap", 3, edge(ready_edge - 1) + 0.5e-9, first_tap)
+    pins.set_word("tap", 3, edge(ready_edge) + 0.5e-9, min(first_tap + 1, 7))
+    pins.set("ready", edge(ready_edge) + 0.6e-9, 1)
+    if fail:
+        pins.set("fail", edge(ready_edge) + 0.6e-9, 1)
+    memory = {}
+    for index, (kind, row, word) in enumerate(ops):
+        at = edge(stim.FIRST_OP_EDGE + index)
+        if kind == "write":
+            memory[row] = word
+        else:
+            data = memory[row] if corrupt is None else corrupt(row, memory)
+            pins.set_word("q", 16, at + 3e-9, data)
+    return pins
+
+
+def run(tmp_path, capsys, bench, pins):
+    path = pins.write(tmp_path / f"{bench}.txt")
+    code = check_waves.main([bench, str(path), "--vdd", str(VDD)])
+    out = capsys.readouterr().out
+    return code, dict(line.split(" = ") for line in out.splitlines())
+
+
+def test_macro_clean_run(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, "macro", macro_pins(calibration_edges=4, first_tap=2))
+    assert code == 0
+    assert figures == {"bit_errors": "0", "tap": "3", "calibration_clocks": "4", "first_tap": "2"}
+
+
+def test_macro_counts_each_wrong_bit(tmp_path, capsys):
+    def one_bad_bit(row, memory):
+        return memory[row] ^ (1 << 5) if row == 7 else memory[row]
+    code, figures = run(tmp_path, capsys, "macro", macro_pins(corrupt=one_bad_bit))
+    # row 7 is read in all three passes
+    assert code == 0 and figures["bit_errors"] == "3"
+
+
+def test_macro_sees_a_decoder_that_ignores_a1(tmp_path, capsys):
+    ops = stim.macro_ops()
+    pins = Pins(stim.FIRST_OP_EDGE + len(ops) + 2)
+    pins.set("ready", edge(stim.RESET_CLOCKS + 2), 1)
+    memory = {}
+    for index, (kind, row, word) in enumerate(ops):
+        merged = row & ~0b10
+        if kind == "write":
+            memory[merged] = word
+        else:
+            pins.set_word("q", 16, edge(stim.FIRST_OP_EDGE + index) + 3e-9, memory[merged])
+    code, figures = run(tmp_path, capsys, "macro", pins)
+    assert code == 0 and int(figures["bit_errors"]) > 0
+
+
+def test_macro_fail_hides_calibration_clocks(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, "macro", macro_pins(first_tap=7, fail=True))
+    assert code == 0
+    assert "calibration_clocks" not in figures and figures["tap"] == "7"
+
+
+def access_pins(delays_by_read):
+    ops = stim.access_ops()
+    pins = Pins(stim.FIRST_OP_EDGE + len(ops) + 2)
+    read_index = 0
+    for index, (kind, _row, word) in enumerate(ops):
+        if kind == "read":
+            pins.set_word("q", 16, edge(stim.FIRST_OP_EDGE + index) + 2.0e-9, word,
+                          delays=delays_by_read.get(read_index))
+            read_index += 1
+    return pins
+
+
+@pytest.mark.parametrize("slow_read", [0, 3])
+def test_access_takes_the_slowest_bit_of_any_read(tmp_path, capsys, slow_read):
+    code, figures = run(tmp_path, capsys, "access", access_pins({slow_read: {9: 1.1e-9}}))
+    assert code == 0
+    assert float(figures["access_ns"]) == pytest.approx(3.1, abs=0.03)
+
+
+def test_access_counts_from_the_rising_edge(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, "access", access_pins({}))
+    assert code == 0
+    assert float(figures["access_ns"]) == pytest.approx(2.0, abs=0.03)
+
+
+def test_access_wrong_word_fails(tmp_path, capsys):
+    pins = access_pins({})
+    pins.set("q3", edge(stim.FIRST_OP_EDGE + 5) + 2.5e-9, 1)
+    path = pins.write(tmp_path / "access.txt")
+    assert check_waves.main(["access", str(path), "--vdd", str(VDD)]) == 1
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "empty.txt", "short_row.txt", "missing.txt"])
+def test_bad_input_fails(capsys, name):
+    assert check_waves.main(["macro", str(CASES / name), "--vdd", str(VDD)]) == 1
+    assert "check_waves:" in capsys.readouterr().err
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    path = tmp_path / "macro.txt"
+    path.write_text("time v(clk)\n0 0\n1e-9 1.2\n2e-9 0\n")
+    assert check_waves.main(["macro", str(path), "--vdd", str(VDD)]) == 1
+
+
+def test_no_supply_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert check_waves.main(["macro", str(CASES / "garbled.txt")]) == 1

@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+"""Reads the pin waveforms of the macro and access benches and prints their figures.
+
+    python3 tools/check_waves.py macro [FILE] [--vdd V]
+    python3 tools/check_waves.py access [FILE] [--vdd V]
+
+FILE defaults to macro.txt or access.txt in $SIGNOFF_DIR; the supply defaults to
+$SIGNOFF_VDD. Any missing, short or garbled input is an error (exit 1).
+"""
+import argparse
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import alym_stimulus as stim  # noqa: E402
+
+BITS = 16
+SAMPLE_BEFORE_EDGE_NS = 0.05
+
+
+class WaveError(Exception):
+    pass
+
+
+def read_waves(path):
+    """wrdata output with wr_singlescale and wr_vecnames: a header, then columns."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise WaveError(f"{path}: no waveform data")
+    header = [name.lower() for name in lines[0]]
+    if header[0] != "time":
+        raise WaveError(f"{path}: first column is {header[0]!r}, not time")
+    columns = {name: [] for name in header}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(header):
+            raise WaveError(f"{path}:{number}: {len(row)} values for {len(header)} columns")
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            raise WaveError(f"{path}:{number}: not a number in {' '.join(row)!r}") from None
+        for name, value in zip(header, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise WaveError(f"{path}: time runs backwards")
+    return columns
+
+
+def column(waves, node):
+    name = f"v({node})"
+    if name not in waves:
+        raise WaveError(f"waveform has no {name}")
+    return waves[name]
+
+
+def value_at(time, values, at):
+    if at < time[0] or at > time[-1]:
+        raise WaveError(f"no sample at {at * 1e9:.3f} ns (waveform spans {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return values[high]
+    share = (at - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def crossings(time, values, level, rising=True, after=None, before=None):
+    found = []
+    for index in range(1, len(time)):
+        first, second = values[index - 1], values[index]
+        if (first < level <= second) if rising else (first > level >= second):
+            at = time[index - 1] + (level - first) / (second - first) * (time[index] - time[index - 1])
+            if (after is None or at > after) and (before is None or at < before):
+                found.append(at)
+    return found
+
+
+def word_at(waves, prefix, bits, at, vdd):
+    time = waves["time"]
+    word = 0
+    for bit in range(bits):
+        if value_at(time, column(waves, f"{prefix}{bit}"), at) > vdd / 2:
+            word |= 1 << bit
+    return word
+
+
+def check_macro(waves, vdd):
+    time = waves["time"]
+    half = vdd / 2
+    edges = crossings(time, column(waves, "clk"), half)
+    reads = stim.expected_reads(stim.macro_ops())
+    last_edge = reads[-1][0] + 1
+    if len(edges) <= last_edge:
+        raise WaveError(f"waveform has {len(edges)} clock edges, the sequence needs {last_edge + 1}")
+
+    errors = 0
+    for edge, word in reads:
+        sampled = word_at(waves, "q", BITS, edges[edge + 1] - SAMPLE_BEFORE_EDGE_NS * 1e-9, vdd)
+        errors += bin(sampled ^ word).count("1")
+    figures = {"bit_errors": errors}
+
+    release = edges[stim.RESET_CLOCKS - 1]
+    ready_rises = crossings(time, column(waves, "ready"), half, after=release)
+    if not ready_rises:
+        return figures
+    ready = ready_rises[0]
+    fail_high = any(value > half for at, value in zip(time, column(waves, "fail")) if at >= ready)
+    before_ready = [at for at in edges if release < at < ready]
+    figures["tap"] = word_at(waves, "tap", 3, time[-1], vdd)
+    if not fail_high:
+        figures["calibration_clocks"] = len(before_ready)
+        figures["first_tap"] = word_at(waves, "tap", 3, before_ready[-1] - SAMPLE_BEFORE_EDGE_NS * 1e-9, vdd)
+    return figures
+
+
+def check_access(waves, vdd):
+    """Worst delay from the CLK pin to the last Q pin that changes, over every read."""
+    time = waves["time"]
+    half = vdd / 2
+    edges = crossings(time, column(waves, "clk"), half)
+    reads = stim.expected_reads(stim.access_ops())
+    if len(edges) <= reads[-1][0] + 1:
+        raise WaveError(f"waveform has {len(edges)} clock edges, the sequence needs {reads[-1][0] + 2}")
+
+    worst = None
+    for edge, word in reads:
+        start, end = edges[edge], edges[edge + 1]
+        before = word_at(waves, "q", BITS, start, vdd)
+        after = word_at(waves, "q", BITS, end - SAMPLE_BEFORE_EDGE_NS * 1e-9, vdd)
+        if after != word:
+            raise WaveError(f"read at edge {edge} gave {after:04x}, expected {word:04x}")
+        for bit in range(BITS):
+            if (before ^ word) >> bit & 1:
+                rising = bool(word >> bit & 1)
+                moved = crossings(time, column(waves, f"q{bit}"), half, rising, after=start, before=end)
+                if not moved:
+                    raise WaveError(f"Q{bit} changed before the clock edge of the read at edge {edge}")
+                delay = moved[-1] - start
+                worst = delay if worst is None else max(worst, delay)
+    if worst is None:
+        raise WaveError("no Q pin changed in any read")
+    return {"access_ns": worst * 1e9}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=["macro", "access"])
+    parser.add_argument("file", nargs="?")
+    parser.add_argument("--vdd", type=float)
+    args = parser.parse_args(argv)
+    try:
+        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("check_waves: no supply given (--vdd or SIGNOFF_VDD)", file=sys.stderr)
+        return 1
+    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
+    try:
+        waves = read_waves(path)
+        figures = check_macro(waves, vdd) if args.bench == "macro" else check_access(waves, vdd)
+    except WaveError as error:
+        print(f"check_waves: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
