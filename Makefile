@@ -1,5 +1,5 @@
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+override PDK := ihp-sg13g2
 export PDK_ROOT PDK
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -25,6 +25,7 @@ $(NETLIST)/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(abspath $(NETLIST)) --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*" >&2; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING' $@ >&2 || { echo "netlist of $* has unresolved symbols" >&2; rm -f $@; exit 1; }
 
 # BENCH DECKS
 $(DECKS) &: benches/gen_benches.py tools/alym_stimulus.py

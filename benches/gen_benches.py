@@ -63,9 +63,12 @@ def deck(title, ops, total_edges, tmax, control, clock=None, saves=(), measures=
              "",
              "* SUPPLIES",
              ".param tck={vdd < 1.0 ? 12n : 8n}",
+             ".param tramp=2n",
              f".param tstop={{tck*{total_edges + 0.5}}}",
-             "Vdd vdd 0 {vdd}",
-             "Vbench vddb 0 {vdd}",
+             "* The supplies ramp up from 0 V with every node at 0 V, as at power-up. A DC operating",
+             "* point of the latches was slow to find and could start the macro idle by luck.",
+             "Vdd vdd 0 pwl(0 0 {tramp} {vdd})",
+             "Vbench vddb 0 pwl(0 0 {tramp} {vdd})",
              "",
              "* CLOCK",
              clock or "Vclk clk_s 0 pulse(0 {vdd} {tck/2} 100p 100p {tck/2-100p} {tck})",
@@ -81,7 +84,7 @@ def deck(title, ops, total_edges, tmax, control, clock=None, saves=(), measures=
         lines.append(f"Xl{pin} {pin}_load {pin} vddb 0 sg13g2_inv_1")
         lines.append(f"XC{pin} {pin} 0 cparasitic c=5f")
     lines += ["", f".save {' '.join(saves)}" if saves else "",
-              f".tran 10p {{tstop}} 0 {tmax}"] + list(measures) + ["", ".control", "run"] + control + [".endc", ".end", ""]
+              f".tran 10p {{tstop}} 0 {tmax} uic"] + list(measures) + ["", ".control", "run"] + control + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
