@@ -100,7 +100,7 @@ def main(benches=ROOT / "benches"):
     ops = stim.macro_ops()
     edges = stim.FIRST_OP_EDGE + len(ops) + 1
     (benches / "macro.sp").write_text(deck(
-        "ALYM macro: calibration, checkerboard, inverse and one-hot words", ops, edges, "50p",
+        "ALYM macro: calibration, checkerboard, inverse and one-hot words", ops, edges, "100p",
         waves_control("macro.txt"), saves=wave_nodes))
 
     ops = stim.access_ops()

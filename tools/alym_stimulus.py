@@ -1,7 +1,9 @@
 """Pin sequences shared by the bench generator and the waveform checks."""
 
 RESET_CLOCKS = 2          # edges 0 and 1 with RST_N low
-CAL_WINDOW = 27           # edges left for calibration (25 worst case, plus two)
+# Calibration that passes at tap p takes 2p + 3 clocks, so 16 edges cover taps 0 to 6.
+# A slower calibration fails the bench, which then reads before READY.
+CAL_WINDOW = 16
 FIRST_OP_EDGE = RESET_CLOCKS + CAL_WINDOW
 INPUT_DELAY_NS = 0.2      # inputs change this long after each rising edge
 WORDS = 16
