@@ -10,7 +10,7 @@ LEAF_CELLS := alym_cell alym_cell_fixed0 alym_cell_fixed1 alym_decoder alym_wldr
 LEAF_NETLISTS := $(LEAF_CELLS:%=$(NETLIST)/%.spice)
 DECKS := benches/macro.sp benches/access.sp benches/energy.sp benches/standby.sp
 
-.PHONY: all netlists check test clean
+.PHONY: all netlists check test clean plots
 
 # MAIN JOB
 all: netlists $(NETLIST)/alym_cal.spice $(DECKS)
@@ -44,3 +44,7 @@ clean:
 	rm -rf build
 
 -include syn/alym_cal.mk
+
+# DATASHEET PLOTS
+plots: all
+	$(PYTHON) tools/plot_waves.py build/signoff/alym.sim.macro/spec/macro/tt/macro.txt doc

@@ -1,10 +1,13 @@
 """Pin sequences shared by the bench generator and the waveform checks."""
 
 RESET_CLOCKS = 2          # edges 0 and 1 with RST_N low
-# Calibration that passes at tap p takes 2p + 3 clocks, so 16 edges cover taps 0 to 6.
+# Calibration that passes at tap p takes 2p + 3 clocks, so 10 edges cover taps 0 to 3.
 # A slower calibration fails the bench, which then reads before READY.
-CAL_WINDOW = 16
+CAL_WINDOW = 10
 FIRST_OP_EDGE = RESET_CLOCKS + CAL_WINDOW
+# The energy (tt) and standby (ff) benches allow 8 edges, enough for a pass at tap 0 or 1,
+# and give no figure unless READY is high when they start measuring.
+FAST_CAL_WINDOW = 8
 INPUT_DELAY_NS = 0.2      # inputs change this long after each rising edge
 WORDS = 16
 BITS = 16
