@@ -63,9 +63,11 @@ yet and stands in ``signoff/pending``.
    * - 8
      - CPU time. A 10 ps step over the whole macro sequence was about 90 minutes a run.
      - breaks CI
-     - Clock of 12 ns at 0.9 V and 8 ns above. The macro bench runs at the largest step that leaves bit
-       errors and the tap unchanged against a 10 ps reference run.
-     - timed runs in ``doc/cpu_time.md``, CI wall time printed by ``.ci/run``
+     - Clock of 12 ns at 0.9 V and 8 ns above. The macro bench runs at a 100 ps maximum step, which leaves
+       bit errors and the tap unchanged against a 10 ps reference run at tt (200 ps does too and saves 2%;
+       400 ps does not start).
+     - timed runs in "CPU time of the sign-off benches" (the 10 ps run took 7005 s of CPU, the 100 ps
+       bench 1925 s), and the CI wall time that ``.ci/run`` prints
    * - 9
      - The model's access time had no clock-path term and read about 11% fast.
      - model_agreement
@@ -76,7 +78,8 @@ yet and stands in ``signoff/pending``.
        comes, and calibration ends with FAIL.
      - hangs the macro
      - RST_N enters ``alym_ctrl`` and forces both access latches to idle (word lines off, precharge on).
-     - see the entry in ``doc/failures.md`` and the busy-start deck listed there
+     - ``tests/test_ctrl_busy_start.py``: ``alym_ctrl`` alone at tt, started read-busy with empty
+       bitlines (``tests/cases/ctrl_busy_start.sp``), must return to idle while RST_N is low
    * - 11
      - The checkerboard passes with a decoder that ignores A[3:1] or with two data bits swapped, because
        equal-parity rows hold the same word.
@@ -88,5 +91,7 @@ yet and stands in ``signoff/pending``.
      - No setup, hold, minimum low time or minimum period was given, and a late address could write the
        wrong row.
      - wrong row written
-     - Setup, hold, minimum low time and minimum period are given in the README's port table.
+     - The README's timing table gives the setup, hold, low time and period that the benches apply.
+       These are not limits yet: none was run at its edge.
      - *open*: the transistor deck at those limits and the model's checks are not built yet
+       (``timing_limits`` in ``signoff/pending``)

@@ -34,7 +34,30 @@ of margin. The sense timing therefore follows process, supply and temperature th
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run: `signoff run signoff/alym.toml` inside `.ci/run` on a clean clone of
+commit 466a8df, on 2026-12-24, on the schematic netlists (no layout). Corners are the specification's:
+tt 1.2 V 27 C; ss 0.9 V -40 C; ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C.
+
+| Row | Limit | Result | Run (schematic, corner) | Status |
+|---|---|---|---|---|
+| function_typical | 0 bit errors | 0 | macro bench, tt | met |
+| checkerboard | 0 bit errors | 0 at each of tt, ss, ff, sf, fs | macro bench, all five corners | met |
+| calibration_clocks | at most 32 | 3 at every corner (tap 1, first passing tap 0) | macro bench, all five corners | met |
+| access_time | at most 6 ns | 5.667 ns at -40 C, 4.885 ns at 125 C | access bench, ss at 0.9 V | met on the schematic; the extracted array is not drawn |
+| access_time_typical (stretch) | at most 3 ns | 1.91 ns | access bench, tt | met |
+| hold_margin | at least 120 mV | worst 245.1 mV (ff); tt 344.6, ss 387.5, sf 360.8, fs 259.1 | hold bench at 0.9 V, 50 mismatch samples a corner | met |
+| write_margin | at least 150 mV | worst 183.8 mV (ss); tt 499.1, ff 695.6, sf 198.2, fs 383.8 | write bench, 50 mismatch samples a corner | met |
+| standby_current | at most 3 uA | 3.29 uA (clock stopped high; 3.23 uA stopped low) | standby bench, ff | **not met**; a scratch split of this deck puts 1.73 uA of it in the array ("Design failures", Standby), and the bench reads before the gated logic's supply has settled (both pending) |
+| read_energy | at most 2 pJ | 1.38 pJ | energy bench, tt | met |
+| model_agreement | at most 15% | not built | - | pending |
+| logic_bench, logic_reset | 0 | not built | - | pending |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | - | pending |
+
+The verdict of that run was SIGNOFF OPEN: every failed row is on the pending list. The read and write plots
+below are from the macro bench at tt in the same run (`tools/plot_waves.py`).
+
+![Read of row 1 at tt](doc/read_tt.png)
+![Write of row 1 at tt](doc/write_tt.png)
 
 Every figure above comes from the schematic with estimated wire loads (the array is not drawn yet), in ngspice,
 with the calibration logic simulated as the kit's standard cells. Rows that are not met, or whose bench is not

@@ -59,3 +59,18 @@ Block-level figures come from scratch decks at the corner named; macro figures n
 - **Netlists came out with missing symbols.** The shell's PDK variable named another kit, so xschem read
   the wrong symbol library and wrote "IS MISSING" devices. The Makefile now sets PDK itself and refuses a
   netlist with unresolved symbols.
+
+## Standby
+
+- **Standby current is 3.29 uA at ff against 3 uA.** Scratch copies of the sign-off run's standby deck at ff,
+  each with a 0 V source in one supply branch (2026-12-24), split it as follows with the clock stopped
+  high (stopped low in brackets): current out of the array's VSS, which holds the cells' own leakage and
+  the bitlines' leakage into the cells, 1.73 uA (1.73 uA), against the plan's 0.9 uA; the rest of the
+  macro 1.56 uA (1.50 uA), against 0.85 uA for the periphery and the gated logic together. The cells
+  leak about 5.6 to 7 nA each, twice the plan's 2.9 nA. Not fixed yet: it stays in `signoff/pending`.
+- **The standby bench reads the gated logic before its supply has settled.** In the same runs VDDF was
+  still at 0.95 V (clock low window) and 0.90 V (clock high window) after the header had turned off, and
+  0.52 to 0.61 uA still flowed out of the logic's VSS. That charge comes from the 1.94 pF capacitor on
+  VDDF, not from VDD, so the printed figure counts the header's off current at that VDDF, not at the
+  lower VDDF of a long standby. The windows of 75 ns each are too short for a supply that decays at about
+  0.4 V/us. Not fixed yet: it stays in `signoff/pending` as standby_settling.

@@ -1,0 +1,48 @@
+# CPU time of the sign-off benches
+
+Each bench is one ngspice process on one thread. The figures below are the CPU seconds of each process in
+the sign-off run of `.ci/run` on a clean clone of commit 466a8df (2026-12-24), read every 20 s from
+`ps -o times` while it ran, so each is low by at most 20 s. Hold and write give the slowest sample from
+ngspice's own "Total analysis time". The run started the eight long decks together on an 8-core machine
+with nothing else running, so wall time was about the same as CPU time.
+
+| Bench | Corner | CPU time | Step (maximum) | `minutes` in signoff/alym.toml |
+|---|---|---|---|---|
+| macro | tt, 1.2 V, 27 C | 1925 s | 100 ps | 90 |
+| macro | ss, 0.9 V, -40 C | 1848 s | 100 ps | 90 |
+| macro | ff, 1.32 V, 125 C | 1942 s | 100 ps | 90 |
+| macro | sf, 0.9 V, -40 C | 1867 s | 100 ps | 90 |
+| macro | fs, 0.9 V, 125 C | 1789 s | 100 ps | 90 |
+| access | tt | 690 s | 20 ps | 60 |
+| access | ss, -40 C | 1030 s | 20 ps | 60 |
+| access | ss, 125 C | 1007 s | 20 ps | 60 |
+| energy | tt | 713 s (721 s analysis) | 20 ps | 40 |
+| standby | ff | 258 s (253 s analysis) | 200 ps | 40 |
+| hold | 50 samples at each of 5 corners | under 1 s a sample (`ps` showed 0 s) | DC sweep, 2.5 mV | 2 |
+| write | 50 samples at each of 5 corners | under 1 s a sample | 20 ps print step, 101 ns ramp | 2 |
+
+The longest bench is the macro bench at ff: 1942 s of CPU, about 32.9 minutes of wall time (deck written
+22:34:11, waveforms written 23:07:05). The whole `.ci/run` took 1993 s of wall time and 222.5 minutes of
+user CPU time. Each bench's `minutes` is about 2.7 times or more its time in this run.
+
+## Step of the macro bench
+
+The macro bench at tt was run with four maximum steps, each from the deck that the sign-off run wrote
+(`build/signoff/alym/spec/macro/tt/run.sp`) with only the `.tran` line changed (100 ps is the sign-off run itself), one ngspice process each in
+a scratch folder, and its waveforms read by `tools/check_waves.py macro`:
+
+| Maximum step | bit_errors | tap | first_tap | calibration_clocks | CPU time | Output points |
+|---|---|---|---|---|---|---|
+| 400 ps | - | - | - | - | 40 s | aborted at 1.1 ns, in the supply ramp: "timestep too small", node xbclk.net1 (the clock pin's kit buffer) |
+| 200 ps | 0 | 1 | 0 | 3 | 1891 s | 11498 |
+| 100 ps (the bench, in the sign-off run) | 0 | 1 | 0 | 3 | 1925 s | 13416 |
+| 10 ps (reference) | 0 | 1 | 0 | 3 | 7005 s (1 h 59 min wall) | 89512 |
+
+Against the 10 ps reference, the 100 ps run has the same bit_errors, tap, first_tap and calibration_clocks,
+the same number of crossings of 0.6 V on the 16 Q pins (557), and each crossing within 45 ps of the
+reference's (read by a short script over both waveform files, not kept). The access bench, whose figure is a
+delay, keeps a 20 ps step.
+
+The largest step tried that leaves bit_errors and tap unchanged is 200 ps. It saves only 2% of the CPU time
+against 100 ps, and it lies one factor of 2 from a step that does not start at all, so the bench keeps
+100 ps. The time step is set by the circuit's edges, not by the maximum step, at 100 ps and above.
