@@ -2,8 +2,8 @@
 
 Each bench is one ngspice process on one thread. The figures below are the CPU seconds of each process in
 the sign-off run of `.ci/run` on a clean clone of commit 466a8df (2026-12-24), read every 20 s from
-`ps -o times` while it ran, so each is low by at most 20 s. Hold and write give the slowest sample from
-ngspice's own "Total analysis time". The run started the eight long decks together on an 8-core machine
+`ps -o times` while it ran, so each is low by at most 20 s. Write gives its slowest sample from ngspice's own
+"Total analysis time" (0.37 s); the hold logs print no such line, and `ps` showed 0 s for every hold sample. The run started the eight long decks together on an 8-core machine
 with nothing else running, so wall time was about the same as CPU time.
 
 | Bench | Corner | CPU time | Step (maximum) | `minutes` in signoff/alym.toml |
@@ -19,7 +19,7 @@ with nothing else running, so wall time was about the same as CPU time.
 | energy | tt | 713 s (721 s analysis) | 20 ps | 40 |
 | standby | ff | 258 s (253 s analysis) | 200 ps | 40 |
 | hold | 50 samples at each of 5 corners | under 1 s a sample (`ps` showed 0 s) | DC sweep, 2.5 mV | 2 |
-| write | 50 samples at each of 5 corners | under 1 s a sample | 20 ps print step, 101 ns ramp | 2 |
+| write | 50 samples at each of 5 corners | at most 0.37 s a sample | 20 ps print step, 101 ns ramp | 2 |
 
 The longest bench is the macro bench at ff: 1942 s of CPU, about 32.9 minutes of wall time (deck written
 22:34:11, waveforms written 23:07:05). The whole `.ci/run` took 1993 s of wall time and 222.5 minutes of
@@ -45,4 +45,5 @@ delay, keeps a 20 ps step.
 
 The largest step tried that leaves bit_errors and tap unchanged is 200 ps. It saves only 2% of the CPU time
 against 100 ps, and it lies one factor of 2 from a step that does not start at all, so the bench keeps
-100 ps. The time step is set by the circuit's edges, not by the maximum step, at 100 ps and above.
+100 ps. That 200 ps saves so little suggests that the circuit's edges, not the maximum step, set the time
+step at 100 ps and above; this was not checked further.

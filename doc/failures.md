@@ -66,7 +66,7 @@ Block-level figures come from scratch decks at the corner named; macro figures n
   each with a 0 V source in one supply branch (2026-12-24), split it as follows with the clock stopped
   high (stopped low in brackets): current out of the array's VSS, which holds the cells' own leakage and
   the bitlines' leakage into the cells, 1.73 uA (1.73 uA), against the plan's 0.9 uA; the rest of the
-  macro 1.56 uA (1.50 uA), against 0.85 uA for the periphery and the gated logic together. The cells
+  macro, by subtraction from the total, 1.56 uA (1.50 uA), against 0.85 uA for the periphery and the gated logic together. The cells
   leak about 5.6 to 7 nA each, twice the plan's 2.9 nA. Not fixed yet: it stays in `signoff/pending`.
 - **The standby bench reads the gated logic before its supply has settled.** In the same runs VDDF was
   still at 0.95 V (clock low window) and 0.90 V (clock high window) after the header had turned off, and
