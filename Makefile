@@ -5,9 +5,10 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLIST := build/netlist
 
-LEAF_CELLS := alym_cell alym_cell_fixed0 alym_cell_fixed1 alym_decoder alym_wldrv \
+LEAF_CELLS := alym_cell alym_cell_fixed0 alym_cell_fixed1 alym_cell_replica alym_decoder alym_wldrv \
 	alym_precharge alym_wdrv alym_sense alym_sae_timer alym_ctrl alym_inlatch alym_calpower
 LEAF_NETLISTS := $(LEAF_CELLS:%=$(NETLIST)/%.spice)
+ARRAY := spice/alym_array.spice spice/alym_array_drawn.spice
 DECKS := benches/macro.sp benches/access.sp benches/energy.sp benches/standby.sp
 
 .PHONY: all netlists check test clean plots
@@ -16,7 +17,15 @@ DECKS := benches/macro.sp benches/access.sp benches/energy.sp benches/standby.sp
 all: netlists $(NETLIST)/alym_cal.spice $(DECKS)
 	signoff sim signoff/alym.toml macro --corner tt
 
-netlists: $(LEAF_NETLISTS) $(NETLIST)/alym_cal.spice
+netlists: $(LEAF_NETLISTS) $(NETLIST)/alym_cal.spice $(ARRAY)
+
+$(ARRAY) &: spice/gen_array.py
+	$(PYTHON) spice/gen_array.py
+
+# Schematics drawn from device lists; the cells are drawn by hand
+GENERATED_SCHEMATICS := $(patsubst xschem/devices/%.spice,xschem/%.sch,$(wildcard xschem/devices/*.spice))
+$(GENERATED_SCHEMATICS): xschem/%.sch: xschem/devices/%.spice xschem/gen_schematics.py
+	$(PYTHON) xschem/gen_schematics.py $*
 
 # One schematic at a time, each with its own undo store: xschem runs started
 # together can exit 1 without writing a netlist.

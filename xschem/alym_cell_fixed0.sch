@@ -4,58 +4,73 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=WWL}
-C {ipin.sym} -200 40 0 0 {name=p2 lab=RWL}
-C {iopin.sym} -200 80 0 0 {name=p3 lab=WBL}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=WBLB}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=RBL}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MPU1 l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -130 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} 80 -100 2 0 {name=l2 lab=QB}
-C {lab_pin.sym} 120 -70 0 0 {name=l3 lab=Q}
-C {lab_pin.sym} 120 -100 0 0 {name=l4 lab=VDD}
-T {PU long and narrow: write margin, leakage} 160 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MPD1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 70 0 0 {name=l5 lab=Q}
-C {lab_pin.sym} 80 100 2 0 {name=l6 lab=QB}
-C {lab_pin.sym} 120 130 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 120 100 0 0 {name=l8 lab=VSS}
-T {PD minimum: leakage, hold margin is ample} 160 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=MPU2 l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -130 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 480 -100 2 0 {name=l10 lab=Q}
-C {lab_pin.sym} 520 -70 0 0 {name=l11 lab=QB}
-C {lab_pin.sym} 520 -100 0 0 {name=l12 lab=VDD}
-T {PU long and narrow: write margin, leakage} 560 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MPD2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 70 0 0 {name=l13 lab=QB}
-C {lab_pin.sym} 480 100 2 0 {name=l14 lab=Q}
-C {lab_pin.sym} 520 130 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 520 100 0 0 {name=l16 lab=VSS}
-T {PD minimum: leakage, hold margin is ample} 560 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=MWA1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -130 0 0 {name=l17 lab=WBL}
-C {lab_pin.sym} 880 -100 2 0 {name=l18 lab=WWL}
-C {lab_pin.sym} 920 -70 0 0 {name=l19 lab=Q}
-C {lab_pin.sym} 920 -100 0 0 {name=l20 lab=VSS}
-T {WA minimum: narrow NMOS has the lowest threshold} 960 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MWA2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 70 0 0 {name=l21 lab=WBLB}
-C {lab_pin.sym} 880 100 2 0 {name=l22 lab=WWL}
-C {lab_pin.sym} 920 130 0 0 {name=l23 lab=QB}
-C {lab_pin.sym} 920 100 0 0 {name=l24 lab=VSS}
-T {WA minimum: a wider WA leaks more per cell} 960 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=MRA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -130 0 0 {name=l25 lab=RBL}
-C {lab_pin.sym} 1280 -100 2 0 {name=l26 lab=RWL}
-C {lab_pin.sym} 1320 -70 0 0 {name=l27 lab=N1}
-C {lab_pin.sym} 1320 -100 0 0 {name=l28 lab=VSS}
-T {RA minimum: about 11 uA at ss, -40 C} 1360 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MRD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 70 0 0 {name=l29 lab=N1}
-C {lab_pin.sym} 1280 100 2 0 {name=l30 lab=VDD}
-C {lab_pin.sym} 1320 130 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 1320 100 0 0 {name=l32 lab=VSS}
-T {RD gate tied to VDD: always reads 0} 1360 90 0 0 0.2 0.2 {}
+T {TIED NODES, NO LATCH} 120 -420 0 0 0.4 0.4 {}
+T {WRITE ACCESS} -200 -420 0 0 0.4 0.4 {}
+T {READ STACK} 1120 -420 0 0 0.4 0.4 {}
+C {ipin.sym} -200 -300 0 0 {name=p1 lab=WWL}
+C {ipin.sym} 1060 -200 0 0 {name=p2 lab=RWL}
+C {iopin.sym} -80 -220 3 0 {name=p3 lab=WBL}
+C {iopin.sym} 920 -220 3 0 {name=p4 lab=WBLB}
+C {iopin.sym} 1220 -220 3 0 {name=p5 lab=RBL}
+C {iopin.sym} -200 300 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -200 340 0 0 {name=p7 lab=VSS}
+N -200 -300 -120 -300 {lab=WWL}
+N -120 -300 860 -300 {lab=WWL}
+N -120 -300 -120 -100 {lab=WWL}
+N 860 -300 860 -100 {lab=WWL}
+N 860 -100 880 -100 {lab=WWL}
+N -80 -220 -80 -130 {lab=WBL}
+N 920 -220 920 -130 {lab=WBLB}
+N 1220 -220 1220 -130 {lab=RBL}
+N 1060 -200 1160 -200 {lab=RWL}
+N 1160 -200 1160 -100 {lab=RWL}
+N 1160 -100 1180 -100 {lab=RWL}
+N -80 -70 -80 0 {lab=Q}
+N -80 0 80 0 {lab=Q}
+N 80 0 220 0 {lab=Q}
+N 220 -70 220 0 {lab=Q}
+N 220 0 220 70 {lab=Q}
+N 620 -70 620 0 {lab=QB}
+N 620 0 620 70 {lab=QB}
+N 620 0 800 0 {lab=QB}
+N 800 0 920 0 {lab=QB}
+N 920 -70 920 0 {lab=QB}
+N 920 0 1100 0 {lab=QB}
+N 1100 0 1100 100 {lab=QB}
+N 1100 100 1180 100 {lab=QB}
+N 1220 -70 1220 0 {lab=N1}
+N 1220 0 1220 70 {lab=N1}
+C {lab_wire.sym} 80 0 0 0 {name=l20 lab=Q}
+C {lab_wire.sym} 800 0 0 0 {name=l21 lab=QB}
+C {lab_wire.sym} 1220 0 0 0 {name=l22 lab=N1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=MPU1 l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -130 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} 220 -100 0 1 {name=l3 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MPD1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 130 0 1 {name=l4 lab=VSS}
+C {lab_pin.sym} 220 100 0 1 {name=l5 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MPU2 l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -130 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} 620 -100 0 1 {name=l7 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MPD2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 130 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} 620 100 0 1 {name=l9 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=MWA1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 -100 0 1 {name=l1 lab=VSS}
+T {WA minimum: the narrow NMOS has the lowest threshold} -260 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=MWA2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -100 0 1 {name=l10 lab=VSS}
+T {WA minimum: a wider WA leaks more per cell} 940 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MRA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -100 0 1 {name=l11 lab=VSS}
+T {RA minimum: about 11 uA at ss, -40 C} 1260 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MRD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 130 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 1220 100 0 1 {name=l13 lab=VSS}
+T {RD gate QB: reads 0} 1260 80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 -100 0 0 {name=l30 lab=VDD}
+C {lab_pin.sym} 180 100 0 0 {name=l31 lab=VDD}
+C {lab_pin.sym} 580 -100 0 0 {name=l32 lab=VSS}
+C {lab_pin.sym} 580 100 0 0 {name=l33 lab=VSS}
+T {Gates tied: Q held at VSS and QB at VDD, so nothing can hang as a latch does.} 120 250 0 0 0.2 0.2 {}
+T {Same devices and sizes as alym_cell, so the bitlines see the same load.} 120 280 0 0 0.2 0.2 {}
