@@ -5,11 +5,11 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLIST := build/netlist
 
-LEAF_CELLS := alym_cell alym_cell_fixed0 alym_cell_fixed1 alym_cell_replica alym_decoder alym_wldrv \
+LEAF_CELLS := alym_cell alym_cell_fixed0 alym_cell_fixed1 alym_cell_replica alym_decoder alym_wldrv alym_precharge_replica alym_inlatch_plain \
 	alym_precharge alym_wdrv alym_sense alym_sae_timer alym_ctrl alym_inlatch alym_calpower
 LEAF_NETLISTS := $(LEAF_CELLS:%=$(NETLIST)/%.spice)
 ARRAY := spice/alym_array.spice spice/alym_array_drawn.spice
-DECKS := benches/macro.sp benches/access.sp benches/energy.sp benches/standby.sp
+DECKS := benches/macro.sp benches/access.sp benches/energy.sp benches/standby.sp benches/leakage.sp
 
 .PHONY: all netlists check test clean plots
 

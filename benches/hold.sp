@@ -4,7 +4,7 @@
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
-X1 vss vss vdd vdd vdd vdd vss alym_cell
+X1 vss vss vdd vdd vdd vss vdd vss alym_cell
 
 * FORCING
 Vsweep sweep 0 0

@@ -6,35 +6,36 @@
 Xctrl CLK RST_N CE_L WE_L DONE PCHB RWLEN WWLEN WDEN LOPEN LOPENB VDD VSS alym_ctrl
 
 * INPUT LATCHES
-* The calibration mux takes CE from the logic and forces WE to 0 while CAL is high.
+* The calibration mux takes CE from the logic and forces WE to 0 while CAL is high. The other
+* latches have no mux, which saves its leakage.
 * The address needs no mux because CAL_L blanks the data rows in the decoder.
 Xlce CE CE_CAL CAL LOPEN LOPENB CE_L VDD VSS alym_inlatch
 Xlwe WE VSS CAL LOPEN LOPENB WE_L VDD VSS alym_inlatch
-Xla0 A0 VSS VSS LOPEN LOPENB A0_L VDD VSS alym_inlatch
-Xla1 A1 VSS VSS LOPEN LOPENB A1_L VDD VSS alym_inlatch
-Xla2 A2 VSS VSS LOPEN LOPENB A2_L VDD VSS alym_inlatch
-Xla3 A3 VSS VSS LOPEN LOPENB A3_L VDD VSS alym_inlatch
-Xlcal CAL VSS VSS LOPEN LOPENB CAL_L VDD VSS alym_inlatch
-Xlfsel FSEL_CAL VSS VSS LOPEN LOPENB FSEL_L VDD VSS alym_inlatch
-Xltap0 TAP0 VSS VSS LOPEN LOPENB TAP0_L VDD VSS alym_inlatch
-Xltap1 TAP1 VSS VSS LOPEN LOPENB TAP1_L VDD VSS alym_inlatch
-Xltap2 TAP2 VSS VSS LOPEN LOPENB TAP2_L VDD VSS alym_inlatch
-Xld0 D0 VSS VSS LOPEN LOPENB D0_L VDD VSS alym_inlatch
-Xld1 D1 VSS VSS LOPEN LOPENB D1_L VDD VSS alym_inlatch
-Xld2 D2 VSS VSS LOPEN LOPENB D2_L VDD VSS alym_inlatch
-Xld3 D3 VSS VSS LOPEN LOPENB D3_L VDD VSS alym_inlatch
-Xld4 D4 VSS VSS LOPEN LOPENB D4_L VDD VSS alym_inlatch
-Xld5 D5 VSS VSS LOPEN LOPENB D5_L VDD VSS alym_inlatch
-Xld6 D6 VSS VSS LOPEN LOPENB D6_L VDD VSS alym_inlatch
-Xld7 D7 VSS VSS LOPEN LOPENB D7_L VDD VSS alym_inlatch
-Xld8 D8 VSS VSS LOPEN LOPENB D8_L VDD VSS alym_inlatch
-Xld9 D9 VSS VSS LOPEN LOPENB D9_L VDD VSS alym_inlatch
-Xld10 D10 VSS VSS LOPEN LOPENB D10_L VDD VSS alym_inlatch
-Xld11 D11 VSS VSS LOPEN LOPENB D11_L VDD VSS alym_inlatch
-Xld12 D12 VSS VSS LOPEN LOPENB D12_L VDD VSS alym_inlatch
-Xld13 D13 VSS VSS LOPEN LOPENB D13_L VDD VSS alym_inlatch
-Xld14 D14 VSS VSS LOPEN LOPENB D14_L VDD VSS alym_inlatch
-Xld15 D15 VSS VSS LOPEN LOPENB D15_L VDD VSS alym_inlatch
+Xla0 A0 LOPEN LOPENB A0_L VDD VSS alym_inlatch_plain
+Xla1 A1 LOPEN LOPENB A1_L VDD VSS alym_inlatch_plain
+Xla2 A2 LOPEN LOPENB A2_L VDD VSS alym_inlatch_plain
+Xla3 A3 LOPEN LOPENB A3_L VDD VSS alym_inlatch_plain
+Xlcal CAL LOPEN LOPENB CAL_L VDD VSS alym_inlatch_plain
+Xlfsel FSEL_CAL LOPEN LOPENB FSEL_L VDD VSS alym_inlatch_plain
+Xltap0 TAP0 LOPEN LOPENB TAP0_L VDD VSS alym_inlatch_plain
+Xltap1 TAP1 LOPEN LOPENB TAP1_L VDD VSS alym_inlatch_plain
+Xltap2 TAP2 LOPEN LOPENB TAP2_L VDD VSS alym_inlatch_plain
+Xld0 D0 LOPEN LOPENB D0_L VDD VSS alym_inlatch_plain
+Xld1 D1 LOPEN LOPENB D1_L VDD VSS alym_inlatch_plain
+Xld2 D2 LOPEN LOPENB D2_L VDD VSS alym_inlatch_plain
+Xld3 D3 LOPEN LOPENB D3_L VDD VSS alym_inlatch_plain
+Xld4 D4 LOPEN LOPENB D4_L VDD VSS alym_inlatch_plain
+Xld5 D5 LOPEN LOPENB D5_L VDD VSS alym_inlatch_plain
+Xld6 D6 LOPEN LOPENB D6_L VDD VSS alym_inlatch_plain
+Xld7 D7 LOPEN LOPENB D7_L VDD VSS alym_inlatch_plain
+Xld8 D8 LOPEN LOPENB D8_L VDD VSS alym_inlatch_plain
+Xld9 D9 LOPEN LOPENB D9_L VDD VSS alym_inlatch_plain
+Xld10 D10 LOPEN LOPENB D10_L VDD VSS alym_inlatch_plain
+Xld11 D11 LOPEN LOPENB D11_L VDD VSS alym_inlatch_plain
+Xld12 D12 LOPEN LOPENB D12_L VDD VSS alym_inlatch_plain
+Xld13 D13 LOPEN LOPENB D13_L VDD VSS alym_inlatch_plain
+Xld14 D14 LOPEN LOPENB D14_L VDD VSS alym_inlatch_plain
+Xld15 D15 LOPEN LOPENB D15_L VDD VSS alym_inlatch_plain
 
 * ROW DECODER
 Xdec A0_L A1_L A2_L A3_L CAL_L FSEL_L S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17
@@ -84,26 +85,27 @@ Xarray RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
 + WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
 + WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 RRBL
++ RVSS0 RVSS1 RVSS2 RVSS3 RVSS4 RVSS5 RVSS6 RVSS7 RVSS8 RVSS9 RVSS10 RVSS11 RVSS12 RVSS13 RVSS14 RVSS15 RRVSS
 + VDD VSS alym_array
 
-* PRECHARGE
-Xpch0 PCHB RBL0 VDD alym_precharge
-Xpch1 PCHB RBL1 VDD alym_precharge
-Xpch2 PCHB RBL2 VDD alym_precharge
-Xpch3 PCHB RBL3 VDD alym_precharge
-Xpch4 PCHB RBL4 VDD alym_precharge
-Xpch5 PCHB RBL5 VDD alym_precharge
-Xpch6 PCHB RBL6 VDD alym_precharge
-Xpch7 PCHB RBL7 VDD alym_precharge
-Xpch8 PCHB RBL8 VDD alym_precharge
-Xpch9 PCHB RBL9 VDD alym_precharge
-Xpch10 PCHB RBL10 VDD alym_precharge
-Xpch11 PCHB RBL11 VDD alym_precharge
-Xpch12 PCHB RBL12 VDD alym_precharge
-Xpch13 PCHB RBL13 VDD alym_precharge
-Xpch14 PCHB RBL14 VDD alym_precharge
-Xpch15 PCHB RBL15 VDD alym_precharge
-Xpchr PCHB RRBL VDD alym_precharge
+* PRECHARGE AND READ-STACK FEET
+Xpch0 PCHB RBL0 RVSS0 VDD VSS alym_precharge
+Xpch1 PCHB RBL1 RVSS1 VDD VSS alym_precharge
+Xpch2 PCHB RBL2 RVSS2 VDD VSS alym_precharge
+Xpch3 PCHB RBL3 RVSS3 VDD VSS alym_precharge
+Xpch4 PCHB RBL4 RVSS4 VDD VSS alym_precharge
+Xpch5 PCHB RBL5 RVSS5 VDD VSS alym_precharge
+Xpch6 PCHB RBL6 RVSS6 VDD VSS alym_precharge
+Xpch7 PCHB RBL7 RVSS7 VDD VSS alym_precharge
+Xpch8 PCHB RBL8 RVSS8 VDD VSS alym_precharge
+Xpch9 PCHB RBL9 RVSS9 VDD VSS alym_precharge
+Xpch10 PCHB RBL10 RVSS10 VDD VSS alym_precharge
+Xpch11 PCHB RBL11 RVSS11 VDD VSS alym_precharge
+Xpch12 PCHB RBL12 RVSS12 VDD VSS alym_precharge
+Xpch13 PCHB RBL13 RVSS13 VDD VSS alym_precharge
+Xpch14 PCHB RBL14 RVSS14 VDD VSS alym_precharge
+Xpch15 PCHB RBL15 RVSS15 VDD VSS alym_precharge
+Xpchr PCHB RRBL RRVSS VDD VSS alym_precharge_replica
 
 * WRITE DRIVERS
 Xwd0 D0_L WDEN WBL0 WBLB0 VDD VSS alym_wdrv

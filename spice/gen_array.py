@@ -16,7 +16,8 @@ def ports():
     names += [f"WWL{row}" for row in range(ROWS)]
     for bus in ("WBL", "WBLB", "RBL"):
         names += [f"{bus}{column}" for column in range(COLUMNS)]
-    return names + ["RRBL", "VDD", "VSS"]
+    names += ["RRBL"] + [f"RVSS{column}" for column in range(COLUMNS)]
+    return names + ["RRVSS", "VDD", "VSS"]
 
 
 def cells():
@@ -29,9 +30,9 @@ def cells():
                 bit = FIXED_WORDS[row] >> column & 1
                 kind = "alym_cell_fixed1" if bit else "alym_cell_fixed0"
             yield (f"Xr{row}c{column} {write_line} RWL{row} WBL{column} WBLB{column} RBL{column} "
-                   f"VDD VSS {kind}")
+                   f"RVSS{column} VDD VSS {kind}")
         # replica write bitlines at the levels of its tied nodes, so a write word line draws nothing
-        yield f"Xr{row}c{COLUMNS} {write_line} RWL{row} VSS VDD RRBL VDD VSS alym_cell_replica"
+        yield f"Xr{row}c{COLUMNS} {write_line} RWL{row} VSS VDD RRBL RRVSS VDD VSS alym_cell_replica"
 
 
 def loads():

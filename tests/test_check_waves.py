@@ -10,6 +10,7 @@ import check_waves  # noqa: E402
 
 VDD = 1.2
 TCK = 8e-9
+WINDOW_GUARD = check_waves.WINDOW_GUARD_NS * 1e-9
 CASES = ROOT / "tests" / "cases" / "waves"
 
 
@@ -116,9 +117,10 @@ def test_macro_fail_hides_calibration_clocks(tmp_path, capsys):
     assert "calibration_clocks" not in figures and figures["tap"] == "7"
 
 
-def access_pins(delays_by_read):
+def access_pins(delays_by_read, ready_edge=stim.RESET_CLOCKS + 3):
     ops = stim.access_ops()
     pins = Pins(stim.FIRST_OP_EDGE + len(ops) + 2)
+    pins.set("ready", edge(ready_edge) + 0.6e-9, 1)
     read_index = 0
     for index, (kind, _row, word) in enumerate(ops):
         if kind == "read":
@@ -146,6 +148,114 @@ def test_access_wrong_word_fails(tmp_path, capsys):
     pins.set("q3", edge(stim.FIRST_OP_EDGE + 5) + 2.5e-9, 1)
     path = pins.write(tmp_path / "access.txt")
     assert check_waves.main(["access", str(path), "--vdd", str(VDD)]) == 1
+
+
+def test_access_fails_when_ready_comes_after_the_first_read(tmp_path, capsys):
+    code, _ = run(tmp_path, capsys, "access", access_pins({}, ready_edge=stim.FIRST_OP_EDGE + 1))
+    assert code == 1
+
+
+def test_macro_fails_when_ready_comes_after_the_first_access(tmp_path, capsys):
+    pins = macro_pins(calibration_edges=stim.CAL_WINDOW + 2)
+    path = pins.write(tmp_path / "macro.txt")
+    assert check_waves.main(["macro", str(path), "--vdd", str(VDD)]) == 1
+    assert "READY is low" in capsys.readouterr().err
+
+
+def test_macro_takes_the_slowest_calibration_in_time(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, "macro", macro_pins(calibration_edges=stim.CAL_WINDOW, first_tap=7))
+    assert code == 0 and figures["calibration_clocks"] == str(stim.CAL_WINDOW)
+
+
+# STANDBY
+
+def standby_file(path, currents_ua, vddf_drops_mv=(0, 0, 0, 0), corrupt_row=None, ready=True):
+    """Ideal standby waveform written at its breakpoints only, with the given current in each window.
+
+    currents_ua are in the order zeros/low, zeros/high, ones/low, ones/high.
+    """
+    ops = stim.standby_ops()
+    idle = stim.IDLE_US * 1e-6
+    edges = stim.FIRST_OP_EDGE + len(ops) + 1
+    rises = [edge(k) + idle * stim.idle_stretches_before(ops, k) for k in range(edges)]
+    stops = [stim.FIRST_OP_EDGE + index for index, (kind, _, _) in enumerate(ops) if kind == "stop"]
+    falls = [rise + TCK / 2 + (idle if k in stops else 0) for k, rise in enumerate(rises)]
+    events = {name: [(0.0, 0.0)] for name in ["clk", "ready", "fail", "tap0", "tap1", "tap2", "xalym.vddf"]
+              + [f"q{bit}" for bit in range(16)]}
+    events["i(vdd)"] = [(0.0, -50e-6)]
+    for rise, fall in zip(rises, falls):
+        events["clk"] += [(rise, VDD), (fall, 0.0)]
+    if ready:
+        events["ready"].append((rises[stim.RESET_CLOCKS + 3] + 0.6e-9, VDD))
+    stretches = []
+    for k in stops:
+        stretches += [(falls[k - 1], rises[k]), (rises[k], falls[k])]
+    events["xalym.vddf"].append((rises[stim.FIRST_OP_EDGE - 1], VDD))
+    middle = WINDOW_GUARD + stim.WINDOW_US * 1e-6 / 2
+    for (begin, end), value, drop in zip(stretches, currents_ua, vddf_drops_mv):
+        events["i(vdd)"] += [(begin + 10e-9, -value * 1e-6), (end, -50e-6)]
+        events["xalym.vddf"] += [(begin + idle / 4, 0.3), (end - middle, 0.3 - drop / 1000), (end, VDD)]
+    for index, (kind, row, word) in enumerate(ops):
+        if kind == "read":
+            data = word ^ (1 << 3) if row == corrupt_row else word
+            for bit in range(16):
+                events[f"q{bit}"].append((rises[stim.FIRST_OP_EDGE + index] + 2e-9, VDD * (data >> bit & 1)))
+    times = sorted({at for steps in events.values() for at, _ in steps} | {at - 1e-12 for steps in events.values()
+                                                                           for at, _ in steps if at > 0})
+    times.append(falls[-1] + TCK)
+
+    def level(steps, at):
+        value = steps[0][1]
+        for when, step in steps:
+            if when <= at:
+                value = step
+        return value
+
+    names = ["clk"] + [name for name in events if name != "clk"]
+    header = "time " + " ".join(name if name.startswith("i(") else f"v({name})" for name in names)
+    rows = [header] + [f"{at:.9e} " + " ".join(f"{level(events[name], at):.6e}" for name in names) for at in times]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("currents, worst", [((1.0, 2.0, 3.0, 2.5), 3.0), ((3.0, 2.5, 2.0, 1.0), 3.0),
+                                             ((0.5, 0.7, 0.6, 2.9), 2.9)])
+def test_standby_takes_the_worst_window(tmp_path, capsys, currents, worst):
+    path = standby_file(tmp_path / "standby.txt", currents)
+    assert check_waves.main(["standby", str(path), "--vdd", str(VDD)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["idd_ua"]) == pytest.approx(worst, rel=1e-3)
+    assert float(figures["idd_ua_zeros_low"]) == pytest.approx(currents[0], rel=1e-3)
+    assert float(figures["idd_ua_ones_high"]) == pytest.approx(currents[3], rel=1e-3)
+    assert figures["readback_errors"] == "0"
+
+
+def test_standby_counts_wrong_bits_read_back(tmp_path, capsys):
+    path = standby_file(tmp_path / "standby.txt", (1, 1, 1, 1), corrupt_row=4)
+    assert check_waves.main(["standby", str(path), "--vdd", str(VDD)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["readback_errors"] == "1"
+
+
+def test_standby_reports_a_gated_supply_still_falling(tmp_path, capsys):
+    path = standby_file(tmp_path / "standby.txt", (1, 1, 1, 1), vddf_drops_mv=(0, 40, 0, 0))
+    check_waves.main(["standby", str(path), "--vdd", str(VDD)])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["vddf_drop_mv_zeros_high"]) == pytest.approx(40, abs=0.5)
+    assert float(figures["vddf_drop_mv_zeros_low"]) == pytest.approx(0, abs=0.5)
+
+
+def test_standby_without_ready_fails(tmp_path, capsys):
+    path = standby_file(tmp_path / "standby.txt", (1, 1, 1, 1), ready=False)
+    assert check_waves.main(["standby", str(path), "--vdd", str(VDD)]) == 1
+
+
+def test_standby_without_supply_current_fails(tmp_path, capsys):
+    path = standby_file(tmp_path / "standby.txt", (1, 1, 1, 1))
+    text = path.read_text().replace("i(vdd)", "i(vbench)")
+    path.write_text(text)
+    assert check_waves.main(["standby", str(path), "--vdd", str(VDD)]) == 1
+    assert "no current of vdd" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("name", ["garbled.txt", "empty.txt", "short_row.txt", "missing.txt"])

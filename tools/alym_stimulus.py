@@ -1,14 +1,13 @@
 """Pin sequences shared by the bench generator and the waveform checks."""
 
 RESET_CLOCKS = 2          # edges 0 and 1 with RST_N low
-# Calibration that passes at tap p takes 2p + 3 clocks, so 10 edges cover taps 0 to 3.
-# A slower calibration fails the bench, which then reads before READY.
-CAL_WINDOW = 10
+# The slowest calibration, through tap 7 or to FAIL, takes 25 clocks. Every bench allows
+# that many and gives no figure unless READY is high before its first access.
+CAL_WINDOW = 25
 FIRST_OP_EDGE = RESET_CLOCKS + CAL_WINDOW
-# The energy (tt) and standby (ff) benches allow 8 edges, enough for a pass at tap 0 or 1,
-# and give no figure unless READY is high when they start measuring.
-FAST_CAL_WINDOW = 8
 INPUT_DELAY_NS = 0.2      # inputs change this long after each rising edge
+IDLE_US = 4               # each stretch of the stopped clock in the standby bench
+WINDOW_US = 1             # standby current is averaged over the end of each stretch
 WORDS = 16
 BITS = 16
 CHECKERBOARD = 0x5555
@@ -49,6 +48,29 @@ def energy_ops(reads=8):
     ops = [("write", 0, CHECKERBOARD), ("write", 1, CHECKERBOARD ^ 0xFFFF)]
     ops += [("read", index % 2, checkerboard_word(index % 2)) for index in range(reads)]
     return ops
+
+
+def standby_ops():
+    """All 0s, clock stopped low then high, all 1s, stopped again, then every row read back.
+
+    A stop is one clock edge with CE low, with the clock held low for IDLE_US before it and
+    held high for IDLE_US after it.
+    """
+    ops = [("write", row, 0) for row in range(WORDS)] + [("stop", None, None)]
+    ops += [("write", row, 0xFFFF) for row in range(WORDS)] + [("stop", None, None)]
+    return ops + [("read", row, 0xFFFF) for row in range(WORDS)]
+
+
+def idle_stretches_before(ops, edge):
+    """Held stretches of the stopped clock that lie before rising edge `edge`."""
+    stretches = 0
+    for index, (kind, _row, _word) in enumerate(ops):
+        here = FIRST_OP_EDGE + index
+        if kind == "stop" and here < edge:
+            stretches += 2
+        elif kind == "stop" and here == edge:
+            stretches += 1
+    return stretches
 
 
 def expected_reads(ops):

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """Reads the pin waveforms of the macro and access benches and prints their figures.
 
-    python3 tools/check_waves.py macro [FILE] [--vdd V]
-    python3 tools/check_waves.py access [FILE] [--vdd V]
+    python3 tools/check_waves.py macro|access|standby [FILE] [--vdd V]
 
-FILE defaults to macro.txt or access.txt in $SIGNOFF_DIR; the supply defaults to
+FILE defaults to BENCH.txt in $SIGNOFF_DIR; the supply defaults to
 $SIGNOFF_VDD. Any missing, short or garbled input is an error (exit 1).
 """
 import argparse
@@ -17,6 +16,7 @@ import alym_stimulus as stim  # noqa: E402
 
 BITS = 16
 SAMPLE_BEFORE_EDGE_NS = 0.05
+WINDOW_GUARD_NS = 1.0     # a standby window ends this long before the clock moves
 
 
 class WaveError(Exception):
@@ -57,6 +57,24 @@ def column(waves, node):
     return waves[name]
 
 
+def current(waves, source):
+    for name in (f"i({source})", f"{source}#branch"):
+        if name in waves:
+            return waves[name]
+    raise WaveError(f"waveform has no current of {source}")
+
+
+def average(time, values, start, end):
+    """Trapezoidal mean over [start, end], interpolated at both ends."""
+    if not time[0] <= start < end <= time[-1]:
+        raise WaveError(f"window {start * 1e9:.1f} to {end * 1e9:.1f} ns lies outside the waveform")
+    points = [(start, value_at(time, values, start))]
+    points += [(at, value) for at, value in zip(time, values) if start < at < end]
+    points.append((end, value_at(time, values, end)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (end - start)
+
+
 def value_at(time, values, at):
     if at < time[0] or at > time[-1]:
         raise WaveError(f"no sample at {at * 1e9:.3f} ns (waveform spans {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
@@ -93,20 +111,32 @@ def word_at(waves, prefix, bits, at, vdd):
     return word
 
 
+def clock_edges(waves, vdd, ops):
+    """Rising clock edges, enough for the sequence, with READY high at the first access."""
+    time = waves["time"]
+    edges = crossings(time, column(waves, "clk"), vdd / 2)
+    needed = stim.FIRST_OP_EDGE + len(ops) + 1
+    if len(edges) < needed:
+        raise WaveError(f"waveform has {len(edges)} clock edges, the sequence needs {needed}")
+    if value_at(time, column(waves, "ready"), edges[stim.FIRST_OP_EDGE]) < vdd / 2:
+        raise WaveError(f"READY is low at the first access (edge {stim.FIRST_OP_EDGE})")
+    return edges
+
+
+def read_errors(waves, vdd, ops, edges):
+    errors = 0
+    for edge, word in stim.expected_reads(ops):
+        sampled = word_at(waves, "q", BITS, edges[edge + 1] - SAMPLE_BEFORE_EDGE_NS * 1e-9, vdd)
+        errors += bin(sampled ^ word).count("1")
+    return errors
+
+
 def check_macro(waves, vdd):
     time = waves["time"]
     half = vdd / 2
-    edges = crossings(time, column(waves, "clk"), half)
-    reads = stim.expected_reads(stim.macro_ops())
-    last_edge = reads[-1][0] + 1
-    if len(edges) <= last_edge:
-        raise WaveError(f"waveform has {len(edges)} clock edges, the sequence needs {last_edge + 1}")
-
-    errors = 0
-    for edge, word in reads:
-        sampled = word_at(waves, "q", BITS, edges[edge + 1] - SAMPLE_BEFORE_EDGE_NS * 1e-9, vdd)
-        errors += bin(sampled ^ word).count("1")
-    figures = {"bit_errors": errors}
+    ops = stim.macro_ops()
+    edges = clock_edges(waves, vdd, ops)
+    figures = {"bit_errors": read_errors(waves, vdd, ops, edges)}
 
     release = edges[stim.RESET_CLOCKS - 1]
     ready_rises = crossings(time, column(waves, "ready"), half, after=release)
@@ -126,10 +156,8 @@ def check_access(waves, vdd):
     """Worst delay from the CLK pin to the last Q pin that changes, over every read."""
     time = waves["time"]
     half = vdd / 2
-    edges = crossings(time, column(waves, "clk"), half)
+    edges = clock_edges(waves, vdd, stim.access_ops())
     reads = stim.expected_reads(stim.access_ops())
-    if len(edges) <= reads[-1][0] + 1:
-        raise WaveError(f"waveform has {len(edges)} clock edges, the sequence needs {reads[-1][0] + 2}")
 
     worst = None
     for edge, word in reads:
@@ -151,9 +179,35 @@ def check_access(waves, vdd):
     return {"access_ns": worst * 1e9}
 
 
+def check_standby(waves, vdd):
+    """Supply current at the end of each stretch of stopped clock, and the data read back."""
+    time = waves["time"]
+    ops = stim.standby_ops()
+    edges = clock_edges(waves, vdd, ops)
+    falls = crossings(time, column(waves, "clk"), vdd / 2, rising=False)
+    supply, gated = current(waves, "vdd"), column(waves, "xalym.vddf")
+    stops = [stim.FIRST_OP_EDGE + index for index, (kind, _, _) in enumerate(ops) if kind == "stop"]
+    window, guard = stim.WINDOW_US * 1e-6, WINDOW_GUARD_NS * 1e-9
+
+    figures = {}
+    for stored, edge in zip(("zeros", "ones"), stops):
+        fall = next(at for at in falls if at > edges[edge])
+        quiet_from = next(at for at in reversed(falls) if at < edges[edge])
+        for level, end, begins in (("low", edges[edge] - guard, quiet_from), ("high", fall - guard, edges[edge])):
+            start = end - window
+            if start < begins + guard:
+                raise WaveError(f"the clock stopped {level} after edge {edge} for less than the window")
+            name = f"{stored}_{level}"
+            figures[f"idd_ua_{name}"] = -1e6 * average(time, supply, start, end)
+            figures[f"vddf_drop_mv_{name}"] = 1e3 * (value_at(time, gated, start) - value_at(time, gated, end))
+    figures["idd_ua"] = max(value for name, value in figures.items() if name.startswith("idd_ua_"))
+    figures["readback_errors"] = read_errors(waves, vdd, ops, edges)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["macro", "access"])
+    parser.add_argument("bench", choices=["macro", "access", "standby"])
     parser.add_argument("file", nargs="?")
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
@@ -165,7 +219,7 @@ def main(argv=None):
     path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
     try:
         waves = read_waves(path)
-        figures = check_macro(waves, vdd) if args.bench == "macro" else check_access(waves, vdd)
+        figures = {"macro": check_macro, "access": check_access, "standby": check_standby}[args.bench](waves, vdd)
     except WaveError as error:
         print(f"check_waves: {error}", file=sys.stderr)
         return 1

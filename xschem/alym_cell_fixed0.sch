@@ -12,6 +12,7 @@ C {ipin.sym} 1060 -200 0 0 {name=p2 lab=RWL}
 C {iopin.sym} -80 -220 3 0 {name=p3 lab=WBL}
 C {iopin.sym} 920 -220 3 0 {name=p4 lab=WBLB}
 C {iopin.sym} 1220 -220 3 0 {name=p5 lab=RBL}
+C {iopin.sym} 1220 220 1 0 {name=p8 lab=RVSS}
 C {iopin.sym} -200 300 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -200 340 0 0 {name=p7 lab=VSS}
 N -200 -300 -120 -300 {lab=WWL}
@@ -65,7 +66,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MRA l=0.13u w=0.15u ng=1 m=1 
 C {lab_pin.sym} 1220 -100 0 1 {name=l11 lab=VSS}
 T {RA minimum: about 11 uA at ss, -40 C} 1260 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MRD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 130 0 1 {name=l12 lab=VSS}
+N 1220 130 1220 220 {lab=RVSS}
 C {lab_pin.sym} 1220 100 0 1 {name=l13 lab=VSS}
 T {RD gate QB: reads 0} 1260 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -100 0 0 {name=l30 lab=VDD}

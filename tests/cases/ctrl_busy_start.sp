@@ -20,39 +20,39 @@ Xrwl SELH RWLEN RWL VDD VSS alym_wldrv
 XCrwl RWL 0 cparasitic c=18f
 Xwwl SELH WWLEN WWL VDD VSS alym_wldrv
 XCwwl WWL 0 cparasitic c=18f
-Xpre PCHB RRBL VDD alym_precharge
+Xpre PCHB RRBL RRVSS VDD VSS alym_precharge
 XCbl RRBL 0 cparasitic c=19f
-Xpd0 PCHB RBL0 VDD alym_precharge
+Xpd0 PCHB RBL0 RVSS0 VDD VSS alym_precharge
 XCb0 RBL0 0 cparasitic c=19f
-Xpd1 PCHB RBL1 VDD alym_precharge
+Xpd1 PCHB RBL1 RVSS1 VDD VSS alym_precharge
 XCb1 RBL1 0 cparasitic c=19f
-Xpd2 PCHB RBL2 VDD alym_precharge
+Xpd2 PCHB RBL2 RVSS2 VDD VSS alym_precharge
 XCb2 RBL2 0 cparasitic c=19f
-Xpd3 PCHB RBL3 VDD alym_precharge
+Xpd3 PCHB RBL3 RVSS3 VDD VSS alym_precharge
 XCb3 RBL3 0 cparasitic c=19f
-Xpd4 PCHB RBL4 VDD alym_precharge
+Xpd4 PCHB RBL4 RVSS4 VDD VSS alym_precharge
 XCb4 RBL4 0 cparasitic c=19f
-Xpd5 PCHB RBL5 VDD alym_precharge
+Xpd5 PCHB RBL5 RVSS5 VDD VSS alym_precharge
 XCb5 RBL5 0 cparasitic c=19f
-Xpd6 PCHB RBL6 VDD alym_precharge
+Xpd6 PCHB RBL6 RVSS6 VDD VSS alym_precharge
 XCb6 RBL6 0 cparasitic c=19f
-Xpd7 PCHB RBL7 VDD alym_precharge
+Xpd7 PCHB RBL7 RVSS7 VDD VSS alym_precharge
 XCb7 RBL7 0 cparasitic c=19f
-Xpd8 PCHB RBL8 VDD alym_precharge
+Xpd8 PCHB RBL8 RVSS8 VDD VSS alym_precharge
 XCb8 RBL8 0 cparasitic c=19f
-Xpd9 PCHB RBL9 VDD alym_precharge
+Xpd9 PCHB RBL9 RVSS9 VDD VSS alym_precharge
 XCb9 RBL9 0 cparasitic c=19f
-Xpd10 PCHB RBL10 VDD alym_precharge
+Xpd10 PCHB RBL10 RVSS10 VDD VSS alym_precharge
 XCb10 RBL10 0 cparasitic c=19f
-Xpd11 PCHB RBL11 VDD alym_precharge
+Xpd11 PCHB RBL11 RVSS11 VDD VSS alym_precharge
 XCb11 RBL11 0 cparasitic c=19f
-Xpd12 PCHB RBL12 VDD alym_precharge
+Xpd12 PCHB RBL12 RVSS12 VDD VSS alym_precharge
 XCb12 RBL12 0 cparasitic c=19f
-Xpd13 PCHB RBL13 VDD alym_precharge
+Xpd13 PCHB RBL13 RVSS13 VDD VSS alym_precharge
 XCb13 RBL13 0 cparasitic c=19f
-Xpd14 PCHB RBL14 VDD alym_precharge
+Xpd14 PCHB RBL14 RVSS14 VDD VSS alym_precharge
 XCb14 RBL14 0 cparasitic c=19f
-Xpd15 PCHB RBL15 VDD alym_precharge
+Xpd15 PCHB RBL15 RVSS15 VDD VSS alym_precharge
 XCb15 RBL15 0 cparasitic c=19f
 * Bitlines start empty: bench clamps released at 0.5 ns
 Vclamp CLAMPI 0 pwl(0 1.2 0.5n 1.2 0.55n 0)

@@ -18,7 +18,7 @@ XMPS1 SP MB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ; Slave open while SAE 
 XMPS2 SB SAEB SP VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XMNS2 SB SAE SN VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
 XMNS1 SN MB VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
-XMPL S SB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; Slave loop inverter, light load
+XMPL S SB VDD VDD sg13_lv_pmos w=0.3u l=0.25u ng=1 m=1 ; Slave loop inverter, light load; PU long, off while Q is 0
 XMNL S SB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMPS4 SFP S VDD VDD sg13_lv_pmos w=0.15u l=0.25u ng=1 m=1 ; Slave feedback, weak, closed while SAE low
 XMPS5 SB SAE SFP VDD sg13_lv_pmos w=0.15u l=0.25u ng=1 m=1
