@@ -141,6 +141,8 @@ def test_access_counts_from_the_rising_edge(tmp_path, capsys):
     code, figures = run(tmp_path, capsys, "access", access_pins({}))
     assert code == 0
     assert float(figures["access_ns"]) == pytest.approx(2.0, abs=0.03)
+    # READY rose after edge 5, with TAP still 0
+    assert figures["calibration_clocks"] == "4" and figures["first_tap"] == "0"
 
 
 def test_access_wrong_word_fails(tmp_path, capsys):

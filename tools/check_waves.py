@@ -131,24 +131,30 @@ def read_errors(waves, vdd, ops, edges):
     return errors
 
 
-def check_macro(waves, vdd):
+def calibration(waves, vdd, edges):
+    """Tap chosen, and when FAIL stays low, the clocks taken and the first passing tap."""
     time = waves["time"]
     half = vdd / 2
+    release = edges[stim.RESET_CLOCKS - 1]
+    ready_rises = crossings(time, column(waves, "ready"), half, after=release)
+    if not ready_rises:
+        return {}
+    ready = ready_rises[0]
+    fail_high = any(value > half for at, value in zip(time, column(waves, "fail")) if at >= ready)
+    before_ready = [at for at in edges if release < at < ready]
+    figures = {"tap": word_at(waves, "tap", 3, time[-1], vdd)}
+    if not fail_high:
+        figures["calibration_clocks"] = len(before_ready)
+        figures["first_tap"] = word_at(waves, "tap", 3, before_ready[-1] - SAMPLE_BEFORE_EDGE_NS * 1e-9, vdd)
+    return figures
+
+
+def check_macro(waves, vdd):
     ops = stim.macro_ops()
     edges = clock_edges(waves, vdd, ops)
     figures = {"bit_errors": read_errors(waves, vdd, ops, edges)}
 
-    release = edges[stim.RESET_CLOCKS - 1]
-    ready_rises = crossings(time, column(waves, "ready"), half, after=release)
-    if not ready_rises:
-        return figures
-    ready = ready_rises[0]
-    fail_high = any(value > half for at, value in zip(time, column(waves, "fail")) if at >= ready)
-    before_ready = [at for at in edges if release < at < ready]
-    figures["tap"] = word_at(waves, "tap", 3, time[-1], vdd)
-    if not fail_high:
-        figures["calibration_clocks"] = len(before_ready)
-        figures["first_tap"] = word_at(waves, "tap", 3, before_ready[-1] - SAMPLE_BEFORE_EDGE_NS * 1e-9, vdd)
+    figures.update(calibration(waves, vdd, edges))
     return figures
 
 
@@ -176,7 +182,7 @@ def check_access(waves, vdd):
                 worst = delay if worst is None else max(worst, delay)
     if worst is None:
         raise WaveError("no Q pin changed in any read")
-    return {"access_ns": worst * 1e9}
+    return {"access_ns": worst * 1e9, **calibration(waves, vdd, edges)}
 
 
 def check_standby(waves, vdd):
