@@ -11,7 +11,7 @@ LEAF_NETLISTS := $(LEAF_CELLS:%=$(NETLIST)/%.spice)
 ARRAY := spice/alym_array.spice spice/alym_array_drawn.spice
 DECKS := benches/macro.sp benches/access.sp benches/energy.sp benches/standby.sp benches/leakage.sp
 
-.PHONY: all netlists check test clean plots
+.PHONY: all netlists check test clean plots mismatch
 
 # MAIN JOB
 all: netlists $(NETLIST)/alym_cal.spice $(DECKS)
@@ -48,6 +48,10 @@ check: netlists $(DECKS) test
 	signoff run signoff/alym.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# 20 mismatch samples of the access and macro benches at ss, 0.9 V, -40 C, outside CI
+mismatch: netlists $(DECKS)
+	signoff sim mismatch/alym_mismatch.toml access macro --corner ss --out build/mismatch
 
 clean:
 	rm -rf build
