@@ -153,4 +153,43 @@ Xcal CLK RST_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 Xcalpower RST_N F_CE F_FSEL F_TAP0 F_TAP1 F_TAP2 F_READY F_FAIL VDDF CE_CAL FSEL_CAL TAP0 TAP1 TAP2
 + READY FAIL CAL VDD VSS alym_calpower
 
+* GLOBAL WIRE LOADS
+* Estimated at 0.2 fF/um for an array about 55 um wide and 65 um tall: lines across the columns
+* 55 um, lines along the word-line drivers 65 um, the latch enables across 27 latches 80 um.
+XCsae SAE VSS cparasitic c=11f
+XCpchb PCHB VSS cparasitic c=11f
+XCwden WDEN VSS cparasitic c=11f
+XCrwlen RWLEN VSS cparasitic c=13f
+XCwwlen WWLEN VSS cparasitic c=13f
+XClopen LOPEN VSS cparasitic c=16f
+XClopenb LOPENB VSS cparasitic c=16f
+XCdone DONE VSS cparasitic c=4f
+XCce CE_L VSS cparasitic c=4f
+XCwe WE_L VSS cparasitic c=4f
+XCa0 A0_L VSS cparasitic c=4f
+XCa1 A1_L VSS cparasitic c=4f
+XCa2 A2_L VSS cparasitic c=4f
+XCa3 A3_L VSS cparasitic c=4f
+XCcal CAL_L VSS cparasitic c=4f
+XCfsel FSEL_L VSS cparasitic c=4f
+XCtap0 TAP0_L VSS cparasitic c=4f
+XCtap1 TAP1_L VSS cparasitic c=4f
+XCtap2 TAP2_L VSS cparasitic c=4f
+XCd0 D0_L VSS cparasitic c=2f
+XCd1 D1_L VSS cparasitic c=2f
+XCd2 D2_L VSS cparasitic c=2f
+XCd3 D3_L VSS cparasitic c=2f
+XCd4 D4_L VSS cparasitic c=2f
+XCd5 D5_L VSS cparasitic c=2f
+XCd6 D6_L VSS cparasitic c=2f
+XCd7 D7_L VSS cparasitic c=2f
+XCd8 D8_L VSS cparasitic c=2f
+XCd9 D9_L VSS cparasitic c=2f
+XCd10 D10_L VSS cparasitic c=2f
+XCd11 D11_L VSS cparasitic c=2f
+XCd12 D12_L VSS cparasitic c=2f
+XCd13 D13_L VSS cparasitic c=2f
+XCd14 D14_L VSS cparasitic c=2f
+XCd15 D15_L VSS cparasitic c=2f
+
 .ends alym
