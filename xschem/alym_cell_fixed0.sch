@@ -12,7 +12,7 @@ C {ipin.sym} 1060 -200 0 0 {name=p2 lab=RWL}
 C {iopin.sym} -80 -220 3 0 {name=p3 lab=WBL}
 C {iopin.sym} 920 -220 3 0 {name=p4 lab=WBLB}
 C {iopin.sym} 1220 -220 3 0 {name=p5 lab=RBL}
-C {iopin.sym} 1220 220 1 0 {name=p8 lab=RVSS}
+C {iopin.sym} 1220 420 1 0 {name=p8 lab=RVSS}
 C {iopin.sym} -200 300 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -200 340 0 0 {name=p7 lab=VSS}
 N -200 -300 -120 -300 {lab=WWL}
@@ -37,8 +37,8 @@ N 620 0 800 0 {lab=QB}
 N 800 0 920 0 {lab=QB}
 N 920 -70 920 0 {lab=QB}
 N 920 0 1100 0 {lab=QB}
-N 1100 0 1100 100 {lab=QB}
-N 1100 100 1180 100 {lab=QB}
+N 1100 0 1100 300 {lab=QB}
+N 1100 300 1180 300 {lab=QB}
 N 1220 -70 1220 0 {lab=N1}
 N 1220 0 1220 70 {lab=N1}
 C {lab_wire.sym} 80 0 0 0 {name=l20 lab=Q}
@@ -65,13 +65,20 @@ T {WA minimum: a wider WA leaks more per cell} 940 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MRA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -100 0 1 {name=l11 lab=VSS}
 T {RA minimum: about 11 uA at ss, -40 C} 1260 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MRD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1220 130 1220 220 {lab=RVSS}
-C {lab_pin.sym} 1220 100 0 1 {name=l13 lab=VSS}
-T {RD gate QB: reads 0} 1260 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MRX l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 100 0 0 {name=l40 lab=VDD}
+C {lab_pin.sym} 1220 100 0 1 {name=l41 lab=VSS}
+N 1220 130 1220 200 {lab=N2}
+N 1220 200 1220 270 {lab=N2}
+C {lab_wire.sym} 1220 200 0 0 {name=l42 lab=N2}
+T {RX 0.45 um in series, gate high: the fixed rows read about 1.2 to 1.3 times slower than a data cell, so the cell that calibration tests is slower than the slowest of the 256 under mismatch and one tap of margin is left for drift} 1260 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MRD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1220 330 1220 420 {lab=RVSS}
+C {lab_pin.sym} 1220 300 0 1 {name=l13 lab=VSS}
+T {RD gate QB: reads 0} 1260 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -100 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} 180 100 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 580 -100 0 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 580 100 0 0 {name=l33 lab=VSS}
 T {Gates tied: Q held at VSS and QB at VDD, so nothing can hang as a latch does.} 120 250 0 0 0.2 0.2 {}
-T {Same devices and sizes as alym_cell, so the bitlines see the same load.} 120 280 0 0 0.2 0.2 {}
+T {Latch and write devices as alym_cell, and RA as its read access, so the bitlines see a cell's load.} 120 280 0 0 0.2 0.2 {}
