@@ -185,15 +185,15 @@ def leakage_deck():
         wbl = " ".join(f"wbl{column}_{name}" for column in range(16))
         wblb = " ".join(f"wblb{column}_{name}" for column in range(16))
         rbl = " ".join(f"rbl{column}_{name}" for column in range(17))
-        rvss = " ".join(f"rvss{column}_{name}" for column in range(17))
+        rvss = f"rvss_{name} rrvss_{name}"
         lines += [f"V{name} vdd_{name} 0 {{vdd}}", f"Vwdrv_{name} vdd_wdrv_{name} 0 {{vdd}}",
                   f"Vpch_{name} vdd_pch_{name} 0 {{vdd}}",
                   f"X{name} " + " ".join(["0"] * 34) + f" {wbl} {wblb} {rbl} {rvss} vdd_{name} 0 alym_array"]
         for column in range(16):
             lines.append(f"Xwdrv{column}_{name} 0 0 wbl{column}_{name} wblb{column}_{name} vdd_wdrv_{name} 0 alym_wdrv")
         for column in range(17):
-            kind = "alym_precharge_replica" if column == 16 else "alym_precharge"
-            lines.append(f"Xpch{column}_{name} 0 rbl{column}_{name} rvss{column}_{name} vdd_pch_{name} 0 {kind}")
+            kind, foot = ("alym_precharge_replica", "rrvss") if column == 16 else ("alym_precharge", "rvss")
+            lines.append(f"Xpch{column}_{name} 0 rbl{column}_{name} {foot}_{name} vdd_pch_{name} 0 {kind}")
         for row in range(16):
             for column in range(16):
                 cell = f"x{name}.xr{row}c{column}"

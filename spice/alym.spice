@@ -85,26 +85,25 @@ Xarray RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
 + WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
 + WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 RRBL
-+ RVSS0 RVSS1 RVSS2 RVSS3 RVSS4 RVSS5 RVSS6 RVSS7 RVSS8 RVSS9 RVSS10 RVSS11 RVSS12 RVSS13 RVSS14 RVSS15 RRVSS
-+ VDD VSS alym_array
++ RVSS RRVSS VDD VSS alym_array
 
 * PRECHARGE AND READ-STACK FEET
-Xpch0 PCHB RBL0 RVSS0 VDD VSS alym_precharge
-Xpch1 PCHB RBL1 RVSS1 VDD VSS alym_precharge
-Xpch2 PCHB RBL2 RVSS2 VDD VSS alym_precharge
-Xpch3 PCHB RBL3 RVSS3 VDD VSS alym_precharge
-Xpch4 PCHB RBL4 RVSS4 VDD VSS alym_precharge
-Xpch5 PCHB RBL5 RVSS5 VDD VSS alym_precharge
-Xpch6 PCHB RBL6 RVSS6 VDD VSS alym_precharge
-Xpch7 PCHB RBL7 RVSS7 VDD VSS alym_precharge
-Xpch8 PCHB RBL8 RVSS8 VDD VSS alym_precharge
-Xpch9 PCHB RBL9 RVSS9 VDD VSS alym_precharge
-Xpch10 PCHB RBL10 RVSS10 VDD VSS alym_precharge
-Xpch11 PCHB RBL11 RVSS11 VDD VSS alym_precharge
-Xpch12 PCHB RBL12 RVSS12 VDD VSS alym_precharge
-Xpch13 PCHB RBL13 RVSS13 VDD VSS alym_precharge
-Xpch14 PCHB RBL14 RVSS14 VDD VSS alym_precharge
-Xpch15 PCHB RBL15 RVSS15 VDD VSS alym_precharge
+Xpch0 PCHB RBL0 RVSS VDD VSS alym_precharge
+Xpch1 PCHB RBL1 RVSS VDD VSS alym_precharge
+Xpch2 PCHB RBL2 RVSS VDD VSS alym_precharge
+Xpch3 PCHB RBL3 RVSS VDD VSS alym_precharge
+Xpch4 PCHB RBL4 RVSS VDD VSS alym_precharge
+Xpch5 PCHB RBL5 RVSS VDD VSS alym_precharge
+Xpch6 PCHB RBL6 RVSS VDD VSS alym_precharge
+Xpch7 PCHB RBL7 RVSS VDD VSS alym_precharge
+Xpch8 PCHB RBL8 RVSS VDD VSS alym_precharge
+Xpch9 PCHB RBL9 RVSS VDD VSS alym_precharge
+Xpch10 PCHB RBL10 RVSS VDD VSS alym_precharge
+Xpch11 PCHB RBL11 RVSS VDD VSS alym_precharge
+Xpch12 PCHB RBL12 RVSS VDD VSS alym_precharge
+Xpch13 PCHB RBL13 RVSS VDD VSS alym_precharge
+Xpch14 PCHB RBL14 RVSS VDD VSS alym_precharge
+Xpch15 PCHB RBL15 RVSS VDD VSS alym_precharge
 Xpchr PCHB RRBL RRVSS VDD VSS alym_precharge_replica
 
 * WRITE DRIVERS

@@ -16,8 +16,9 @@ def ports():
     names += [f"WWL{row}" for row in range(ROWS)]
     for bus in ("WBL", "WBLB", "RBL"):
         names += [f"{bus}{column}" for column in range(COLUMNS)]
-    names += ["RRBL"] + [f"RVSS{column}" for column in range(COLUMNS)]
-    return names + ["RRVSS", "VDD", "VSS"]
+    # One RVSS for the data columns: ngspice turns the 101st node of an instance inside a
+    # subcircuit into a parameter, so the array keeps its ports under 100.
+    return names + ["RRBL", "RVSS", "RRVSS", "VDD", "VSS"]
 
 
 def cells():
@@ -30,7 +31,7 @@ def cells():
                 bit = FIXED_WORDS[row] >> column & 1
                 kind = "alym_cell_fixed1" if bit else "alym_cell_fixed0"
             yield (f"Xr{row}c{column} {write_line} RWL{row} WBL{column} WBLB{column} RBL{column} "
-                   f"RVSS{column} VDD VSS {kind}")
+                   f"RVSS VDD VSS {kind}")
         # replica write bitlines at the levels of its tied nodes, so a write word line draws nothing
         yield f"Xr{row}c{COLUMNS} {write_line} RWL{row} VSS VDD RRBL RRVSS VDD VSS alym_cell_replica"
 
@@ -40,6 +41,8 @@ def loads():
         if net in ("VDD", "VSS"):
             continue
         value = WORDLINE_LOAD if "WL" in net else BITLINE_LOAD
+        if net == "RVSS":
+            value = f"{COLUMNS * 13}f"
         yield f"XC{net} {net} VSS cparasitic C={value}"
 
 
