@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was read by reviewers who had no part in it, and later by a second reading of the plan and the
-specification. Each finding below is a failing case that was worked by hand. The table keeps what we
-changed and where the case is exercised in this project. A case marked *open* is not covered by any run
-yet and stands in ``signoff/pending``.
+specification. Findings 1 to 12 are failing cases worked by hand. Findings 13 to 15 and 22 to 23 come from
+a review of the first cut, which reran its benches. The changed plan for the read path, standby and the
+fixed cells then went to another reviewer, who worked findings 16 to 21 with short decks of stand-in
+blocks (the new timer was not built yet) and by hand. The table keeps what we changed and where the case
+is exercised in this project. A case marked *open* is not covered by any run yet and stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +98,77 @@ yet and stands in ``signoff/pending``.
        These are not limits yet: none was run at its edge.
      - *open*: the transistor deck at those limits and the model's checks are not built yet
        (``timing_limits`` in ``signoff/pending``)
+   * - 13
+     - A fixed cell's latch, never written, started with both nodes equal and hung at 0.42 V, drawing about
+       7.7 uA at ff.
+     - breaks standby_current by chance
+     - The fixed and replica cells tie each inverter's gates to a rail, so every node is held and none can
+       hang.
+     - leakage bench at ff (array alone, every cell node started at its idle level or at 0 V); standby
+       bench at ff
+   * - 14
+     - The write margin was taken in one polarity, and mismatch makes the two sides of a cell differ.
+     - margin unmeasured
+     - The write bench flips Q from 1 to 0 through WBL, then from 0 to 1 through WBLB, on one instance, and
+       prints the smaller.
+     - write bench, 50 samples at each corner; array write bench on the extracted array
+   * - 15
+     - Standby at ff measured the power-up data state, before the gated supply settled. Every cell holding 0
+       leaked from the write bitlines held at VDD and from its precharged read bitline.
+     - breaks standby_current
+     - Write bitlines float while idle; each column's read stacks stand on a foot line that is pulled down
+       only in a read; 25 input latches lose the unused calibration mux. The bench writes all 0s and all 1s
+       and waits 4 us at each clock level before it averages.
+     - standby bench at ff (worst of four states, read-back of every row); leakage bench at ff
+   * - 16
+     - Second review: with the plan's pulse of about 3 FO4 into 16 sense stages, SAE peaked at 0.51 to 0.76 V
+       and a read of 0 after a 1 kept Q at 1 at five corners (stand-in decks of the timer's path).
+     - breaks function
+     - The pulse is ended from SAE itself or the driver is tapered, and its width is judged at the far sense
+       stage at fs, 0.9 V, 125 C.
+     - macro bench at every corner (reads of 0 after 1); *open* until the read path lands
+   * - 17
+     - Second review: the data was ready 4.4 to 5.8 FO4 after tap 0, and tap 0 to SAE took 6.3 to 8.1 FO4, so
+       tap 0 passed at every corner even with the plan's faster replica.
+     - breaks calibration_range
+     - Tap 0 to SAE in about 3 FO4, a tap of 1.5 to 2 FO4, and fixed rows that read slower than data cells
+       (row 18), which moves the first passing tap later at every corner.
+     - calibration_range row, macro bench at every corner; *open* until the read path lands
+   * - 18
+     - Second review: calibration tests one cell reading 0 per column, while the slowest of 16 data cells
+       sets the need; at ss, -40 C that gap reached 0.57 ns at 99.9%, and 3 to 22% of chips would read a cell
+       wrong with one tap of 0.2 to 0.28 ns.
+     - breaks function on a share of chips
+     - A third device (0.45 um, gate high) in the fixed rows' read stacks, so they read 1.20 to 1.29 times
+       slower than a data cell at the five corners (DC stack currents) and the tested cell is slower than the
+       slowest data cell.
+     - ``make mismatch`` (20 samples of the access and macro benches at ss, -40 C); *not run yet*
+   * - 19
+     - Second review: the plan's read budget at ss, -40 C was optimistic (replica detected 0.59 ns after RWL,
+       not 0.25 ns; data at the sense master 1.67 ns, not 0.85 ns; the detector trips at 0.58 to 0.64 VDD).
+     - degrades margin
+     - The budget is rebuilt from simulated block delays, and no high trip is claimed from a static stage.
+     - access bench split at ss, -40 C
+   * - 20
+     - Second review: floating write bitlines with the plan's numbers still left standby at about 3.2 uA, and
+       the four-finger replica added 0.12 uA.
+     - breaks standby_current
+     - The read-stack foot of row 15, and a leakage table per block to choose further levers.
+     - leakage bench at ff; standby bench at ff
+   * - 21
+     - Second review: the top level had no wire load on any global line (SAE, PCHB, RWLEN, WWLEN, WDEN, the
+       latch enables, the latched inputs).
+     - degrades margin, misses the estimated-load rule
+     - ``cparasitic`` loads at 0.2 fF/um on each, from the array's size.
+     - every macro-level bench
+   * - 22
+     - The leaf schematics were typed out by a script that was not kept, as labels without wires.
+     - traceability
+     - The cells are drawn by hand with wires; the other blocks are device lists in ``xschem/devices``,
+       and ``xschem/gen_schematics.py`` draws each schematic from its list and says so in it.
+     - ``tests/test_schematics_fresh.py``
+   * - 23
+     - One crossing beyond the sign-off corners stopped the macro bench with "timestep too small".
+     - row unjudged
+     - See "Corner crossings".
+     - truncated macro decks at the 20 crossings of process, supply and temperature

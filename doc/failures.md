@@ -1,7 +1,8 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix that went in.
-Block-level figures come from scratch decks at the corner named; macro figures name their bench.
+Each entry is a failure met while building the macro, with its cause and the fix that went in.
+Block-level figures come from scratch decks or the leakage bench at the corner named; macro figures name
+their bench.
 
 ## Cell and bitline periphery
 
@@ -17,6 +18,18 @@ Block-level figures come from scratch decks at the corner named; macro figures n
   rose with both write bitlines high. The bench now starts the WBL ramp with the word line, so such a
   cell counts as flipping at VDD. It follows that a write word line must never rise unless the write
   drivers hold the bitlines, which alym_ctrl ensures by raising WDEN first.
+
+- **Fixed cells held a latch that was never written.** From a symmetric start (both nodes at 0 V with the
+  supply up) the latch of a fixed row or replica cell sat at 0.42 V on both nodes and drew about 7.7 uA at
+  ff. The supply ramp of the macro benches tipped it by chance. The fixed and replica cells now tie the
+  gates of each inverter to a rail, so each node is held by one on device and nothing can hang.
+- **Calibration tested a cell no slower than the data.** Rows A and B have one cell reading 0 in each
+  column, while all 256 data cells must read. At ss, 0.9 V, -40 C a data cell's read has a sigma of about
+  0.18 ns on 1.67 ns (second design review, 60 mismatch samples of the read stack), and the gap between
+  the slowest data cell and the slowest cell that calibration sees reached 0.57 ns at 99.9%, more than one
+  tap. The fixed rows' read stacks now hold a third device (0.45 um, gate high) between RA and RD, so they
+  read 1.20 to 1.29 times slower than a data cell (DC stack currents, five corners), and the bitline sees
+  the same RA drain as from a data cell.
 
 ## Timing and control
 
@@ -51,6 +64,13 @@ Block-level figures come from scratch decks at the corner named; macro figures n
 - **An operating point left the latches metastable.** A .nodeset start drew 43 uA through the output
   inverters. Latch states are now set by a transient with .ic.
 
+- **No read happened at any corner or crossing.** With a foot line per column the array had 102 ports.
+  ngspice turned the 101st node of the array instance inside ``alym`` into a parameter reference, so the
+  cells' VDD became a node named ``{vdd}`` that nothing drove (seen with ``listing e`` in a truncated
+  macro deck at ff, 0.9 V, -40 C: every cell node at 0 V, no bitline discharge, FAIL at tap 7). The
+  standalone array and the leakage bench, at the top level of their decks, were not affected. The data
+  columns now share one foot line, and the array has 87 ports.
+
 ## Benches and build
 
 - **The DC operating point of the whole macro failed.** Gmin and source stepping both failed after about
@@ -62,15 +82,21 @@ Block-level figures come from scratch decks at the corner named; macro figures n
 
 ## Standby
 
-- **Standby current is 3.29 uA at ff against 3 uA.** Scratch copies of the sign-off run's standby deck at ff,
-  each with a 0 V source in one supply branch (2026-12-24), split it as follows with the clock stopped
-  high (stopped low in brackets): current out of the array's VSS, which holds the cells' own leakage and
-  the bitlines' leakage into the cells, 1.73 uA (1.73 uA), against the plan's 0.9 uA; the rest of the
-  macro, by subtraction from the total, 1.56 uA (1.50 uA), against 0.85 uA for the periphery and the gated logic together. The cells
-  leak about 5.6 to 7 nA each, twice the plan's 2.9 nA. Not fixed yet: it stays in `signoff/pending`.
-- **The standby bench reads the gated logic before its supply has settled.** In the same runs VDDF was
-  still at 0.95 V (clock low window) and 0.90 V (clock high window) after the header had turned off, and
-  0.52 to 0.61 uA still flowed out of the logic's VSS. That charge comes from the 1.94 pF capacitor on
-  VDDF, not from VDD, so the printed figure counts the header's off current at that VDDF, not at the
-  lower VDDF of a long standby. The windows of 75 ns each are too short for a supply that decays at about
-  0.4 V/us. Not fixed yet: it stays in `signoff/pending` as standby_settling.
+- **Standby current was 3.29 uA at ff against 3 uA, and the bench saw the better data state.** The array
+  held what it powered up with, and the windows of 75 ns started before the gated logic's supply VDDF had
+  settled. The bench now writes all 0s, stops the clock low and then high for 4 us each, writes all 1s and
+  stops it again, and averages the last 1 us of each stretch; it prints the largest of the four and reads
+  every row back. In its first run (write bitlines already floating, before the feet below) VDDF moved by
+  0.04 to 2.6 mV across each window, and the worst figure was 3.30 uA with all 0s and the clock high.
+- **Write bitlines held at VDD leaked into every cell node at 0.** Each 0.15 um write access device leaks
+  about 2 nA at ff with full VDD across it. The write drivers now release both bitlines while WEN is low,
+  through a series pull-up whose enable device is 1.2/0.25 um, so an idle bitline floats at the level its
+  own leakage sets. The leakage bench gives 0.16 to 0.17 uA for the 16 drivers and their columns' write
+  side, against 0.19 to 0.33 uA with a single 0.9 um pull-up of minimum length.
+- **Read stacks of cells holding 0 leaked from the precharged read bitlines.** With all 0s stored, the
+  17 read bitlines drew 0.77 uA at ff (leakage bench), 0.20 uA of it through the four-finger replica. The
+  RD sources of every column now sit on a foot line that an NMOS in ``alym_precharge`` (1.2 um per data
+  column, 4.8 um for the replica) pulls to VSS only while PCHB is high, that is during a read. In standby
+  the foot line rises until the stacks cut off, and the read bitlines draw 0.05 uA.
+- **The input latches' calibration mux leaked in 25 latches that never use it.** Those latches are now
+  ``alym_inlatch_plain``, an inverter in place of the AOI22, which saved about 0.1 uA at ff.
