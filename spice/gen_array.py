@@ -6,8 +6,8 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 FIXED_WORDS = {16: 0x5555, 17: 0xAAAA}
-BITLINE_LOAD = "13f"
-WORDLINE_LOAD = "10f"
+# wire loads as extracted from the drawn array (81.6 x 55.3 um)
+LOADS = {"RWL": "22f", "WWL": "25f", "WBL": "13f", "WBLB": "13f", "RBL": "13f", "RRBL": "20f", "RRVSS": "13f"}
 HERE = Path(__file__).resolve().parent
 
 
@@ -40,9 +40,8 @@ def loads():
     for net in ports():
         if net in ("VDD", "VSS"):
             continue
-        value = WORDLINE_LOAD if "WL" in net else BITLINE_LOAD
-        if net == "RVSS":
-            value = f"{COLUMNS * 13}f"
+        kind = net.rstrip("0123456789")
+        value = f"{COLUMNS * 13}f" if net == "RVSS" else LOADS[kind]
         yield f"XC{net} {net} VSS cparasitic C={value}"
 
 
