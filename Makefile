@@ -44,7 +44,9 @@ $(DECKS) &: benches/gen_benches.py tools/alym_stimulus.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists $(DECKS) test
+check: netlists $(DECKS) layout test
+	python3 tools/check_rules.py build/layout/alym_array.gds
+	signoff run signoff/alym_array.toml
 	signoff run signoff/alym.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -57,6 +59,7 @@ clean:
 	rm -rf build
 
 -include syn/alym_cal.mk
+include layout/layout.mk
 
 # DATASHEET PLOTS
 plots: all
