@@ -13,7 +13,7 @@ Xdut rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 r
 + rwl17 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wbl0
 + wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblb0 wblb1 wblb2
 + wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15 rbl0 rbl1 rbl2
-+ rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rrbl vdd vss alym_array
++ rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rrbl rvss rrvss vdd vss alym_array
 
 * WRITE WORD LINE AND BITLINES OF THE CELL UNDER TEST
 * A ramped bitline is pulled down by its buffer's output NMOS, whose ground pin carries
@@ -109,6 +109,11 @@ Xhigh_rbl13 rbl13 vdd vss sg13g2_tiehi
 Xhigh_rbl14 rbl14 vdd vss sg13g2_tiehi
 Xhigh_rbl15 rbl15 vdd vss sg13g2_tiehi
 Xhigh_rrbl rrbl vdd vss sg13g2_tiehi
+
+* READ STACK SOURCES
+* RVSS and RRVSS are held low through a tie cell's NMOS, a device like the read foot, not a short.
+Xlow_rvss rvss vdd vss sg13g2_tielo
+Xlow_rrvss rrvss vdd vss sg13g2_tielo
 
 * MEASUREMENT
 * Q is written to 1 by 15 ns, then WBL ramps from 23 ns and WBLB from 130 ns. A cell that

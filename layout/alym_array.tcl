@@ -5,8 +5,8 @@ snap internal
 set output build/layout/alym_array.gds
 
 # geometry in um, each cell with its VSS rail at y = 0
-set cell_width 4.37
-set replica_width 8.05
+set cell_width 5.43
+set replica_width 8.56
 set cell_height 2.97
 set tie_height 0.6
 set rows 18
@@ -64,12 +64,19 @@ proc draw_cell {name kind} {
         rect nsc $x 2.72 [expr {$x + 0.16}] 2.88
     }
     diffusion ndiff ndc 1.06 0.105 1.545 {0.175 0.745 1.315}
+    diffusion ndiff ndc 1.06 1.945 3.385 {2.015 2.585 3.155}
+
+    # read stack on its own diffusion, its source on RVSS
     if {$kind eq "replica"} {
-        set cuts {2.015 2.585}
-        for {set k 0} {$k <= 8} {incr k} { lappend cuts [expr {3.155 + 0.57 * $k}] }
-        diffusion ndiff ndc 1.06 1.945 7.945 $cuts
+        set cuts {}
+        for {set k 0} {$k <= 8} {incr k} { lappend cuts [expr {3.665 + 0.57 * $k}] }
+        diffusion ndiff ndc 1.06 3.595 8.455 $cuts
     } else {
-        diffusion ndiff ndc 1.06 1.945 4.265 {2.015 2.585 3.155 4.035}
+        diffusion ndiff ndc 1.06 3.595 5.325 {3.665 5.095}
+    }
+    if {[string match fixed* $kind]} {
+        # RX, 0.45 wide, with 0.23 beyond its gate and 0.07 clear of the RD and RA gates
+        rect ndiff 4.165 0.835 4.755 1.285
     }
 
     # latch gates: PU1 and PD1 on one poly, PU2 and PD2 on the other
@@ -97,26 +104,33 @@ proc draw_cell {name kind} {
     poly_contact 2.525 0.47
 
     # read stack: RD gate up to a pad on QB, RA gate down to the read word-line pad
-    rect poly 3.37 1.68 3.67 1.98
-    poly_contact 3.52 1.83
+    rect poly 3.795 1.68 4.095 1.98
+    poly_contact 3.945 1.83
     if {$kind eq "replica"} {
         foreach k {0 3 4 7} {
-            set x [expr {3.455 + 0.57 * $k}]
+            set x [expr {3.965 + 0.57 * $k}]
             rect poly $x 0.805 [expr {$x + 0.13}] 1.895
         }
-        rect poly 3.455 1.765 7.575 1.895
+        rect poly 3.965 1.765 8.085 1.895
         foreach k {1 2 5 6} {
-            set x [expr {3.455 + 0.57 * $k}]
+            set x [expr {3.965 + 0.57 * $k}]
             rect poly $x 0.405 [expr {$x + 0.13}] 1.315
         }
-        rect poly 4.025 0.405 7.005 0.535
-        rect poly 4.725 0.32 5.1 0.62
-        poly_contact 4.95 0.47
+        rect poly 4.535 0.405 7.515 0.535
+        rect poly 5.235 0.32 5.61 0.62
+        poly_contact 5.46 0.47
     } else {
-        rect poly 3.455 0.805 3.585 1.68
-        rect poly 3.765 0.47 3.895 1.315
-        rect poly 3.5 0.32 3.8 0.62
-        poly_contact 3.65 0.47
+        rect poly 3.965 0.805 4.095 1.68
+        rect poly 4.825 0.32 4.955 1.315
+        rect poly 4.825 0.32 5.19 0.62
+        poly_contact 5.04 0.47
+    }
+    if {[string match fixed* $kind]} {
+        # RX gate up to VDD
+        rect poly 4.395 0.655 4.525 2.2
+        rect poly 4.31 2.2 4.61 2.5
+        poly_contact 4.46 2.35
+        rect metal1 4.33 2.22 4.59 $height
     }
 
     # supply rails and supply taps
@@ -134,19 +148,19 @@ proc draw_cell {name kind} {
     switch $kind {
         data {
             rect metal1 0.175 1.4 2.08 1.56
-            rect metal1 1.195 1.75 3.65 1.91
+            rect metal1 1.195 1.75 4.075 1.91
         }
         fixed1 {
             # PU2 and PD2 gates to VDD
             rect metal1 0.175 1.4 0.905 1.56
-            rect metal1 2.585 1.75 3.65 1.91
+            rect metal1 2.585 1.75 4.075 1.91
             rect metal1 1.665 1.4 2.08 1.56
             rect metal1 1.665 1.4 1.825 $height
         }
         default {
             # PU2 and PD2 gates to VSS, PU1 and PD1 gates to VDD
             rect metal1 0.175 1.4 0.905 1.56
-            rect metal1 2.585 1.75 3.65 1.91
+            rect metal1 2.585 1.75 4.075 1.91
             rect metal1 1.665 1.4 2.08 1.56
             rect metal1 1.665 0 1.825 1.56
             rect metal1 1.195 1.75 1.825 1.91
@@ -165,29 +179,38 @@ proc draw_cell {name kind} {
     via via2 2.525 0.47
     if {$kind eq "replica"} {
         # N1 strap over the read fingers
-        foreach x {3.725 4.865 6.005 7.145} {
+        foreach x {4.235 5.375 6.515 7.655} {
             rect metal1 $x 0.93 [expr {$x + 0.16}] 1.56
         }
-        rect metal1 3.725 1.4 7.305 1.56
-        rect metal1 5.435 0 5.595 1.19
-        rect metal1 7.715 0 7.875 1.19
-        foreach x {4.375 6.655} {
+        rect metal1 4.235 1.4 7.815 1.56
+        foreach x {4.885 7.165} {
             rect metal1 [expr {$x - 0.16}] 0.915 [expr {$x + 0.16}] 1.205
             via via1 $x 1.06
         }
         # both read drains on one RRBL
-        rect metal2 4.275 2.3 6.755 2.5
-        rect metal1 4.79 0.325 5.11 0.615
-        via via1 4.95 0.47
-        rect metal2 4.85 0.325 5.05 1.245
-        via via2 4.95 1.1
+        rect metal2 4.785 2.3 7.265 2.5
+        # all three read sources on one RRVSS
+        foreach x {3.745 6.025 8.305} {
+            rect metal1 [expr {$x - 0.11}] 0.915 [expr {$x + 0.21}] 1.205
+            via via1 $x 1.06
+            rect metal2 [expr {$x - 0.1}] 0.91 [expr {$x + 0.1}] 1.9
+            via via2 $x 1.7
+        }
+        rect metal3 3.595 1.6 8.455 1.8
+        rect metal1 5.3 0.325 5.62 0.615
+        via via1 5.46 0.47
+        rect metal2 5.36 0.325 5.56 1.245
+        via via2 5.46 1.1
     } else {
-        rect metal1 4.005 0.915 4.325 1.205
-        via via1 4.115 1.06
-        rect metal1 3.54 0.325 3.86 0.615
-        via via1 3.65 0.47
-        rect metal2 3.55 0.325 3.75 1.245
-        via via2 3.65 1.1
+        rect metal1 3.635 0.915 3.955 1.205
+        via via1 3.745 1.06
+        rect metal1 5.065 0.915 5.385 1.205
+        via via1 5.175 1.06
+        # kept under 1 um long, clear of M1.e beside the VSS rail
+        rect metal1 4.19 0.325 5.12 0.615
+        via via1 4.3 0.47
+        rect metal2 4.2 0.325 4.4 1.245
+        via via2 4.3 1.1
     }
 }
 
@@ -300,9 +323,9 @@ proc draw_array {} {
     for {set column 0} {$column <= $columns} {incr column} {
         set x [column_origin $column]
         if {$column < $columns} {
-            set lines [list WBL$column 1.375 WBLB$column 2.115 RBL$column 4.115]
+            set lines [list WBL$column 1.375 WBLB$column 2.115 [expr {$column ? "" : "RVSS"}] 3.745 RBL$column 5.175]
         } else {
-            set lines [list "" 1.375 "" 2.115 RRBL 4.375 "" 6.655]
+            set lines [list "" 1.375 "" 2.115 RRVSS 3.745 RRBL 4.885 "" 7.165]
         }
         foreach {name offset} $lines {
             set center [expr {$x + $offset}]
@@ -313,6 +336,11 @@ proc draw_array {} {
             }
         }
     }
+
+    # read-stack sources of the data columns joined along the bottom edge, by their feet
+    set y 0.3
+    rect metal3 [expr {[column_origin 0] + 3.595}] [expr {$y - 0.1}] [expr {[column_origin [expr {$columns - 1}]] + 3.895}] [expr {$y + 0.1}]
+    for {set column 0} {$column < $columns} {incr column} { via via2 [expr {[column_origin $column] + 3.745}] $y }
 
     # replica write bitlines held at the levels of its tied nodes
     set x [column_origin $columns]
