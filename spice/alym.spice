@@ -153,11 +153,11 @@ Xcalpower RST_N F_CE F_FSEL F_TAP0 F_TAP1 F_TAP2 F_READY F_FAIL VDDF CE_CAL FSEL
 + READY FAIL CAL VDD VSS alym_calpower
 
 * GLOBAL WIRE LOADS
-* Estimated at 0.2 fF/um beside the drawn array of 81.6 x 55.3 um: lines across the columns 82 um,
+* Estimated at 0.2 fF/um beside the drawn array of 99.0 x 55.3 um: lines across the columns 100 um,
 * lines along the word-line drivers 55 um, the latch enables across 27 latches 80 um.
-XCsae SAE VSS cparasitic c=16f
-XCpchb PCHB VSS cparasitic c=16f
-XCwden WDEN VSS cparasitic c=16f
+XCsae SAE VSS cparasitic c=20f
+XCpchb PCHB VSS cparasitic c=20f
+XCwden WDEN VSS cparasitic c=20f
 XCrwlen RWLEN VSS cparasitic c=11f
 XCwwlen WWLEN VSS cparasitic c=11f
 XClopen LOPEN VSS cparasitic c=16f

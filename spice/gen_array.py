@@ -6,8 +6,9 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 FIXED_WORDS = {16: 0x5555, 17: 0xAAAA}
-# wire loads as extracted from the drawn array (81.6 x 55.3 um)
-LOADS = {"RWL": "22f", "WWL": "25f", "WBL": "13f", "WBLB": "13f", "RBL": "13f", "RRBL": "20f", "RRVSS": "13f"}
+# wire loads as extracted from the drawn array (99.0 x 55.3 um), largest of each kind
+LOADS = {"RWL": "26f", "WWL": "30f", "WBL": "12f", "WBLB": "13f", "RBL": "9f", "RRBL": "23f", "RVSS": "169f",
+         "RRVSS": "32f"}
 HERE = Path(__file__).resolve().parent
 
 
@@ -41,8 +42,7 @@ def loads():
         if net in ("VDD", "VSS"):
             continue
         kind = net.rstrip("0123456789")
-        value = f"{COLUMNS * 13}f" if net == "RVSS" else LOADS[kind]
-        yield f"XC{net} {net} VSS cparasitic C={value}"
+        yield f"XC{net} {net} VSS cparasitic C={LOADS[kind]}"
 
 
 def netlist(with_loads):

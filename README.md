@@ -92,15 +92,17 @@ its limits (see `signoff/pending`).
 
 ## Building and testing
 
-The flow needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Yosys with read_slang,
-Python 3 with pytest and matplotlib (plots only), and the sign-off command `signoff`, which the project needs as
-a tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
+The flow needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Magic, Yosys with
+read_slang, Python 3 with pytest, the klayout module and matplotlib (plots only), and the sign-off command
+`signoff`, which the project needs as a tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists every leaf schematic and the calibration logic, then runs the macro bench at tt and prints its figures |
-| `make check` | the project's tests, then `signoff run signoff/alym.toml`, then prints `signoff/pending` (this is what CI runs) |
+| `make layout` | draws the array in Magic and writes `build/layout/alym_array.gds` |
+| `make check` | the project's tests, the latch-up and wide-metal rules on the drawn array, `signoff run` on `signoff/alym_array.toml` and on `signoff/alym.toml`, then prints `signoff/pending` (this is what CI runs) |
+| `make mismatch` | 20 fixed-seed mismatch samples of the access and macro benches at ss, 0.9 V, -40 C, outside CI |
 | `make plots` | the macro bench at tt, then the datasheet's read and write plots in `doc/` |
 
 `.ci/run` installs what it uses and calls `make check`.
@@ -109,15 +111,19 @@ is on the pending list.
 
 | Path | Content |
 |---|---|
-| `xschem/` | one schematic per leaf block, with the reason for each size beside the device |
+| `xschem/alym_cell*.sch` | the data, fixed and replica cells, drawn by hand with wires |
+| `xschem/devices/` | the other leaf blocks as device lists, one subcircuit each, with the reason for each size beside the device |
+| `xschem/*.sch` | schematics of those blocks, drawn from the device lists by `xschem/gen_schematics.py` (each says so) |
 | `spice/alym.spice` | the top level, written by hand |
-| `spice/alym_array.spice` | the 18 x 17 array with wire loads, written by `spice/gen_array.py` |
+| `spice/alym_array.spice`, `spice/alym_array_drawn.spice` | the 18 x 17 array with and without its wire loads, written by `spice/gen_array.py` |
+| `layout/alym_array.tcl` | the drawn array in Magic Tcl; `make layout` writes `build/layout/alym_array.gds` |
 | `rtl/alym_cal.sv` | the calibration state machine |
 | `syn/` | Yosys script and make rules that map it to the kit's cells; `tools/verilog_to_spice.py` turns the result into SPICE |
-| `benches/` | sign-off decks; `macro`, `access`, `energy` and `standby` are written by `benches/gen_benches.py` |
-| `tools/` | the waveform checks, the butterfly measurement and the plot script |
-| `doc/` | design review, design failures, CPU times and plots |
+| `benches/` | sign-off decks; `macro`, `access`, `energy`, `standby` and `leakage` are written by `benches/gen_benches.py` |
+| `signoff/` | the macro's configuration (kind models), the drawn array's (kind analog), their locked limits and the pending list |
+| `mismatch/` | the configuration of `make mismatch`, 20 samples of the access and macro benches at ss, -40 C |
+| `tools/` | the waveform checks, the butterfly measurement, the latch-up and wide-metal rule measurement and the plot script |
+| `doc/` | design review, design failures, leakage, corner crossings, CPU times and plots |
 
-The leaf schematics were typed out from device lists by short placement scripts during the first cut. Those
-scripts are not kept, and the schematics are edited in xschem from here on. Their drawings are plain rows of
-devices with net labels, not yet tidied.
+The device lists were converted once from the first cut's schematics, which a placement script (not kept)
+had typed out, and are edited by hand since.
