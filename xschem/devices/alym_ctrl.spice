@@ -1,4 +1,5 @@
 .subckt alym_ctrl CLK:I RST_N:I CE:I WE:I DONE:I PCHB:O RWLEN:O WWLEN:O WDEN:O LOPEN:O LOPENB:O VDD:B VSS:B
+* CLOCK PULSE
 XMPCD1 CD1 CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; pulse delay, min
 XMNCD1 CD1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; pulse delay, min
 XMPLCD1 VDD CD1 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1 ; gate load: pulse twice the latch set time
@@ -19,6 +20,7 @@ XMPCD5 CLKDB CD4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; pulse delay, min
 XMNCD5 CLKDB CD4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; pulse delay, min
 XMPLCD5 VDD CLKDB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1 ; gate load: pulse twice the latch set time
 XMNLCD5 VSS CLKDB VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1 ; gate load: pulse twice the latch set time
+* ACCESS SET GATES
 XMPWEB WEB WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; min
 XMNWEB WEB WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; min
 XMPSETRa SETRB CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; NAND4: CLK on top, stack 4x
@@ -37,6 +39,7 @@ XMNSETWa SETWB CLK SETW_n0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; NAND4: CLK
 XMNSETWb SETW_n0 CLKDB SETW_n1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; NAND4: CLK on top, stack 4x
 XMNSETWc SETW_n1 CE SETW_n2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; NAND4: CLK on top, stack 4x
 XMNSETWd SETW_n2 WE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; NAND4: CLK on top, stack 4x
+* DONE EDGE
 XMPDD1 DD1 DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; DONE edge delay, min
 XMNDD1 DD1 DONE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; DONE edge delay, min
 XMPLDD1 VDD DD1 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1 ; gate load: pulse twice the latch reset time
@@ -59,12 +62,13 @@ XMPLDD5 VDD DONEDB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1 ; gate load: pul
 XMNLDD5 VSS DONEDB VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1 ; gate load: pulse twice the latch reset time
 XMPDONEPa DONEPB DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; low pulse on the DONE rise
 XMPDONEPb DONEPB DONEDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; low pulse on the DONE rise
-XMNDONEPa DONEPB DONE DONEP_n0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; low pulse on the DONE rise
-XMNDONEPb DONEP_n0 DONEDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; low pulse on the DONE rise
+XMNDONEPa DONEPB DONE DONEP_n0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; low pulse on the DONE rise
+XMNDONEPb DONEP_n0 DONEDB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; low pulse on the DONE rise
 XMPRRESa RRES DONEPB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; reset = DONE edge or RST_N low
 XMPRRESb RRES RST_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; reset = DONE edge or RST_N low
 XMNRRESa RRES DONEPB RRES_n0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; reset = DONE edge or RST_N low
 XMNRRESb RRES_n0 RST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; reset = DONE edge or RST_N low
+* READ LATCH
 XMNRBUSYa RBUSY SETRB RBUSY_n VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; AOI21 set-reset latch, reset wins
 XMNRBUSYb RBUSY_n RBUSYB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; AOI21 set-reset latch, reset wins
 XMNRBUSYc RBUSY RRES VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; AOI21 set-reset latch, reset wins
@@ -73,18 +77,18 @@ XMPRBUSYa RBUSY SETRB RBUSY_p VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; AOI21 set
 XMPRBUSYb RBUSY RBUSYB RBUSY_p VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; AOI21 set-reset latch, reset wins
 XMPRFB RBUSYB RBUSY VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; latch feedback, min
 XMNRFB RBUSYB RBUSY VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; latch feedback, min
+* PRECHARGE AND WORD-LINE ENABLE
 XMNPCHNa PCHN RBUSY VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 ; NOR2: PD 0.8 for a fast PCHB rise
 XMNPCHNb PCHN RWLEN VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 ; NOR2: PD 0.8 for a fast PCHB rise
 XMPPCHNa PCHN_p0 RBUSY VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; NOR2: PD 0.8 for a fast PCHB rise
 XMPPCHNb PCHN RWLEN PCHN_p0 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; NOR2: PD 0.8 for a fast PCHB rise
 XMPPCHB PCHB PCHN VDD VDD sg13_lv_pmos w=6u l=0.25u ng=1 m=1 ; PU long: off in standby; 17 gates + 50 fF
 XMNPCHB PCHB PCHN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 ; PD: precharge back on
-XMPRWLNa RWLENB PCHB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; NAND2: waits for PCHB high
-XMPRWLNb RWLENB RBUSY VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; NAND2: waits for PCHB high
-XMNRWLNa RWLENB PCHB RWLN_n0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; NAND2: waits for PCHB high
-XMNRWLNb RWLN_n0 RBUSY VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; NAND2: waits for PCHB high
+XMPRWLN RWLENB RBUSY VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; word lines off soon after DONE
+XMNRWLN RWLENB RBUSY VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; RWLEN rises beside the precharge-off path, not after it. The column feet, also on PCHB, hold the cells off until precharge is off
 XMPRWLEN RWLEN RWLENB VDD VDD sg13_lv_pmos w=4u l=0.25u ng=1 m=1 ; PU long: off in standby; 18 driver inputs
-XMNRWLEN RWLEN RWLENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; PD: word lines off
+XMNRWLEN RWLEN RWLENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; PD 2u: word lines off soon after DONE
+* WRITE LATCH
 XMPWRESNa WRESN DWLD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; pulse timed out and dummy WL is off
 XMPWRESNb WRESN DWLB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; pulse timed out and dummy WL is off
 XMNWRESNa WRESN DWLD WRESN_n0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; pulse timed out and dummy WL is off
@@ -101,6 +105,7 @@ XMPWBUSYa WBUSY SETWB WBUSY_p VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; AOI21 set
 XMPWBUSYb WBUSY WBUSYB WBUSY_p VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; AOI21 set-reset latch, reset wins
 XMPWFB WBUSYB WBUSY VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; latch feedback, min
 XMNWFB WBUSYB WBUSY VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; latch feedback, min
+* WRITE ENABLES
 XMPWDEN1 WDENB WBUSY VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; 2x
 XMNWDEN1 WDENB WBUSY VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; 2x
 XMPWDEN WDEN WDENB VDD VDD sg13_lv_pmos w=6u l=0.25u ng=1 m=1 ; PU long: off in standby; 16 drivers
@@ -113,6 +118,7 @@ XMNWWLNb WWLN_n0 WDEN WWLN_n1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1 ; NAND3: 
 XMNWWLNc WWLN_n1 WBUSY VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1 ; NAND3: after WDEN, until timed out
 XMPWWLEN WWLEN WWLENB VDD VDD sg13_lv_pmos w=4u l=0.25u ng=1 m=1 ; PU long: off in standby; 17 driver inputs
 XMNWWLEN WWLEN WWLENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; PD: pulse end
+* DUMMY WORD LINE
 XMPDWLNa DWLNB WWLEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; copy of alym_wldrv, SEL tied high
 XMPDWLNb DWLNB VDD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; copy of alym_wldrv, SEL tied high
 XMNDWLNa DWLNB WWLEN DWLN_n0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; copy of alym_wldrv, SEL tied high
@@ -139,6 +145,7 @@ XMWA16 VSS DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; access gate of one
 XCDWL DWL VSS cparasitic C=10f ; word-line wire
 XMPDWLB DWLB DWL VDD VDD sg13_lv_pmos w=0.15u l=0.25u ng=1 m=1 ; weak PU: low trip
 XMNDWLB DWLB DWL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; strong PD: low trip
+* WRITE TIMER
 XMPWD1 WD1 DWL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; write timer stage, min
 XMNWD1 WD1 DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; write timer stage, min
 XMPLWD1 VDD WD1 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1 ; gate load: about 1.2 FO4 per stage
@@ -165,6 +172,7 @@ XMPLWD6 VDD DWLD VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1 ; gate load: about
 XMNLWD6 VSS DWLD VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1 ; gate load: about 1.2 FO4 per stage
 XMPDWLDB DWLDB DWLD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; min
 XMNDWLDB DWLDB DWLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; min
+* INPUT LATCH OPEN
 XMNLOC LOPEN CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; CLK PD wide: closes the latches fast
 XMNLOR LOPEN RBUSY VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; busy PD, not timed
 XMNLOW LOPEN WBUSY VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; busy PD, not timed
