@@ -64,6 +64,19 @@ their bench.
 - **An operating point left the latches metastable.** A .nodeset start drew 43 uA through the output
   inverters. Latch states are now set by a transient with .ic.
 
+- **The clock reached the read word line in about 14 FO4.** Precharge-off and the word-line enable ran in
+  series (RWLENB was a NAND of PCHB and read-busy). RWLEN now comes from read-busy through two inverters,
+  beside the precharge-off path, and the column feet, also on PCHB, keep the cells off until precharge is
+  off. In a scratch read at ss, 0.9 V, -40 C with the calibration logic replaced by sources, the far end of
+  the word line rose 1.72 ns after the CLK pin.
+- **Calibration always passed at tap 0.** The replica was detected with the sense stage's own trip and
+  then went through a delay line of 3 FO4 steps, a mux and a pulse generator, so tap 0 already came after
+  the data. The detector now has a PMOS of 2 um against three NMOS in series, the first two stages of the
+  delay line are plain inverters (a NAND there waited for the clear line and made one step 0.4 ns), the
+  other stages lost their gate loads (steps of 0.21 to 0.27 ns at ss, -40 C, 70 to 80 ps at ff), and the
+  pulse lost its padding capacitors. The detector still trips at only 0.58 to 0.60 VDD; a longer NMOS
+  lowers the trip at ss. A three-stage pulse did not swing SAE fully at tt, so the pulse keeps five
+  stages, about 6 FO4.
 - **No read happened at any corner or crossing.** With a foot line per column the array had 102 ports.
   ngspice turned the 101st node of the array instance inside ``alym`` into a parameter reference, so the
   cells' VDD became a node named ``{vdd}`` that nothing drove (seen with ``listing e`` in a truncated
