@@ -124,16 +124,18 @@ is exercised in this project. A case marked *open* is not covered by any run yet
      - Second review: with the plan's pulse of about 3 FO4 into 16 sense stages, SAE peaked at 0.51 to 0.76 V
        and a read of 0 after a 1 kept Q at 1 at five corners (stand-in decks of the timer's path).
      - breaks function
-     - The pulse is ended from SAE itself or the driver is tapered, and its width is judged at the far sense
-       stage at fs, 0.9 V, 125 C.
-     - macro bench at every corner (reads of 0 after 1); *open* until the read path lands
+     - The pulse keeps five plain stages (about 6 FO4) and a 9 um driver; a three-stage pulse did not swing
+       SAE fully at tt.
+     - macro bench at every corner (reads of 0 after 1); the width at the far stage is not measured
+       (``sae_pulse_far_stage`` in ``signoff/pending``)
    * - 17
      - Second review: the data was ready 4.4 to 5.8 FO4 after tap 0, and tap 0 to SAE took 6.3 to 8.1 FO4, so
        tap 0 passed at every corner even with the plan's faster replica.
      - breaks calibration_range
-     - Tap 0 to SAE in about 3 FO4, a tap of 1.5 to 2 FO4, and fixed rows that read slower than data cells
-       (row 18), which moves the first passing tap later at every corner.
-     - calibration_range row, macro bench at every corner; *open* until the read path lands
+     - A faster replica, a detector with a higher trip, taps of 1.5 to 1.9 FO4 and a shorter pulse path, and
+       fixed rows that read slower than data cells (row 18), which moves the first passing tap later.
+     - calibration_range row, macro bench at every corner; *open*: the first passing tap is still 0 at the
+       fast corners
    * - 18
      - Second review: calibration tests one cell reading 0 per column, while the slowest of 16 data cells
        sets the need; at ss, -40 C that gap reached 0.57 ns at 99.9%, and 3 to 22% of chips would read a cell
