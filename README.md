@@ -5,10 +5,13 @@ devices only. It runs from one supply of 0.9 to 1.32 V over -40 to 125 C. The ce
 8T cell, and each row is one word, so no cell is ever half-selected.
 
 The read timing is what sets the design apart. A replica read bitline, loaded like a data column, discharges
-through a fixed-0 cell on the same read word line as the accessed word. Its discharge starts a delay line with
-eight taps, and the selected tap fires a short sense-enable (SAE) pulse. At reset, a SystemVerilog state
-machine reads two hard-wired words at each tap, picks the fastest tap that reads both correctly and adds one tap
-of margin. The sense timing therefore follows process, supply and temperature through the replica.
+through a replica cell on the same read word line as the accessed word, at the far end of that word line,
+with four times a cell's read current. Its discharge starts a delay line with eight taps, and the selected
+tap fires a short sense-enable (SAE) pulse. At reset, a SystemVerilog state machine reads two hard-wired
+words at each tap, picks the fastest tap that reads both correctly and adds one tap of margin. The
+hard-wired rows read through a stack slower than a data cell's, so the cell that calibration tests is slower
+than any data cell under mismatch. The sense timing therefore follows process, supply and temperature
+through the replica.
 
 ## Block diagram
 
@@ -34,34 +37,24 @@ of margin. The sense timing therefore follows process, supply and temperature th
 
 ## Results
 
-All figures below come from one run: `signoff run signoff/alym.toml` inside `.ci/run` on a clean clone of
-commit 466a8df, on 2026-12-24, on the schematic netlists (no layout). Corners are the specification's:
-tt 1.2 V 27 C; ss 0.9 V -40 C; ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C.
+All figures below come from one run: `signoff run` on `signoff/alym_array.toml` and `signoff/alym.toml`
+inside `.ci/run` on a clean clone of commit 8bb29d9, on 2026-12-25. Corners are the specification's: tt 1.2 V
+27 C; ss 0.9 V -40 C; ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C. The macro's rows run on the schematic
+netlists, with the array's wire loads taken from its extraction; the drawn array's own row runs on its
+extracted netlist.
 
-| Row | Limit | Result | Run (schematic, corner) | Status |
-|---|---|---|---|---|
-| function_typical | 0 bit errors | 0 | macro bench, tt | met |
-| checkerboard | 0 bit errors | 0 at each of tt, ss, ff, sf, fs | macro bench, all five corners | met |
-| calibration_clocks | at most 32 | 3 at every corner (tap 1, first passing tap 0) | macro bench, all five corners | met |
-| access_time | at most 6 ns | 5.667 ns at -40 C, 4.885 ns at 125 C | access bench, ss at 0.9 V | met on the schematic; the extracted array is not drawn |
-| access_time_typical (stretch) | at most 3 ns | 1.91 ns | access bench, tt | met |
-| hold_margin | at least 120 mV | worst 245.1 mV (ff); tt 344.6, ss 387.5, sf 360.8, fs 259.1 | hold bench at 0.9 V, 50 mismatch samples a corner | met |
-| write_margin | at least 150 mV | worst 183.8 mV (ss); tt 499.1, ff 695.6, sf 198.2, fs 383.8 | write bench, 50 mismatch samples a corner | met |
-| standby_current | at most 3 uA | 3.29 uA (clock stopped high; 3.23 uA stopped low) | standby bench, ff | **not met**; a scratch split of this deck puts 1.73 uA of it in the array ("Design failures", Standby), and the bench reads before the gated logic's supply has settled (both pending) |
-| read_energy | at most 2 pJ | 1.38 pJ | energy bench, tt | met |
-| model_agreement | at most 15% | not built | - | pending |
-| logic_bench, logic_reset | 0 | not built | - | pending |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | - | pending |
+RESULTS_TABLE
 
-The verdict of that run was SIGNOFF OPEN: every failed row is on the pending list. The read and write plots
-below are from the macro bench at tt in the same run (`tools/plot_waves.py`).
+The read and write plots below are older: they come from the macro bench at tt in the run of commit 466a8df,
+with the first cut's read path, and are not redrawn yet. The layout plot is the drawn array of this commit
+(`make layout-picture`).
 
 ![Read of row 1 at tt](doc/read_tt.png)
 ![Write of row 1 at tt](doc/write_tt.png)
+![The drawn array](doc/array_layout.png)
 
-Every figure above comes from the schematic with estimated wire loads (the array is not drawn yet), in ngspice,
-with the calibration logic simulated as the kit's standard cells. Rows that are not met, or whose bench is not
-built yet, are listed with their reason in `signoff/pending`, which CI prints.
+Figures come from ngspice with the calibration logic simulated as the kit's standard cells. Rows that are not
+met, or whose bench is not built yet, are listed with their reason in `signoff/pending`, which CI prints.
 
 ## Ports
 
