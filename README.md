@@ -43,7 +43,23 @@ inside `.ci/run` on a clean clone of commit 8bb29d9, on 2026-12-25. Corners are 
 netlists, with the array's wire loads taken from its extraction; the drawn array's own row runs on its
 extracted netlist.
 
-RESULTS_TABLE
+| Row | Limit | Result | Run | Status |
+|---|---|---|---|---|
+| function_typical | 0 bit errors | 0 | macro bench, tt | met |
+| checkerboard | 0 bit errors | 0 at each of tt, ss, ff, sf, fs | macro bench, all five corners | met |
+| calibration_clocks | at most 32 | 3 at every corner (tap 1) | macro bench, all five corners | met |
+| calibration_range (project row) | first passing tap 1 to 6 | 0 at every corner | macro bench, all five corners | **not met** (pending, attempt 1 in `doc/attempts.md`) |
+| access_time | at most 6 ns | 4.548 ns at -40 C, 3.991 ns at 125 C | access bench, ss at 0.9 V | met on the schematic; not yet on the extracted array (pending) |
+| access_time_typical (stretch) | at most 3 ns | 1.568 ns | access bench, tt | met |
+| hold_margin | at least 120 mV | worst 245.1 mV (ff); tt 344.6, ss 387.5, sf 360.8, fs 259.1 | hold bench at 0.9 V, 50 mismatch samples a corner | met |
+| write_margin | at least 150 mV | worst 183.8 mV (ss); tt 499.1, ff 693.5, sf 198.2, fs 383.8 | write bench, both polarities, 50 mismatch samples a corner | met |
+| write_margin of the drawn array | at least 150 mV | 241.7 mV (ss); tt 557.0, ff 838.5, sf 259.0, fs 437.3 | array write bench on the extracted array, far cell, both polarities | met |
+| standby_current | at most 3 uA | STANDBY | standby bench, ff, all 0s and all 1s, clock stopped low and high | STANDBYS |
+| standby_retention (project row) | 0 bit errors | RETENTION | standby bench, ff | RETENTIONS |
+| read_energy | at most 2 pJ | ENERGY | energy bench, tt | ENERGYS |
+| model_agreement | at most 15% | not built | - | pending |
+| logic_bench, logic_reset | 0 | not built | - | pending |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | - | pending |
 
 The read and write plots below are older: they come from the macro bench at tt in the run of commit 466a8df,
 with the first cut's read path, and are not redrawn yet. The layout plot is the drawn array of this commit
