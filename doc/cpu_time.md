@@ -1,5 +1,30 @@
 # CPU time of the sign-off benches
 
+## Run of commit 8bb29d9
+
+CPU seconds of each ngspice process in the `.ci/run` of a clean clone of commit 8bb29d9 (2026-12-25), read
+every 20 s from `ps -o times`, so each is low by at most 20 s. The benches now allow 25 clocks of
+calibration, and the standby bench holds the clock for four stretches of 4 us.
+
+| Bench | Corner | CPU time |
+|---|---|---|
+| macro | ff | 3013 s |
+| macro | tt | 2977 s |
+| macro | ss | 2857 s |
+| macro | sf | 2817 s |
+| macro | fs | 2759 s |
+| access | ss, -40 C | 2398 s |
+| access | ss, 125 C | 2334 s |
+| access | tt | 1691 s |
+| energy | tt | over 1214 s (unfinished at 10:05) |
+| standby | ff | over 1481 s (unfinished at 10:05) |
+
+The three longest are the macro bench at ff, tt and ss. The macro benches, which the command starts first,
+set the wall time of the models configuration, and the standby bench starts only once the access benches
+have freed their cores.
+
+## Run of commit 466a8df
+
 Each bench is one ngspice process on one thread. The figures below are the CPU seconds of each process in
 the sign-off run of `.ci/run` on a clean clone of commit 466a8df (2026-12-24), read every 20 s from
 `ps -o times` while it ran, so each is low by at most 20 s. Write gives its slowest sample from ngspice's own
