@@ -38,8 +38,8 @@ through the replica.
 ## Results
 
 The figures below come from `signoff run` on `signoff/alym_array.toml` and `signoff/alym.toml` inside
-`.ci/run` on a clean clone of commit 8bb29d9, on 2026-12-25, except where the Run column names another run:
-the standby and energy benches of that run had not finished when this table was written. Corners are the specification's: tt 1.2 V
+`.ci/run` on a clean clone of commit 8bb29d9, on 2026-12-25. Its verdicts were SIGNOFF PASS for the drawn
+array and SIGNOFF OPEN for the macro, every failed row being on the pending list. Corners are the specification's: tt 1.2 V
 27 C; ss 0.9 V -40 C; ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C. The macro's rows run on the schematic
 netlists, with the array's wire loads taken from its extraction; the drawn array's own row runs on its
 extracted netlist.
@@ -55,9 +55,9 @@ extracted netlist.
 | hold_margin | at least 120 mV | worst 245.1 mV (ff); tt 344.6, ss 387.5, sf 360.8, fs 259.1 | hold bench at 0.9 V, 50 mismatch samples a corner | met |
 | write_margin | at least 150 mV | worst 183.8 mV (ss); tt 499.1, ff 693.5, sf 198.2, fs 383.8 | write bench, both polarities, 50 mismatch samples a corner | met |
 | write_margin of the drawn array | at least 150 mV | 241.7 mV (ss); tt 557.0, ff 838.5, sf 259.0, fs 437.3 | array write bench on the extracted array, far cell, both polarities | met |
-| standby_current | at most 3 uA | 2.423 uA (all 0s, clock high); 2.328 all 0s low, 2.331 and 2.382 all 1s | standby bench, ff, in `signoff sim signoff/alym.toml standby --corner ff` on the sources of commit 2f3fb28 (first cut's read path) | met there; not yet run on this commit |
-| standby_retention (project row) | 0 bit errors | 0 | the same standby run | met there |
-| read_energy | at most 2 pJ | 1.38 pJ in the run of commit 466a8df (first cut) | energy bench, tt | not yet run on this commit |
+| standby_current | at most 3 uA | 2.428 uA (all 0s, clock high); 2.333 all 0s low, 2.336 and 2.388 all 1s | standby bench, ff, all 0s and all 1s, clock stopped low and high | met |
+| standby_retention (project row) | 0 bit errors | 0 | standby bench, ff | met |
+| read_energy | at most 2 pJ | 1.619 pJ | energy bench, tt | met |
 | model_agreement | at most 15% | not built | - | pending |
 | logic_bench, logic_reset | 0 | not built | - | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | - | pending |

@@ -16,12 +16,12 @@ calibration, and the standby bench holds the clock for four stretches of 4 us.
 | access | ss, -40 C | 2398 s |
 | access | ss, 125 C | 2334 s |
 | access | tt | 1691 s |
-| energy | tt | over 1214 s (unfinished at 10:05) |
-| standby | ff | over 1481 s (unfinished at 10:05) |
+| energy | tt | over 1454 s (last reading) |
+| standby | ff | over 1721 s (last reading) |
 
 The three longest are the macro bench at ff, tt and ss. The macro benches, which the command starts first,
 set the wall time of the models configuration, and the standby bench starts only once the access benches
-have freed their cores.
+have freed their cores. The whole `.ci/run` took 4396 s of wall time.
 
 ## Run of commit 466a8df
 
