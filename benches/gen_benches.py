@@ -118,7 +118,7 @@ def main(benches=ROOT / "benches"):
     ops = stim.access_ops()
     edges = stim.FIRST_OP_EDGE + len(ops) + 1
     (benches / "access.sp").write_text(deck(
-        "ALYM access time: alternating words in rows 0 and 15", ops, edges, "20p",
+        "ALYM access time: alternating words in rows 0 and 15", ops, edges, "50p",
         waves_control("access.txt"), saves=wave_nodes))
 
     ops = stim.energy_ops()
@@ -130,7 +130,7 @@ def main(benches=ROOT / "benches"):
                 f".meas tran ready_level find v(ready) at={{tck*{stim.FIRST_OP_EDGE + 0.5}}}",
                 f".meas tran read_pj param='ready_level > supply/2 ? -charge*supply/{reads}*1e12 : -1'"]
     (benches / "energy.sp").write_text(deck(
-        "ALYM read energy: alternating checkerboard words", ops, edges, "20p", [], measures=measures,
+        "ALYM read energy: alternating checkerboard words", ops, edges, "50p", [], measures=measures,
         saves=["v(vdd)", "i(vdd)", "v(clk)", "v(ready)"]))
 
     ops = stim.standby_ops()

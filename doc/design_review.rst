@@ -124,26 +124,28 @@ is exercised in this project. A case marked *open* is not covered by any run yet
      - Second review: with the plan's pulse of about 3 FO4 into 16 sense stages, SAE peaked at 0.51 to 0.76 V
        and a read of 0 after a 1 kept Q at 1 at five corners (stand-in decks of the timer's path).
      - breaks function
-     - The pulse keeps five plain stages (about 6 FO4) and a 9 um driver; a three-stage pulse did not swing
-       SAE fully at tt.
+     - The pulse keeps five plain stages (about 6 FO4) and a 5 um driver of minimum length; a three-stage
+       pulse did not swing SAE fully at tt.
      - macro bench at every corner (reads of 0 after 1); the width at the far stage is not measured
        (``sae_pulse_far_stage`` in ``signoff/pending``)
    * - 17
      - Second review: the data was ready 4.4 to 5.8 FO4 after tap 0, and tap 0 to SAE took 6.3 to 8.1 FO4, so
        tap 0 passed at every corner even with the plan's faster replica.
      - breaks calibration_range
-     - A faster replica, a detector with a higher trip, taps of 1.5 to 1.9 FO4 and a shorter pulse path, and
-       fixed rows that read slower than data cells (row 18), which moves the first passing tap later.
-     - calibration_range row, macro bench at every corner; *open*: the first passing tap is still 0 at the
-       fast corners
+     - A replica with eight times a cell's read stack, a wider detector, a mux, pulse gate and SAE driver
+       sized for speed, taps of about 1.5 FO4, and fixed rows that read slower than data cells (row 18),
+       which moves the first passing tap later. The first rebuild, with a four-finger replica, still passed
+       at tap 0.
+     - calibration_range row, macro bench at every corner; scratch runs of the whole calibration gave first
+       passing taps of 2 to 3 at the five corners (attempt 2 in ``doc/attempts.md``)
    * - 18
      - Second review: calibration tests one cell reading 0 per column, while the slowest of 16 data cells
        sets the need; at ss, -40 C that gap reached 0.57 ns at 99.9%, and 3 to 22% of chips would read a cell
        wrong with one tap of 0.2 to 0.28 ns.
      - breaks function on a share of chips
-     - A third device (0.45 um, gate high) in the fixed rows' read stacks, so they read 1.20 to 1.29 times
-       slower than a data cell at the five corners (DC stack currents) and the tested cell is slower than the
-       slowest data cell.
+     - A third device of minimum width (gate high) in the fixed rows' read stacks, so they read 1.39 to 1.53
+       times slower than a data cell at the five corners (DC stack currents) and the tested cell is slower
+       than the slowest data cell. A first version at 0.45 um gave only 1.20 to 1.29.
      - ``make mismatch`` (20 samples of the access and macro benches at ss, -40 C); *not run yet*
    * - 19
      - Second review: the plan's read budget at ss, -40 C was optimistic (replica detected 0.59 ns after RWL,

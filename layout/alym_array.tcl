@@ -6,7 +6,8 @@ set output build/layout/alym_array.gds
 
 # geometry in um, each cell with its VSS rail at y = 0
 set cell_width 5.43
-set replica_width 8.56
+set replica_fingers 8
+set replica_width [expr {4.0 + 1.14 * $replica_fingers}]
 set cell_height 2.97
 set tie_height 0.6
 set rows 18
@@ -49,8 +50,16 @@ proc via {type x y} {
 
 # CELLS
 
+# centres of the replica's read drains, one for each group of four fingers
+proc replica_drains {} {
+    global replica_fingers
+    set drains {}
+    for {set k 2} {$k < 2 * $replica_fingers} {incr k 4} { lappend drains [expr {3.665 + 0.57 * $k + 0.08}] }
+    return $drains
+}
+
 proc draw_cell {name kind} {
-    global cell_width replica_width cell_height
+    global cell_width replica_width replica_fingers cell_height
     set width [expr {$kind eq "replica" ? $replica_width : $cell_width}]
     set height $cell_height
     cellname create $name
@@ -69,16 +78,11 @@ proc draw_cell {name kind} {
     # read stack on its own diffusion, its source on RVSS
     if {$kind eq "replica"} {
         set cuts {}
-        for {set k 0} {$k <= 8} {incr k} { lappend cuts [expr {3.665 + 0.57 * $k}] }
-        diffusion ndiff ndc 1.06 3.595 8.455 $cuts
+        for {set k 0} {$k <= 2 * $replica_fingers} {incr k} { lappend cuts [expr {3.665 + 0.57 * $k}] }
+        diffusion ndiff ndc 1.06 3.595 [expr {$replica_width - 0.105}] $cuts
     } else {
         diffusion ndiff ndc 1.06 3.595 5.325 {3.665 5.095}
     }
-    if {[string match fixed* $kind]} {
-        # RX, 0.45 wide, with 0.23 beyond its gate and 0.07 clear of the RD and RA gates
-        rect ndiff 4.165 0.835 4.755 1.285
-    }
-
     # latch gates: PU1 and PD1 on one poly, PU2 and PD2 on the other
     rect poly 0.475 1.975 1.475 2.485
     rect poly 2.015 1.975 3.015 2.485
@@ -107,16 +111,18 @@ proc draw_cell {name kind} {
     rect poly 3.795 1.68 4.095 1.98
     poly_contact 3.945 1.83
     if {$kind eq "replica"} {
-        foreach k {0 3 4 7} {
+        # fingers in groups of four, RD RA RA RD, so that each drain lies between two RA gates
+        set gates [expr {2 * $replica_fingers}]
+        for {set k 0} {$k < $gates} {incr k} {
             set x [expr {3.965 + 0.57 * $k}]
-            rect poly $x 0.805 [expr {$x + 0.13}] 1.895
+            if {$k % 4 == 0 || $k % 4 == 3} {
+                rect poly $x 0.805 [expr {$x + 0.13}] 1.895
+            } else {
+                rect poly $x 0.405 [expr {$x + 0.13}] 1.315
+            }
         }
-        rect poly 3.965 1.765 8.085 1.895
-        foreach k {1 2 5 6} {
-            set x [expr {3.965 + 0.57 * $k}]
-            rect poly $x 0.405 [expr {$x + 0.13}] 1.315
-        }
-        rect poly 4.535 0.405 7.515 0.535
+        rect poly 3.965 1.765 [expr {3.965 + 0.57 * ($gates - 1) + 0.13}] 1.895
+        rect poly 4.535 0.405 [expr {3.965 + 0.57 * ($gates - 2) + 0.13}] 0.535
         rect poly 5.235 0.32 5.61 0.62
         poly_contact 5.46 0.47
     } else {
@@ -179,24 +185,26 @@ proc draw_cell {name kind} {
     via via2 2.525 0.47
     if {$kind eq "replica"} {
         # N1 strap over the read fingers
-        foreach x {4.235 5.375 6.515 7.655} {
+        for {set k 1} {$k < 2 * $replica_fingers} {incr k 2} {
+            set x [expr {3.665 + 0.57 * $k}]
             rect metal1 $x 0.93 [expr {$x + 0.16}] 1.56
         }
-        rect metal1 4.235 1.4 7.815 1.56
-        foreach x {4.885 7.165} {
+        rect metal1 4.235 1.4 [expr {3.665 + 0.57 * (2 * $replica_fingers - 1) + 0.16}] 1.56
+        foreach x [replica_drains] {
             rect metal1 [expr {$x - 0.16}] 0.915 [expr {$x + 0.16}] 1.205
             via via1 $x 1.06
         }
-        # both read drains on one RRBL
-        rect metal2 4.785 2.3 7.265 2.5
-        # all three read sources on one RRVSS
-        foreach x {3.745 6.025 8.305} {
+        # every read drain on one RRBL
+        rect metal2 4.785 2.3 [expr {[lindex [replica_drains] end] + 0.1}] 2.5
+        # every read source on one RRVSS
+        for {set k 0} {$k <= 2 * $replica_fingers} {incr k 4} {
+            set x [expr {3.745 + 0.57 * $k}]
             rect metal1 [expr {$x - 0.11}] 0.915 [expr {$x + 0.21}] 1.205
             via via1 $x 1.06
             rect metal2 [expr {$x - 0.1}] 0.91 [expr {$x + 0.1}] 1.9
             via via2 $x 1.7
         }
-        rect metal3 3.595 1.6 8.455 1.8
+        rect metal3 3.595 1.6 [expr {$replica_width - 0.105}] 1.8
         rect metal1 5.3 0.325 5.62 0.615
         via via1 5.46 0.47
         rect metal2 5.36 0.325 5.56 1.245
@@ -325,7 +333,8 @@ proc draw_array {} {
         if {$column < $columns} {
             set lines [list WBL$column 1.375 WBLB$column 2.115 [expr {$column ? "" : "RVSS"}] 3.745 RBL$column 5.175]
         } else {
-            set lines [list "" 1.375 "" 2.115 RRVSS 3.745 RRBL 4.885 "" 7.165]
+            set lines [list "" 1.375 "" 2.115 RRVSS 3.745]
+            foreach drain [replica_drains] { lappend lines [expr {[llength $lines] == 6 ? "RRBL" : ""}] $drain }
         }
         foreach {name offset} $lines {
             set center [expr {$x + $offset}]

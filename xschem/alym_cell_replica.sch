@@ -62,10 +62,10 @@ T {WA minimum: the narrow NMOS has the lowest threshold} -260 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=MWA2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -100 0 1 {name=l10 lab=VSS}
 T {WA minimum: a wider WA leaks more per cell} 940 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MRA l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MRA l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -100 0 1 {name=l11 lab=VSS}
-T {RA and RD four fingers of the cell's 0.15 um: the replica falls four times as fast, and two shared drains load RRBL about as one cell} 1260 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MRD l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {RA and RD eight fingers of the cell's 0.15 um: the replica leads a data column by enough that tap 0 fires before the fixed rows are ready; four shared drains} 1260 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MRD l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1220 130 1220 220 {lab=RVSS}
 C {lab_pin.sym} 1220 100 0 1 {name=l13 lab=VSS}
 T {RD gate QB: reads 0} 1260 80 0 0 0.2 0.2 {}

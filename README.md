@@ -6,7 +6,7 @@ devices only. It runs from one supply of 0.9 to 1.32 V over -40 to 125 C. The ce
 
 The read timing is what sets the design apart. A replica read bitline, loaded like a data column, discharges
 through a replica cell on the same read word line as the accessed word, at the far end of that word line,
-with four times a cell's read current. Its discharge starts a delay line with eight taps, and the selected
+with eight times a cell's read current. Its discharge starts a delay line with eight taps, and the selected
 tap fires a short sense-enable (SAE) pulse. At reset, a SystemVerilog state machine reads two hard-wired
 words at each tap, picks the fastest tap that reads both correctly and adds one tap of margin. The
 hard-wired rows read through a stack slower than a data cell's, so the cell that calibration tests is slower

@@ -27,9 +27,10 @@ their bench.
   column, while all 256 data cells must read. At ss, 0.9 V, -40 C a data cell's read has a sigma of about
   0.18 ns on 1.67 ns (second design review, 60 mismatch samples of the read stack), and the gap between
   the slowest data cell and the slowest cell that calibration sees reached 0.57 ns at 99.9%, more than one
-  tap. The fixed rows' read stacks now hold a third device (0.45 um, gate high) between RA and RD, so they
-  read 1.20 to 1.29 times slower than a data cell (DC stack currents, five corners), and the bitline sees
-  the same RA drain as from a data cell.
+  tap. The fixed rows' read stacks now hold a third device (gate high) between RA and RD. At 0.45 um it made
+  them only 1.20 to 1.29 times slower than a data cell, about 20% against a 34% gap, so it is now of minimum
+  width and they read 1.39 to 1.53 times slower (DC stack currents at 0.56 VDD and at VDD, five corners). The
+  bitline sees the same RA drain as from a data cell.
 
 ## Timing and control
 
