@@ -8,18 +8,18 @@ NETLIST := build/netlist
 LEAF_CELLS := alym_cell alym_cell_fixed0 alym_cell_fixed1 alym_cell_replica alym_decoder alym_wldrv alym_precharge_replica alym_inlatch_plain \
 	alym_precharge alym_wdrv alym_sense alym_sae_timer alym_ctrl alym_inlatch alym_calpower
 LEAF_NETLISTS := $(LEAF_CELLS:%=$(NETLIST)/%.spice)
-ARRAY := spice/alym_array.spice spice/alym_array_drawn.spice
+ARRAY := spice/alym_array_drawn.spice
 DECKS := benches/macro.sp benches/access.sp benches/energy.sp benches/standby.sp benches/leakage.sp
 
 .PHONY: all netlists check test clean plots mismatch
 
 # MAIN JOB
-all: netlists $(NETLIST)/alym_cal.spice $(DECKS)
+all: netlists $(NETLIST)/alym_cal.spice $(DECKS) layout
 	signoff sim signoff/alym.toml macro --corner tt
 
 netlists: $(LEAF_NETLISTS) $(NETLIST)/alym_cal.spice $(ARRAY)
 
-$(ARRAY) &: spice/gen_array.py
+$(ARRAY): spice/gen_array.py
 	$(PYTHON) spice/gen_array.py
 
 # Schematics drawn from device lists; the cells are drawn by hand
@@ -52,7 +52,7 @@ check: netlists $(DECKS) layout test
 	@cat signoff/pending
 
 # 20 mismatch samples of the access and macro benches at ss, 0.9 V, -40 C, outside CI
-mismatch: netlists $(DECKS)
+mismatch: netlists $(DECKS) layout
 	signoff sim mismatch/alym_mismatch.toml access macro --corner ss --out build/mismatch
 
 clean:

@@ -19,7 +19,7 @@ VDD = 1.2
 READ_PANELS = [("clk", "CLK"), ("xalym.rwl1", "RWL1"), ("xalym.rbl0", "RBL0 (reads 0)"),
                ("xalym.rbl1", "RBL1 (reads 1)"), ("xalym.sae", "SAE"), ("q0", "Q0"), ("q1", "Q1")]
 WRITE_PANELS = [("clk", "CLK"), ("xalym.wwl1", "WWL1"), ("xalym.wbl0", "WBL0"), ("xalym.wblb0", "WBLB0"),
-                ("xalym.xarray.xr1c0.q", "cell row 1, bit 0")]
+                ("xalym.xarray.xr1c0_q", "cell row 1, bit 0")]
 
 
 def first_op(kind, row):

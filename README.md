@@ -109,7 +109,7 @@ is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every leaf schematic and the calibration logic, then runs the macro bench at tt and prints its figures |
+| `make` | netlists every leaf schematic and the calibration logic, draws the array, then runs the macro bench at tt and prints its figures |
 | `make layout` | draws the array in Magic and writes `build/layout/alym_array.gds` |
 | `make check` | the project's tests, the latch-up and wide-metal rules on the drawn array, `signoff run` on `signoff/alym_array.toml` and on `signoff/alym.toml`, then prints `signoff/pending` (this is what CI runs) |
 | `make mismatch` | 20 fixed-seed mismatch samples of the access and macro benches at ss, 0.9 V, -40 C, outside CI |
@@ -125,7 +125,7 @@ is on the pending list.
 | `xschem/devices/` | the other leaf blocks as device lists, one subcircuit each, with the reason for each size beside the device |
 | `xschem/*.sch` | schematics of those blocks, drawn from the device lists by `xschem/gen_schematics.py` (each says so) |
 | `spice/alym.spice` | the top level, written by hand |
-| `spice/alym_array.spice`, `spice/alym_array_drawn.spice` | the 18 x 17 array with and without its wire loads, written by `spice/gen_array.py` |
+| `spice/alym_array_drawn.spice` | the 18 x 17 array as drawn, written by `spice/gen_array.py`; the layout is matched to it, and the benches simulate the layout's extraction |
 | `layout/alym_array.tcl` | the drawn array in Magic Tcl; `make layout` writes `build/layout/alym_array.gds` |
 | `rtl/alym_cal.sv` | the calibration state machine |
 | `syn/` | Yosys script and make rules that map it to the kit's cells; `tools/verilog_to_spice.py` turns the result into SPICE |
