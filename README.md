@@ -37,27 +37,36 @@ through the replica.
 
 ## Results
 
-The figures below come from `signoff run` on `signoff/alym_array.toml` and `signoff/alym.toml` inside
-`.ci/run` on a clean clone of commit 8bb29d9, on 2026-12-25. Its verdicts were SIGNOFF PASS for the drawn
-array and SIGNOFF OPEN for the macro, every failed row being on the pending list. Corners are the specification's: tt 1.2 V
-27 C; ss 0.9 V -40 C; ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C. The macro's rows run on the schematic
-netlists, with the array's wire loads taken from its extraction; the drawn array's own row runs on its
-extracted netlist.
+The figures below come from two runs on 2026-12-25. Corners are the specification's: tt 1.2 V 27 C; ss 0.9 V
+-40 C; ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C.
+
+- Since commit 9a491dc the macro, access, energy, standby and leakage benches simulate the extracted array,
+  with the other blocks still as schematics. So far only the macro bench at tt has run on it
+  (`signoff sim signoff/alym.toml macro --corner tt` on the sources of commit 9a491dc). The unmarked figures
+  of the macro bench's rows come from that run.
+- Figures marked *schematic array*, and those of the hold, write and drawn-array rows, come from `signoff run`
+  on `signoff/alym_array.toml` and `signoff/alym.toml` inside `.ci/run` on a clean clone of commit 8bb29d9.
+  Its verdicts were SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro, every failed row being
+  on the pending list. In that run the macro's rows ran on the schematic netlists, with the array's wire
+  loads estimated from its extraction, and the drawn array's own row ran on its extracted netlist. The marked
+  figures are not rerun on the extracted array yet.
+
+The hold and write benches simulate one cell alone and do not use the array.
 
 | Row | Limit | Result | Run | Status |
 |---|---|---|---|---|
-| function_typical | 0 bit errors | 0 | macro bench, tt | met |
-| checkerboard | 0 bit errors | 0 at each of tt, ss, ff, sf, fs | macro bench, all five corners | met |
-| calibration_clocks | at most 32 | 3 at every corner (tap 1) | macro bench, all five corners | met |
-| calibration_range (project row) | first passing tap 1 to 6 | 0 at every corner | macro bench, all five corners | **not met** (pending, attempt 1 in `doc/attempts.md`) |
-| access_time | at most 6 ns | 4.548 ns at -40 C, 3.991 ns at 125 C | access bench, ss at 0.9 V | met on the schematic; not yet on the extracted array (pending) |
-| access_time_typical (stretch) | at most 3 ns | 1.568 ns | access bench, tt | met |
+| function_typical | 0 bit errors | 0 | macro bench, tt, extracted array | met |
+| checkerboard | 0 bit errors | 0 at tt; 0 at each of ss, ff, sf, fs (*schematic array*) | macro bench, all five corners | met at tt on the extracted array; the other corners not rerun |
+| calibration_clocks | at most 32 | 3 at tt (tap 1); 3 at the other corners (*schematic array*) | macro bench, all five corners | met at tt on the extracted array; the other corners not rerun |
+| calibration_range (project row) | first passing tap 1 to 6 | 0 at tt; 0 at the other corners (*schematic array*) | macro bench, all five corners | **not met** (pending, attempt 1 in `doc/attempts.md`) |
+| access_time | at most 6 ns | 4.548 ns at -40 C, 3.991 ns at 125 C (*schematic array*) | access bench, ss at 0.9 V | met on the schematic array; not rerun on the extracted array |
+| access_time_typical (stretch) | at most 3 ns | 1.568 ns (*schematic array*) | access bench, tt | met on the schematic array; not rerun |
 | hold_margin | at least 120 mV | worst 245.1 mV (ff); tt 344.6, ss 387.5, sf 360.8, fs 259.1 | hold bench at 0.9 V, 50 mismatch samples a corner | met |
 | write_margin | at least 150 mV | worst 183.8 mV (ss); tt 499.1, ff 693.5, sf 198.2, fs 383.8 | write bench, both polarities, 50 mismatch samples a corner | met |
 | write_margin of the drawn array | at least 150 mV | 241.7 mV (ss); tt 557.0, ff 838.5, sf 259.0, fs 437.3 | array write bench on the extracted array, far cell, both polarities | met |
-| standby_current | at most 3 uA | 2.428 uA (all 0s, clock high); 2.333 all 0s low, 2.336 and 2.388 all 1s | standby bench, ff, all 0s and all 1s, clock stopped low and high | met |
-| standby_retention (project row) | 0 bit errors | 0 | standby bench, ff | met |
-| read_energy | at most 2 pJ | 1.619 pJ | energy bench, tt | met |
+| standby_current | at most 3 uA | 2.428 uA (all 0s, clock high); 2.333 all 0s low, 2.336 and 2.388 all 1s (*schematic array*) | standby bench, ff, all 0s and all 1s, clock stopped low and high | met on the schematic array; not rerun |
+| standby_retention (project row) | 0 bit errors | 0 (*schematic array*) | standby bench, ff | met on the schematic array; not rerun |
+| read_energy | at most 2 pJ | 1.619 pJ (*schematic array*) | energy bench, tt | met on the schematic array; not rerun |
 | model_agreement | at most 15% | not built | - | pending |
 | logic_bench, logic_reset | 0 | not built | - | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | - | pending |

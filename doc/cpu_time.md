@@ -1,5 +1,36 @@
 # CPU time of the sign-off benches
 
+## Macro bench on the extracted array
+
+`signoff sim signoff/alym.toml macro --corner tt` on the sources of commit 9a491dc (2026-12-25), with the
+extracted array, took 3696 s of user CPU (GNU time, one ngspice thread) and gave bit_errors 0, tap 1,
+calibration_clocks 3 and first_tap 0, as on the schematic array. It wrote 15535 output points against 15675
+in the run of commit 8bb29d9, and its Q edges lie within 16 ps of that run's (7 ps earlier on average) and
+its SAE edges within 29 ps, read by a short script over both waveform files (not kept). That run's 2977 s is
+not a fair base for the CPU time: the two ran on a shared machine under different loads.
+
+| Array netlist | MOS devices | Capacitors | Nodes |
+|---|---|---|---|
+| schematic with estimated loads (commit 8bb29d9) | 2480 | 85 `cparasitic`, to VSS | 1037 |
+| extracted, Magic, "c" | 2588 | 10227: 716 to VSS, 715 to VDD, 8796 between signal nets | 1037 |
+
+The extraction has 108 more devices because each of the replica's two four-finger devices comes out as four
+single fingers. Its capacitance totals 1672 fF, and 3296 of the capacitors are under 10 aF.
+
+To compare like with like, the first 200 ns of the macro deck at tt (reset and part of calibration) ran one
+after the other in scratch folders, each from the sign-off run's deck with only the array changed:
+
+| Array in the deck | Analysis time | Iterations | Matrix factor time | Matrix non-zeroes |
+|---|---|---|---|---|
+| schematic with estimated loads | 577 s | 13657 | 22 s | 104200 |
+| extracted | 633 s | 13834 | 65 s | 153686 |
+| extracted, each capacitor not on VSS replaced by one from each end to VSS | 523 s | 13810 | 19 s | 106242 |
+
+The extracted array costs about 10% more in this window. The step count hardly changes. The coupling
+capacitors raise the matrix's non-zeroes from 104200 to 153686, about 32000 of them fill-in, and triple the
+factor time, while device evaluation, about 85% of the time, stays the same within the spread of a shared
+machine. No bench grounds the coupling capacitors: that run only locates the cost.
+
 ## Run of commit 8bb29d9
 
 CPU seconds of each ngspice process in the `.ci/run` of a clean clone of commit 8bb29d9 (2026-12-25), read

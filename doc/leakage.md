@@ -26,6 +26,13 @@ macro (`signoff sim signoff/alym.toml standby --corner ff`, sources of commit 2f
 all 0s and the clock low, 2.423 uA with all 0s and the clock high, 2.331 uA and 2.382 uA with all 1s, so
 about 0.1 uA goes to the gated logic, its header and the always-on latches.
 
+## On the extracted array
+
+The leakage bench now runs the array as extracted from its layout. `signoff sim signoff/alym.toml leakage
+--corner ff` on the sources of commit 9a491dc gave 798 nA from VDD for the array holding all 0s and 798 nA
+holding all 1s, 164 / 170 nA for the write drivers and floating write bitlines, and 49 / 45 nA for the
+precharge and feet, all within 3 nA of the schematic array's figures above.
+
 ## Where the standby current went
 
 The first cut drew 3.29 uA. Its array alone drew 1.76 uA holding all 1s and 2.10 uA holding all 0s (review
