@@ -138,6 +138,9 @@ def main(benches=ROOT / "benches"):
     (benches / "standby.sp").write_text(standby_deck(ops, edges))
     (benches / "leakage.sp").write_text(leakage_deck())
 
+    ops = stim.timing_ops()
+    (benches / "timing.sp").write_text(timing_deck(ops, stim.FIRST_OP_EDGE + len(ops) + 1))
+
 
 # block, instance count in the macro, pins, and the .ic of its held nodes for each idle state
 LEAKAGE_BLOCKS = [
@@ -228,6 +231,56 @@ def standby_deck(ops, edges):
                 control, clock=clock, edge_time=edge_time,
                 params=[f".param tidle={stim.IDLE_US}u"],
                 saves=[f"v({node})" for node in ["clk"] + PINS_OUT + ["xalym.vddf"]] + ["i(vdd)"])
+
+
+def timing_deck(ops, edges):
+    """Every latched input moves at its hold and setup limits around each access edge."""
+    def edge_time(edge, offset="0"):
+        sign = "" if offset.startswith("-") else "+"
+        return f"{{tper*{edge + 0.5}{sign}{offset}}}"
+
+    def moving(pin, values):
+        # The source ramps take 100 ps and are centred, like the clock's, on the limit.
+        points = [f"0 {{vdd*{values[0]}}}"]
+        for edge in range(1, len(values)):
+            previous, value = values[edge - 1], values[edge]
+            if pin != "rst_n" and first <= edge < first + len(ops):
+                points.append(f"{edge_time(edge - 1, 'thold+tskew')} {{vdd*{previous}}} "
+                              f"{edge_time(edge - 1, 'thold+tskew+100p')} {{vdd*{1 - value}}}")
+                points.append(f"{edge_time(edge, '-tsetup+tskew')} {{vdd*{1 - value}}} "
+                              f"{edge_time(edge, '-tsetup+tskew+100p')} {{vdd*{value}}}")
+            elif value != previous:
+                points.append(f"{edge_time(edge - 1, 'thold+tskew')} {{vdd*{previous}}} "
+                              f"{edge_time(edge - 1, 'thold+tskew+100p')} {{vdd*{value}}}")
+        return "pwl(" + " ".join(points) + ")"
+
+    first = stim.FIRST_OP_EDGE
+    timing = stim.INPUT_TIMING_NS
+    params = [f".param t{name}={{vdd < 1.0 ? {low}n : {high}n}}" for name, (low, high) in
+              [("per", timing["period"]), ("low", timing["low"]), ("setup", timing["setup"]),
+               ("hold", timing["hold"])]]
+    # The clock pin's buffer drives the whole clock load and lags the input pins' buffers, by
+    # 86 ps at ss and 32 ps at ff in the search runs. The inputs move that much later, so the
+    # limits hold at the macro's pins.
+    params.append(".param tskew={vdd < 1.0 ? 86p : 32p}")
+    clock = "Vclk clk_s 0 pulse(0 {vdd} {tper/2} 100p 100p {tper-tlow-100p} {tper})"
+    saves = [f"v({node})" for node in ["clk"] + PINS_OUT + PINS_IN]
+    text = deck("ALYM input timing: reads and writes at the minimum period, low time, setup and hold",
+                ops, edges, "100p", waves_control("timing.txt", PINS_IN), clock=clock, edge_time=edge_time,
+                params=params, saves=saves)
+
+    # Between the hold and the setup limit each input carries the inverse of its next level.
+    # The stop edge presents a write of 0 to row 0 with CE low, so a CE latched late writes it.
+    levels = pin_levels(ops, edges, first)
+    for index, (kind, _row, _word) in enumerate(ops):
+        if kind == "stop":
+            levels["we"][first + index] = 1
+    lines = text.split("\n")
+    for index, line in enumerate(lines):
+        for pin in PINS_IN:
+            if line.startswith(f"V{pin} {pin}_s 0 "):
+                lines[index] = f"V{pin} {pin}_s 0 {moving(pin, levels[pin])}"
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":

@@ -260,6 +260,120 @@ def test_standby_without_supply_current_fails(tmp_path, capsys):
     assert "no current of vdd" in capsys.readouterr().err
 
 
+# TIMING
+
+def timing_file(path, period=7e-9, low=3e-9, setup=0.7e-9, hold=0.25e-9, exceptions=(), corrupt_read=None,
+                ready=True):
+    """Ideal pins at the given limits, written at their breakpoints with 20 ps edges.
+
+    exceptions holds (pin, op index, setup, hold) for single intervals.
+    """
+    ops = stim.timing_ops()
+    count = stim.FIRST_OP_EDGE + len(ops) + 2
+    rises = [period * (k + 0.5) for k in range(count)]
+    special = {(pin, index): (pin_setup, pin_hold) for pin, index, pin_setup, pin_hold in exceptions}
+    events = {name: [] for name in ["clk", "ready", "fail", "tap0", "tap1", "tap2"] + [f"q{bit}" for bit in range(16)]
+              + check_waves.LATCHED_PINS}
+
+    def step(name, at, old, new):
+        events[name] += [(at - 10e-12, VDD * old), (at + 10e-12, VDD * new)]
+
+    for rise in rises:
+        step("clk", rise, 0, 1)
+        step("clk", rise + period - low, 1, 0)
+    if ready:
+        step("ready", rises[stim.RESET_CLOCKS + 3] + 0.6e-9, 0, 1)
+    memory, word_out = {}, 0
+    present = {pin: 0 for pin in check_waves.LATCHED_PINS}
+    for pin in ("ce", "we"):
+        present[pin] = 1
+        events[pin].append((0.0, VDD))
+    for index, (kind, row, word) in enumerate(ops):
+        edge_index = stim.FIRST_OP_EDGE + index
+        levels = {"ce": int(kind != "stop"), "we": int(kind == "write")}
+        levels.update({f"a{bit}": (row or 0) >> bit & 1 for bit in range(4)})
+        levels.update({f"d{bit}": (word or 0) >> bit & 1 if kind == "write" else 0 for bit in range(16)})
+        for pin, level in levels.items():
+            pin_setup, pin_hold = special.get((pin, index), (setup, hold))
+            if present[pin] == level:
+                step(pin, rises[edge_index - 1] + pin_hold, level, 1 - level)
+            step(pin, rises[edge_index] - pin_setup, 1 - level, level)
+            present[pin] = level
+        if kind == "write":
+            memory[row] = word
+        elif kind == "read":
+            data = memory[row] ^ (1 << 11) if index == corrupt_read else memory[row]
+            for bit in range(16):
+                step(f"q{bit}", rises[edge_index] + 2e-9, word_out >> bit & 1, data >> bit & 1)
+            word_out = data
+    for pin, level in present.items():
+        if level:
+            step(pin, rises[stim.FIRST_OP_EDGE + len(ops) - 1] + hold, 1, 0)
+    end = rises[-1] + period / 2
+
+    def level(steps, at):
+        value = 0.0
+        for when, level in steps:
+            if when <= at:
+                value = level
+        return value
+
+    for name in events:
+        events[name].sort()
+    names = list(events)
+    times = sorted({at for steps in events.values() for at, _ in steps} | {0.0, end})
+    rows = ["time " + " ".join(f"v({name})" for name in names)]
+    rows += [f"{at:.9e} " + " ".join(f"{level(events[name], at):.6e}" for name in names) for at in times]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def timing_figures(path, capsys):
+    code = check_waves.main(["timing", str(path), "--vdd", str(VDD)])
+    return code, dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_timing_clean_run(tmp_path, capsys):
+    code, figures = timing_figures(timing_file(tmp_path / "timing.txt"), capsys)
+    assert code == 0 and figures["bit_errors"] == "0"
+    assert float(figures["period_ns"]) == pytest.approx(7.0, abs=0.01)
+    assert float(figures["low_ns"]) == pytest.approx(3.0, abs=0.01)
+    assert float(figures["setup_ns"]) == pytest.approx(0.7, abs=0.01)
+    assert float(figures["hold_ns"]) == pytest.approx(0.25, abs=0.01)
+
+
+@pytest.mark.parametrize("early, late, worst_setup, worst_hold", [
+    (("a2", 3, 0.4e-9, 0.25e-9), ("d7", 12, 0.7e-9, 0.1e-9), 0.4, 0.1),
+    (("d0", 2, 0.7e-9, 0.1e-9), ("we", 12, 0.4e-9, 0.25e-9), 0.4, 0.1),
+    (("ce", 3, 0.5e-9, 0.05e-9), ("a0", 15, 0.3e-9, 0.25e-9), 0.3, 0.05),
+    (("a0", 1, 0.3e-9, 0.25e-9), ("ce", 15, 0.5e-9, 0.05e-9), 0.3, 0.05)])
+def test_timing_takes_the_tightest_pin_in_either_order(tmp_path, capsys, early, late, worst_setup, worst_hold):
+    path = timing_file(tmp_path / "timing.txt", exceptions=(early, late))
+    code, figures = timing_figures(path, capsys)
+    assert code == 0
+    assert float(figures["setup_ns"]) == pytest.approx(worst_setup, abs=0.01)
+    assert float(figures["hold_ns"]) == pytest.approx(worst_hold, abs=0.01)
+
+
+def test_timing_counts_a_wrong_bit(tmp_path, capsys):
+    read = next(index for index, (kind, _, _) in enumerate(stim.timing_ops()) if kind == "read")
+    code, figures = timing_figures(timing_file(tmp_path / "timing.txt", corrupt_read=read), capsys)
+    assert code == 0 and figures["bit_errors"] == "1"
+
+
+def test_timing_without_ready_fails(tmp_path, capsys):
+    path = timing_file(tmp_path / "timing.txt", ready=False)
+    assert check_waves.main(["timing", str(path), "--vdd", str(VDD)]) == 1
+    assert "READY is low" in capsys.readouterr().err
+
+
+def test_timing_without_input_pins_fails(tmp_path, capsys):
+    path = timing_file(tmp_path / "timing.txt")
+    path.write_text(path.read_text().replace("v(a3)", "v(x3)"))
+    assert check_waves.main(["timing", str(path), "--vdd", str(VDD)]) == 1
+    assert "no v(a3)" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("name", ["garbled.txt", "empty.txt", "short_row.txt", "missing.txt"])
 def test_bad_input_fails(capsys, name):
     assert check_waves.main(["macro", str(CASES / name), "--vdd", str(VDD)]) == 1

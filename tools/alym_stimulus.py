@@ -61,6 +61,27 @@ def standby_ops():
     return ops + [("read", row, 0xFFFF) for row in range(WORDS)]
 
 
+# Input timing of the timing bench in ns, at 0.9 V and at 1.2 V and above
+INPUT_TIMING_NS = {"period": (12.0, 5.0), "low": (5.0, 2.0), "setup": (1.5, 0.8), "hold": (0.2, 0.2)}
+TIMING_ROWS = [0, 15, 5, 10, 3, 12]
+
+
+def timing_word(row):
+    return (row * 0x1111) ^ 0x3C5A
+
+
+def timing_ops():
+    """Writes of six rows, a stop, the six read back in reverse order, then a write and two reads.
+
+    The address changes on every edge, and rows at complementary addresses hold complementary words.
+    """
+    ops = [("write", row, timing_word(row)) for row in TIMING_ROWS]
+    ops.append(("stop", None, None))
+    ops += [("read", row, timing_word(row)) for row in reversed(TIMING_ROWS)]
+    ops += [("write", 2, 0xFFFF ^ timing_word(2)), ("read", 15, timing_word(15)), ("read", 2, 0xFFFF ^ timing_word(2))]
+    return ops
+
+
 def idle_stretches_before(ops, edge):
     """Held stretches of the stopped clock that lie before rising edge `edge`."""
     stretches = 0

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Reads the pin waveforms of the macro and access benches and prints their figures.
+"""Reads the pin waveforms of the macro-level benches and prints their figures.
 
-    python3 tools/check_waves.py macro|access|standby [FILE] [--vdd V]
+    python3 tools/check_waves.py macro|access|standby|timing [FILE] [--vdd V]
 
 FILE defaults to BENCH.txt in $SIGNOFF_DIR; the supply defaults to
 $SIGNOFF_VDD. Any missing, short or garbled input is an error (exit 1).
@@ -17,6 +17,7 @@ import alym_stimulus as stim  # noqa: E402
 BITS = 16
 SAMPLE_BEFORE_EDGE_NS = 0.05
 WINDOW_GUARD_NS = 1.0     # a standby window ends this long before the clock moves
+LATCHED_PINS = ["ce", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
 
 
 class WaveError(Exception):
@@ -158,6 +159,46 @@ def check_macro(waves, vdd):
     return figures
 
 
+def applied_timing(waves, vdd, ops, edges):
+    """Shortest period, low time, setup and hold seen at the macro pins over the accesses."""
+    time = waves["time"]
+    half = vdd / 2
+    clock = column(waves, "clk")
+    first = stim.FIRST_OP_EDGE
+    accesses = range(first, first + len(ops))
+    setups, holds = [], []
+    for pin in LATCHED_PINS:
+        levels = column(waves, pin)
+        moves = sorted(crossings(time, levels, half) + crossings(time, levels, half, rising=False))
+        for edge in accesses:
+            before = [at for at in moves if edges[edge - 1] < at < edges[edge]]
+            after = [at for at in moves if edges[edge] < at < edges[edge + 1]]
+            if before:
+                setups.append(edges[edge] - before[-1])
+            if after:
+                holds.append(after[0] - edges[edge])
+    if not setups or not holds:
+        raise WaveError("no latched input moved around the accesses")
+    lows = []
+    for edge in accesses:
+        falls = crossings(time, clock, half, rising=False, after=edges[edge - 1], before=edges[edge])
+        if not falls:
+            raise WaveError(f"the clock did not fall before edge {edge}")
+        lows.append(edges[edge] - falls[-1])
+    periods = [edges[edge + 1] - edges[edge] for edge in accesses]
+    return {"period_ns": min(periods) * 1e9, "low_ns": min(lows) * 1e9,
+            "setup_ns": min(setups) * 1e9, "hold_ns": min(holds) * 1e9}
+
+
+def check_timing(waves, vdd):
+    ops = stim.timing_ops()
+    edges = clock_edges(waves, vdd, ops)
+    figures = {"bit_errors": read_errors(waves, vdd, ops, edges)}
+    figures.update(applied_timing(waves, vdd, ops, edges))
+    figures.update(calibration(waves, vdd, edges))
+    return figures
+
+
 def check_access(waves, vdd):
     """Worst delay from the CLK pin to the last Q pin that changes, over every read."""
     time = waves["time"]
@@ -213,7 +254,7 @@ def check_standby(waves, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["macro", "access", "standby"])
+    parser.add_argument("bench", choices=["macro", "access", "standby", "timing"])
     parser.add_argument("file", nargs="?")
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
@@ -225,7 +266,8 @@ def main(argv=None):
     path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
     try:
         waves = read_waves(path)
-        figures = {"macro": check_macro, "access": check_access, "standby": check_standby}[args.bench](waves, vdd)
+        checks = {"macro": check_macro, "access": check_access, "standby": check_standby, "timing": check_timing}
+        figures = checks[args.bench](waves, vdd)
     except WaveError as error:
         print(f"check_waves: {error}", file=sys.stderr)
         return 1

@@ -57,6 +57,7 @@ extracted netlist.
 | write_margin of the drawn array | at least 150 mV | 241.7 mV (ss); tt 557.0, ff 838.5, sf 259.0, fs 437.3 | array write bench on the extracted array, far cell, both polarities | met |
 | standby_current | at most 3 uA | 2.428 uA (all 0s, clock high); 2.333 all 0s low, 2.336 and 2.388 all 1s | standby bench, ff, all 0s and all 1s, clock stopped low and high | met |
 | standby_retention (project row) | 0 bit errors | 0 | standby bench, ff | met |
+| timing_limits (project row) | 0 bit errors | 0 at ss and at ff | timing bench at the limits of the ports' timing table, ss and ff (`signoff sim`, not the run above) | met |
 | read_energy | at most 2 pJ | 1.619 pJ | energy bench, tt | met |
 | model_agreement | at most 15% | not built | - | pending |
 | logic_bench, logic_reset | 0 | not built | - | pending |
@@ -90,15 +91,19 @@ met, or whose bench is not built yet, are listed with their reason in `signoff/p
 | VDD, VSS | supply | 0.9 to 1.32 V |
 
 Inputs pass through latches that are transparent while CLK is low and the previous access has ended, so the
-address is decoded in the low phase. The timing below is what the benches apply. It is not yet characterised at
-its limits (see `signoff/pending`).
+address is decoded in the low phase. The limits below are at the macro's pins and come from the search runs
+recorded in the "Input timing" note in `doc/` (section "Search runs"), with the margins stated there. The
+0.9 V column was measured at ss, 0.9 V, -40 C, and the 1.2 V column at tt, 1.2 V, 27 C, except hold, which
+binds at ff, 1.32 V, 125 C. The timing bench runs reads and writes at these limits at ss and ff, and
+gave no bit errors there and, outside CI, at tt, sf, fs and ss at 125 C.
 
-| Parameter | 0.9 V | 1.2 V and above |
-|---|---|---|
-| minimum clock period | 12 ns | 8 ns |
-| minimum low time | 6 ns | 4 ns |
-| input setup to the rising edge | 11.8 ns | 7.8 ns |
-| input hold after the rising edge | 0.2 ns | 0.2 ns |
+| Parameter | 0.9 V | 1.2 V and above | Set by |
+|---|---|---|---|
+| minimum clock period | 12 ns | 5 ns | passes at 10.5 ns, fails at 9.5 ns (ss, run 3); passes at 3.5 ns (tt, run 4) |
+| minimum low time | 5 ns | 2 ns | passes at 4.0 ns, fails at 3.2 ns (ss, run 3); passes at 1.4 ns, fails at 1.1 ns (tt, run 4) |
+| minimum high time | 4 ns | 2 ns | passes at 3.5 ns (ss, run 3) and 1.5 ns (tt, run 4); not searched |
+| input setup to the rising edge | 1.5 ns | 0.8 ns | WE: passes at 1.29 ns, fails at 1.09 ns (ss, run 3); passes at 0.43 ns, fails at 0.33 ns (tt, run 4) |
+| input hold after the rising edge | 0.2 ns | 0.2 ns | A: passes at 0 ns, fails at -0.03 ns (ff, run 2); passes at -0.03 ns (ss, run 1) |
 
 ## Building and testing
 
@@ -129,11 +134,11 @@ is on the pending list.
 | `layout/alym_array.tcl` | the drawn array in Magic Tcl; `make layout` writes `build/layout/alym_array.gds` |
 | `rtl/alym_cal.sv` | the calibration state machine |
 | `syn/` | Yosys script and make rules that map it to the kit's cells; `tools/verilog_to_spice.py` turns the result into SPICE |
-| `benches/` | sign-off decks; `macro`, `access`, `energy`, `standby` and `leakage` are written by `benches/gen_benches.py` |
+| `benches/` | sign-off decks; `macro`, `access`, `energy`, `standby`, `leakage` and `timing` are written by `benches/gen_benches.py` |
 | `signoff/` | the macro's configuration (kind models), the drawn array's (kind analog), their locked limits and the pending list |
 | `mismatch/` | the configuration of `make mismatch`, 20 samples of the access and macro benches at ss, -40 C |
 | `tools/` | the waveform checks, the butterfly measurement, the latch-up and wide-metal rule measurement and the plot script |
-| `doc/` | design review, design failures, leakage, corner crossings, CPU times and plots |
+| `doc/` | design review, design failures, leakage, corner crossings, input timing, CPU times and plots |
 
 The device lists were converted once from the first cut's schematics, which a placement script (not kept)
 had typed out, and are edited by hand since.

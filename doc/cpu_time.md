@@ -23,6 +23,18 @@ The three longest are the macro bench at ff, tt and ss. The macro benches, which
 set the wall time of the models configuration, and the standby bench starts only once the access benches
 have freed their cores. The whole `.ci/run` took 4396 s of wall time.
 
+## Timing bench
+
+The timing bench was run alone with `signoff sim signoff/alym.toml timing --corner C -j 1` under
+`/usr/bin/time` on the tree of the commit that added it, one ngspice process on one thread. The CPU time
+is the user time of the whole command, ngspice and the waveform check together. It has 44 clock edges,
+27 of them before the first access, and a 100 ps maximum step.
+
+| Corner | CPU time | Wall time |
+|---|---|---|
+| ss, 0.9 V, -40 C (clock 12 ns) | 1056 s | 17 min 35 s |
+| ff, 1.32 V, 125 C (clock 5 ns) | 972 s | 16 min 11 s |
+
 ## Run of commit 466a8df
 
 Each bench is one ngspice process on one thread. The figures below are the CPU seconds of each process in
