@@ -94,10 +94,11 @@ is exercised in this project. A case marked *open* is not covered by any run yet
      - No setup, hold, minimum low time or minimum period was given, and a late address could write the
        wrong row.
      - wrong row written
-     - The README's timing table gives the setup, hold, low time and period that the benches apply.
-       These are not limits yet: none was run at its edge.
-     - *open*: the transistor deck at those limits and the model's checks are not built yet
-       (``timing_limits`` in ``signoff/pending``)
+     - The README's timing table gives setup, hold, low time and period found by transistor searches at
+       ss and ff (``doc/timing.md``), with margin. A late WE turns a read into a write, so WE sets the setup
+       limit.
+     - timing bench at ss and ff (row ``timing_limits``): inputs at exactly those limits, a new address on
+       every edge; the model's checks come with the model
    * - 13
      - A fixed cell's latch, never written, started with both nodes equal and hung at 0.42 V, drawing about
        7.7 uA at ff.
