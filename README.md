@@ -147,7 +147,7 @@ is on the pending list.
 | `signoff/` | the macro's configuration (kind models), the drawn array's (kind analog), their locked limits and the pending list |
 | `mismatch/` | the configuration of `make mismatch`, 20 samples of the access and macro benches at ss, -40 C |
 | `tools/` | the waveform checks, the butterfly measurement, the latch-up and wide-metal rule measurement and the plot script |
-| `doc/` | design review, design failures, leakage, corner crossings, input timing, CPU times and plots |
+| `doc/` | design review, design failures, attempts at unmet rows, leakage, corner crossings, the mismatch record, input timing, CPU times and plots |
 
 The device lists were converted once from the first cut's schematics, which a placement script (not kept)
 had typed out, and are edited by hand since.

@@ -115,3 +115,18 @@ The largest step tried that leaves bit_errors and tap unchanged is 200 ps. It sa
 against 100 ps, and it lies one factor of 2 from a step that does not start at all, so the bench keeps
 100 ps. That 200 ps saves so little suggests that the circuit's edges, not the maximum step, set the time
 step at 100 ps and above; this was not checked further.
+
+## Step of the access and energy benches
+
+The access and energy benches now run at a 50 ps maximum step instead of 20 ps, because at 20 ps they spent
+three times the macro bench's CPU time per clock edge, mostly in the idle clocks of the calibration window.
+The access bench at tt was run at both steps on the same deck and `cells.spice` (sources of commit 7186e61,
+extracted array; the 50 ps run from `signoff sim signoff/alym.toml access --corner tt`, the 20 ps run a copy
+of its deck with only the `.tran` line changed, read by `tools/check_waves.py access`):
+
+| Maximum step | access_ns | tap | first_tap | CPU time |
+|---|---|---|---|---|
+| 20 ps | 1.567 | 3 | 2 | 1792 s |
+| 50 ps | 1.590 | 3 | 2 | see the sign-off run |
+
+The 50 ps step reads the access 23 ps (1.5%) later, on the side of the limit.

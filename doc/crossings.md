@@ -25,11 +25,27 @@ and the first five writes; no read of a data row falls inside it. CPU time is us
 
 | Crossing | Finished | timestep too small | READY | FAIL | tap | first passing tap | CPU time |
 |---|---|---|---|---|---|---|---|
-CROSSING_ROWS
+| ff, 0.9 V, -40 C | yes | no | after 7 clocks | low | 3 | 2 | 776 s |
+| ff, 0.9 V, 125 C | yes | no | after 7 clocks | low | 3 | 2 | 761 s |
+| ss, 1.32 V, -40 C | yes | no | after 7 clocks | low | 3 | 2 | 861 s |
+| ss, 1.32 V, 125 C | yes | no | after 9 clocks | low | 4 | 3 | 798 s |
+| sf, 1.32 V, -40 C | yes | no | after 10 clocks | low | 4 | 3 | 937 s |
+| sf, 1.32 V, 125 C | yes | no | after 9 clocks | low | 4 | 3 | 839 s |
+| fs, 1.32 V, -40 C | yes | no | after 7 clocks | low | 3 | 2 | 848 s |
+| fs, 1.32 V, 125 C | yes | no | after 7 clocks | low | 3 | 2 | 767 s |
+| sf, 0.9 V, 125 C | yes | no | after 9 clocks | low | 4 | 3 | 731 s |
+| fs, 0.9 V, -40 C | yes | no | after 5 clocks | low | 2 | 1 | 654 s |
+| tt, 0.9 V, -40 C | yes | no | after 7 clocks | low | 3 | 2 | 656 s |
+| tt, 1.32 V, 125 C | yes | no | after 7 clocks | low | 3 | 2 | 684 s |
+| tt, 0.9 V, 125 C | yes | no | after 7 clocks | low | 3 | 2 | 657 s |
+| tt, 1.32 V, -40 C | yes | no | after 7 clocks | low | 3 | 2 | 762 s |
+| ff, 1.32 V, -40 C | yes | no | after 7 clocks | low | 3 | 2 | 778 s |
+| ss, 0.9 V, 125 C | yes | no | after 7 clocks | low | 3 | 2 | 652 s |
 
 The sign-off corners (ss 0.9 V -40 C, ff 1.32 V 125 C, sf 0.9 V -40 C, fs 0.9 V 125 C) are the other four
 crossings and run in CI. No crossing stopped with "timestep too small", and calibration ended with READY and
-a first passing tap of 2 or 3 at every one. The whole macro bench has not been run at any crossing.
+FAIL low at every one. The first passing tap lay between 1 and 3. The lowest, 1, is at fs, 0.9 V, -40 C, which leaves that crossing
+the least calibration range; its cause was not split. The whole macro bench has not been run at any crossing.
 
 ## Earlier results
 
