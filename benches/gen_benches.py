@@ -222,10 +222,10 @@ def standby_deck(ops, edges):
         points.append(f"{edge_time(edge)} 0 {edge_time(edge, '100p')} {{vdd}} "
                       f"{edge_time(edge, high)} {{vdd}} {edge_time(edge, high + '+100p')} 0")
     clock = "Vclk clk_s 0 pwl(" + "\n+ ".join(points) + ")"
-    # The stretches of stopped clock take a 2 ns step: nothing switches there, and the gated
-    # supply behind the off header needs microseconds to settle.
+    # The macro bench's 100 ps step, stretches of stopped clock included: with the extracted array,
+    # a 2 ns step stopped with "timestep too small" at ff during calibration.
     control = waves_control("standby.txt", currents=["vdd"], probes=["xalym.vddf"])
-    return deck("ALYM standby current: all 0s and all 1s stored, clock stopped low and high", ops, edges, "2n",
+    return deck("ALYM standby current: all 0s and all 1s stored, clock stopped low and high", ops, edges, "100p",
                 control, clock=clock, edge_time=edge_time,
                 params=[f".param tidle={stim.IDLE_US}u"],
                 saves=[f"v({node})" for node in ["clk"] + PINS_OUT + ["xalym.vddf"]] + ["i(vdd)"])

@@ -78,6 +78,15 @@ their bench.
   pulse lost its padding capacitors. The detector still trips at only 0.58 to 0.60 VDD; a longer NMOS
   lowers the trip at ss. A three-stage pulse did not swing SAE fully at tt, so the pulse keeps five
   stages, about 6 FO4.
+- **Calibration still passed at tap 0 after that rebuild.** A split of one calibration read at tt put the
+  word line 0.62 ns before SAE at tap 0: 0.17 ns to the replica's trip, 0.10 ns in the detector, 0.16 ns in
+  the mux and 0.19 ns in the pulse gate and SAE driver, while the fixed row's sense master settled 0.12 ns
+  before SAE. Four stages after the detector cost about as much as the data bitline itself, so no
+  four-finger replica could lead by a tap. Fixed by a replica of eight fingers with a 9.6 um foot, a wider
+  detector PMOS, a mux, pulse gate and SAE driver sized for speed (the driver at minimum length, a quarter
+  of the long device's gate load), tap stages with short pull-ups, and fixed rows slowed by a minimum-width
+  RX. The first passing tap is now 2 to 3 at the corners (attempt 2 in the attempts note). The short
+  pull-ups added about 130 nA of timer leakage at ff.
 - **No read happened at any corner or crossing.** With a foot line per column the array had 102 ports.
   ngspice turned the 101st node of the array instance inside ``alym`` into a parameter reference, so the
   cells' VDD became a node named ``{vdd}`` that nothing drove (seen with ``listing e`` in a truncated
@@ -87,6 +96,12 @@ their bench.
 
 ## Benches and build
 
+- **The standby bench stopped with "timestep too small" on the extracted array.** At ff, 38.6 ns into the
+  run (calibration), ngspice gave up at the bench's own clock buffer with the 2 ns maximum step that the
+  stretches of stopped clock had used (`.ci/run` of commit 5779938). Truncated copies of the deck finished
+  the first 80 ns at 100 ps and at 500 ps and stopped at 200 ps in the supply ramp. The macro bench, with
+  the same circuit and activity, finishes at 100 ps at every corner, so the standby bench now takes that
+  step throughout, which costs CPU time in the stretches. No whole standby run at 100 ps has finished yet.
 - **The DC operating point of the whole macro failed.** Gmin and source stepping both failed after about
   three minutes, and the transient operating point then gave no solution. The macro-level benches now
   ramp both supplies from 0 V in 2 ns with every node at 0 V (uic), as at power-up, with RST_N low.
