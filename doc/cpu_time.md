@@ -1,5 +1,31 @@
 # CPU time of the sign-off benches
 
+## Run of commit 5779938
+
+CPU seconds of each ngspice process in the `.ci/run` of a clean clone of commit 5779938 (2026-12-25, every
+macro bench on the extracted array), read every 20 s from `ps -o times`, so each is low by at most 20 s. The
+access and energy benches ran at a 50 ps step. The whole `.ci/run` took 3271 s of wall time and the macro
+configuration's rows 3008 s, but the standby bench stopped after 136 s with "timestep too small", so a whole
+run, with the standby bench now at a 100 ps step, will take longer.
+
+| Bench | Corner | CPU time |
+|---|---|---|
+| macro | ff | 2994 s |
+| macro | tt | 2954 s |
+| macro | sf | 2795 s |
+| macro | ss | 2754 s |
+| macro | fs | 2628 s |
+| access | ss, -40 C | 1114 s |
+| access | ss, 125 C | 1074 s |
+| timing | ss | 972 s |
+| timing | ff | 931 s |
+| energy | tt | 927 s |
+| access | tt | 835 s |
+| array write (drawn array) | each corner | 151 to 171 s |
+| standby | ff | 136 s, stopped |
+
+The three longest are the macro bench at ff, tt and sf.
+
 ## Macro bench on the extracted array
 
 `signoff sim signoff/alym.toml macro --corner tt` on the sources of commit 9a491dc (2026-12-25), with the
@@ -127,6 +153,6 @@ of its deck with only the `.tran` line changed, read by `tools/check_waves.py ac
 | Maximum step | access_ns | tap | first_tap | CPU time |
 |---|---|---|---|---|
 | 20 ps | 1.567 | 3 | 2 | 1792 s |
-| 50 ps | 1.590 | 3 | 2 | see the sign-off run |
+| 50 ps | 1.590 | 3 | 2 | 835 s (in the `.ci/run` of commit 5779938) |
 
 The 50 ps step reads the access 23 ps (1.5%) later, on the side of the limit.
