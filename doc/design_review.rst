@@ -137,8 +137,8 @@ is exercised in this project. A case marked *open* is not covered by any run yet
        sized for speed, taps of about 1.5 FO4, and fixed rows that read slower than data cells (row 18),
        which moves the first passing tap later. The first rebuild, with a four-finger replica, still passed
        at tap 0.
-     - calibration_range row, macro bench at every corner; scratch runs of the whole calibration gave first
-       passing taps of 2 to 3 at the five corners (attempt 2 in ``doc/attempts.md``)
+     - calibration_range row, macro bench at every corner: first passing tap 1 to 3 on the extracted array
+       (attempt 2 in ``doc/attempts.md``)
    * - 18
      - Second review: calibration tests one cell reading 0 per column, while the slowest of 16 data cells
        sets the need; at ss, -40 C that gap reached 0.57 ns at 99.9%, and 3 to 22% of chips would read a cell

@@ -32,4 +32,6 @@ Each attempt at a row that is still unmet, with what changed and what it gave.
    - Plus the replica's read stack at eight fingers and its foot at 9.6 um (the layout redrawn, DRC and LVS
      passing): first passing tap 2 at tt, 3 at ss, 2 at ff, 3 at sf and 2 at fs. This is the design kept.
    The figures of the row itself come from the macro bench in the sign-off run; the scratch runs used the
-   schematic array with the wire loads of the old extraction.
+   schematic array with the wire loads of the old extraction. In the `.ci/run` of commit 5779938, on the
+   extracted array, the first passing tap was 2 at tt, 2 at ss, 3 at ff, 3 at sf and 1 at fs, so the row is
+   met. The fs corner and the fs, 0.9 V, -40 C crossing sit at its lower end.
