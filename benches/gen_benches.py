@@ -222,10 +222,10 @@ def standby_deck(ops, edges):
         points.append(f"{edge_time(edge)} 0 {edge_time(edge, '100p')} {{vdd}} "
                       f"{edge_time(edge, high)} {{vdd}} {edge_time(edge, high + '+100p')} 0")
     clock = "Vclk clk_s 0 pwl(" + "\n+ ".join(points) + ")"
-    # The macro bench's 100 ps step, stretches of stopped clock included: with the extracted array,
-    # a 2 ns step stopped with "timestep too small" at ff during calibration.
+    # A 500 ps step: with the extracted array a 2 ns step stopped with "timestep too small" at ff during
+    # calibration, and 100 ps would take about three hours in the stretches of stopped clock.
     control = waves_control("standby.txt", currents=["vdd"], probes=["xalym.vddf"])
-    return deck("ALYM standby current: all 0s and all 1s stored, clock stopped low and high", ops, edges, "100p",
+    return deck("ALYM standby current: all 0s and all 1s stored, clock stopped low and high", ops, edges, "500p",
                 control, clock=clock, edge_time=edge_time,
                 params=[f".param tidle={stim.IDLE_US}u"],
                 saves=[f"v({node})" for node in ["clk"] + PINS_OUT + ["xalym.vddf"]] + ["i(vdd)"])

@@ -99,9 +99,10 @@ their bench.
 - **The standby bench stopped with "timestep too small" on the extracted array.** At ff, 38.6 ns into the
   run (calibration), ngspice gave up at the bench's own clock buffer with the 2 ns maximum step that the
   stretches of stopped clock had used (`.ci/run` of commit 5779938). Truncated copies of the deck finished
-  the first 80 ns at 100 ps and at 500 ps and stopped at 200 ps in the supply ramp. The macro bench, with
-  the same circuit and activity, finishes at 100 ps at every corner, so the standby bench now takes that
-  step throughout, which costs CPU time in the stretches. No whole standby run at 100 ps has finished yet.
+  the first 80 ns at 100 ps and at 500 ps and stopped at 200 ps in the supply ramp. A whole copy at 500 ps
+  passed calibration, the first 16 writes and 3 us of the first stretch of stopped clock within 1450 s of
+  CPU (stretches at about 7 ns of simulated time per CPU second), so the bench now takes a 500 ps step. At
+  100 ps the stretches alone would take about three hours. No whole standby run at 500 ps has finished yet.
 - **The DC operating point of the whole macro failed.** Gmin and source stepping both failed after about
   three minutes, and the transient operating point then gave no solution. The macro-level benches now
   ramp both supplies from 0 V in 2 ns with every node at 0 V (uic), as at power-up, with RST_N low.
