@@ -43,7 +43,7 @@ ss 0.9 V -40 C; ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C. Every macro ben
 with the other blocks as schematics (the sign-off table calls such a figure "on the schematic"). The hold and
 write benches simulate one cell alone and do not use the array. The drawn array passed (SIGNOFF PASS). The
 macro run ended SIGNOFF FAIL, because its standby bench stopped with "timestep too small" at ff and gave no
-figure. That bench now runs at the macro bench's step (see the design failures note), and its figures below
+figure. That bench now runs at a 500 ps step (see the design failures note), and its figures below
 are the last ones measured, on the schematic array in the `.ci/run` of commit 8bb29d9.
 
 | Row | Limit | Result | Run | Status |
