@@ -6,7 +6,7 @@ CPU seconds of each ngspice process in the `.ci/run` of a clean clone of commit 
 macro bench on the extracted array), read every 20 s from `ps -o times`, so each is low by at most 20 s. The
 access and energy benches ran at a 50 ps step. The whole `.ci/run` took 3271 s of wall time and the macro
 configuration's rows 3008 s, but the standby bench stopped after 136 s with "timestep too small", so a whole
-run, with the standby bench now at a 100 ps step, will take longer.
+run, with the standby bench now at a 500 ps step, will take longer.
 
 | Bench | Corner | CPU time |
 |---|---|---|
