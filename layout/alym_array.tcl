@@ -83,6 +83,7 @@ proc draw_cell {name kind} {
     } else {
         diffusion ndiff ndc 1.06 3.595 5.325 {3.665 5.095}
     }
+
     # latch gates: PU1 and PD1 on one poly, PU2 and PD2 on the other
     rect poly 0.475 1.975 1.475 2.485
     rect poly 2.015 1.975 3.015 2.485
