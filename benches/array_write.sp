@@ -1,7 +1,9 @@
 * ALYM drawn array: write margin of the far cell, both polarities
 
 * The word-line drivers sit at column 0 and the write drivers below row 0, so row 15,
-* column 15 is the data cell farthest from both. Every line is driven by a kit cell.
+* column 15 is the data cell farthest from both. The bitlines of the cell under test are
+* driven by ideal sources at their ports, so the margin is the level that the array's
+* write driver must reach there; every other line is driven or tied by a kit cell.
 
 * SUPPLY
 * The supply ramps from 0 V with every node at 0 V; the cell under test is then written
@@ -16,17 +18,17 @@ Xdut rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 r
 + rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rrbl rvss rrvss vdd vss alym_array
 
 * WRITE WORD LINE AND BITLINES OF THE CELL UNDER TEST
-* A ramped bitline is pulled down by its buffer's output NMOS, whose ground pin carries
-* the ramp; its input goes low only after that pin is at VDD, so the line never glitches.
+* Word line pulses: 7 to 15 ns writes Q to 1, 22 to 124 ns spans the WBL ramp, 129 to 231 ns
+* the WBLB ramp.
 Vwwl wwl_in 0 pwl(0 0 7n 0 7.1n {vdd} 15n {vdd} 15.1n 0 22n 0 22.1n {vdd} 124n {vdd}
 + 124.1n 0 129n 0 129.1n {vdd} 231n {vdd} 231.1n 0)
 Xdrive_wwl wwl15 wwl_in vdd vss sg13g2_buf_4
-Vwbl_in wbl_in 0 pwl(0 0 2n {vdd} 21n {vdd} 21.1n 0 125n 0 125.1n {vdd})
-Vwbl_ramp wbl_ramp 0 pwl(0 0 20n 0 20.1n {vdd} 23n {vdd} 123n 0)
-Xdrive_wbl wbl15 wbl_in vdd wbl_ramp sg13g2_buf_4
-Vwblb_in wblb_in 0 pwl(0 0 2n {vdd} 5n {vdd} 5.1n 0 17n 0 17.1n {vdd} 128n {vdd} 128.1n 0)
-Vwblb_ramp wblb_ramp 0 pwl(0 0 127n 0 127.1n {vdd} 130n {vdd} 230n 0)
-Xdrive_wblb wblb15 wblb_in vdd wblb_ramp sg13g2_buf_4
+* Each bitline rises with the supply and is never left floating. WBLB is low from 5 to 17 ns
+* (Q written to 1); WBL ramps from VDD to 0 between 23 and 123 ns (Q to 0) and WBLB between
+* 130 and 230 ns (Q back to 1). A 100 ns ramp is slow against the bitline's RC, so the
+* port's level is the level at the far cell.
+Vwbl wbl15 0 pwl(0 0 2n {vdd} 23n {vdd} 123n 0 125n 0 125.1n {vdd})
+Vwblb wblb15 0 pwl(0 0 2n {vdd} 5n {vdd} 5.1n 0 17n 0 17.1n {vdd} 130n {vdd} 230n 0)
 
 * OTHER LINES HELD IDLE
 Xlow_rwl0 rwl0 vdd vss sg13g2_tielo

@@ -118,7 +118,7 @@ def main(benches=ROOT / "benches"):
     edges = stim.FIRST_OP_EDGE + len(ops) + 1
     (benches / "access.sp").write_text(deck(
         "ALYM access time: alternating words in rows 0 and 15", ops, edges, "50p",
-        waves_control("access.txt"), saves=wave_nodes))
+        waves_control("access.txt", ["xalym.sae"]), saves=wave_nodes + ["v(xalym.sae)"]))
 
     ops = stim.energy_ops()
     reads = sum(1 for kind, _, _ in ops if kind == "read")

@@ -157,6 +157,45 @@ def test_access_fails_when_ready_comes_after_the_first_read(tmp_path, capsys):
     assert code == 1
 
 
+def access_pins_with_sae(widths, peaks=None):
+    """access_pins with an SAE pulse 1.5 ns after each read's edge, of the given width and peak (x VDD)."""
+    pins = access_pins({})
+    pins.steps["xalym.sae"] = [(0.0, 0)]
+    reads = [stim.FIRST_OP_EDGE + index for index, (kind, _, _) in enumerate(stim.access_ops()) if kind == "read"]
+    for read, at in enumerate(reads):
+        peak = (peaks or {}).get(read, 1.0)
+        pins.set("xalym.sae", edge(at) + 1.5e-9, peak)
+        pins.set("xalym.sae", edge(at) + 1.5e-9 + widths.get(read, 0.8e-9), 0)
+    return pins
+
+
+@pytest.mark.parametrize("narrow", [0, 3])
+def test_access_takes_the_narrowest_sae_pulse_in_either_order(tmp_path, capsys, narrow):
+    code, figures = run(tmp_path, capsys, "access", access_pins_with_sae({narrow: 0.4e-9}))
+    assert code == 0
+    assert float(figures["sae_width_ns"]) == pytest.approx(0.4, abs=0.03)
+    assert float(figures["sae_peak_v"]) == pytest.approx(VDD, abs=0.01)
+
+
+def test_access_sae_below_half_supply_has_no_width(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, "access", access_pins_with_sae({}, peaks={2: 0.4}))
+    assert code == 0
+    assert float(figures["sae_width_ns"]) == 0
+    assert float(figures["sae_peak_v"]) == pytest.approx(0.4 * VDD, abs=0.01)
+
+
+def test_access_sae_that_stays_high_fails(tmp_path, capsys):
+    pins = access_pins_with_sae({1: 20e-9})
+    path = pins.write(tmp_path / "access.txt")
+    assert check_waves.main(["access", str(path), "--vdd", str(VDD)]) == 1
+    assert "still high" in capsys.readouterr().err
+
+
+def test_access_without_sae_prints_no_pulse(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, "access", access_pins({}))
+    assert code == 0 and "sae_width_ns" not in figures
+
+
 def test_macro_fails_when_ready_comes_after_the_first_access(tmp_path, capsys):
     pins = macro_pins(calibration_edges=stim.CAL_WINDOW + 2)
     path = pins.write(tmp_path / "macro.txt")

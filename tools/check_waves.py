@@ -17,6 +17,7 @@ import alym_stimulus as stim  # noqa: E402
 BITS = 16
 SAMPLE_BEFORE_EDGE_NS = 0.05
 WINDOW_GUARD_NS = 1.0     # a standby window ends this long before the clock moves
+SAE = "xalym.sae"          # the sense-enable net that every sense stage shares
 LATCHED_PINS = ["ce", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
 
 
@@ -223,7 +224,28 @@ def check_access(waves, vdd):
                 worst = delay if worst is None else max(worst, delay)
     if worst is None:
         raise WaveError("no Q pin changed in any read")
-    return {"access_ns": worst * 1e9, **calibration(waves, vdd, edges)}
+    figures = {"access_ns": worst * 1e9}
+    if f"v({SAE})" in waves:
+        figures.update(sense_pulse(waves, vdd, [(edges[edge], edges[edge + 1]) for edge, _ in reads]))
+    return {**figures, **calibration(waves, vdd, edges)}
+
+
+def sense_pulse(waves, vdd, cycles):
+    """Narrowest SAE pulse above VDD/2 and its lowest peak, over the given (start, end) cycles.
+
+    A cycle in which SAE never reaches VDD/2 counts as a pulse of zero width.
+    """
+    time, sae = waves["time"], column(waves, SAE)
+    widths, peaks = [], []
+    for start, end in cycles:
+        inside = [value for at, value in zip(time, sae) if start <= at <= end]
+        peaks.append(max(inside) if inside else value_at(time, sae, start))
+        rises = crossings(time, sae, vdd / 2, after=start, before=end)
+        falls = crossings(time, sae, vdd / 2, rising=False, after=rises[0], before=end) if rises else []
+        if rises and not falls:
+            raise WaveError(f"SAE rose at {rises[0] * 1e9:.3f} ns and was still high at the next edge")
+        widths.append(falls[0] - rises[0] if rises else 0.0)
+    return {"sae_width_ns": min(widths) * 1e9, "sae_peak_v": min(peaks)}
 
 
 def check_standby(waves, vdd):

@@ -103,6 +103,11 @@ their bench.
   passed calibration, the first 16 writes and 3 us of the first stretch of stopped clock within 1450 s of
   CPU (stretches at about 7 ns of simulated time per CPU second), so the bench now takes a 500 ps step. At
   100 ps the stretches alone would take about three hours. No whole standby run at 500 ps has finished yet.
+- **The drawn array's write bench let the bitline under test float.** It ramped WBL and WBLB through a
+  kit buffer whose ground pin carried the ramp, so until the ramp had fallen a threshold below VDD the
+  buffer's output NMOS was off and the bitline floated inside it. The bitlines of the far cell are now ideal
+  sources at the array's ports (`signoff sim signoff/alym_array.toml write`, 2026-12-25): margin tt 560.0,
+  ss 242.4, ff 863.3, sf 259.8, fs 441.1 mV, against 557.0, 241.7, 838.5, 259.0 and 437.3 mV with the buffers.
 - **The DC operating point of the whole macro failed.** Gmin and source stepping both failed after about
   three minutes, and the transient operating point then gave no solution. The macro-level benches now
   ramp both supplies from 0 V in 2 ns with every node at 0 V (uic), as at power-up, with RST_N low.
