@@ -222,12 +222,15 @@ def standby_deck(ops, edges):
         points.append(f"{edge_time(edge)} 0 {edge_time(edge, '100p')} {{vdd}} "
                       f"{edge_time(edge, high)} {{vdd}} {edge_time(edge, high + '+100p')} 0")
     clock = "Vclk clk_s 0 pwl(" + "\n+ ".join(points) + ")"
-    # A 500 ps step: with the extracted array a 2 ns step stopped with "timestep too small" at ff during
-    # calibration, and 100 ps would take about three hours in the stretches of stopped clock.
+    # A 2 ns maximum step, so that the stretches of stopped clock cost little, with the current and voltage
+    # tolerances of Newton's iteration at 100 pA and 10 uV. At the default 1 pA and 1 uV the extracted macro
+    # stopped with "timestep too small" at 2 ns (38.6 ns, in calibration) and at 500 ps (16.6 us, in the
+    # read-back), and loosening only one of the two did not help. With them, reads after the stretches still
+    # stopped it at 500 ps, 1 ns, 2 ns and 10 ns, so the bench ends with the last stretch (doc/failures.md).
     control = waves_control("standby.txt", currents=["vdd"], probes=["xalym.vddf"])
-    return deck("ALYM standby current: all 0s and all 1s stored, clock stopped low and high", ops, edges, "500p",
+    return deck("ALYM standby current: all 0s and all 1s stored, clock stopped low and high", ops, edges, "2n",
                 control, clock=clock, edge_time=edge_time,
-                params=[f".param tidle={stim.IDLE_US}u"],
+                params=[f".param tidle={stim.IDLE_US}u", ".option abstol=1e-10 vntol=1e-5"],
                 saves=[f"v({node})" for node in ["clk"] + PINS_OUT + ["xalym.vddf"]] + ["i(vdd)"])
 
 

@@ -120,15 +120,19 @@ is exercised in this project. A case marked *open* is not covered by any run yet
      - Write bitlines float while idle; each column's read stacks stand on a foot line that is pulled down
        only in a read; 25 input latches lose the unused calibration mux. The bench writes all 0s and all 1s
        and waits 4 us at each clock level before it averages.
-     - standby bench at ff (worst of four states, read-back of every row); leakage bench at ff
+     - standby bench at ff (worst of four states; its read-back is pending, see ``signoff/pending``); leakage
+       bench at ff
    * - 16
      - Second review: with the plan's pulse of about 3 FO4 into 16 sense stages, SAE peaked at 0.51 to 0.76 V
        and a read of 0 after a 1 kept Q at 1 at five corners (stand-in decks of the timer's path).
      - breaks function
      - The pulse keeps five plain stages (about 6 FO4) and a 5 um driver of minimum length; a three-stage
        pulse did not swing SAE fully at tt.
-     - macro bench at every corner (reads of 0 after 1); the width at the far stage is not measured
-       (``sae_pulse_far_stage`` in ``signoff/pending``)
+     - macro bench at every corner (reads of 0 after 1); the access bench prints the narrowest SAE pulse above
+       VDD/2 and its lowest peak: 0.546 ns and 0.913 V at fs, 0.9 V, 125 C (``signoff sim signoff/alym.toml
+       access --corner fs --at vdd=0.9 --at temp=125``, sources of commit 4db7913). SAE is one net in the
+       macro's netlist, with its wire as a lumped 20 fF, so the far stage sees this waveform; the wire's
+       resistance (a few picoseconds against that load, by a rough estimate of the row's metal) is not modelled
    * - 17
      - Second review: the data was ready 4.4 to 5.8 FO4 after tap 0, and tap 0 to SAE took 6.3 to 8.1 FO4, so
        tap 0 passed at every corner even with the plan's faster replica.

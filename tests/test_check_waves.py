@@ -210,7 +210,7 @@ def test_macro_takes_the_slowest_calibration_in_time(tmp_path, capsys):
 
 # STANDBY
 
-def standby_file(path, currents_ua, vddf_drops_mv=(0, 0, 0, 0), corrupt_row=None, ready=True):
+def standby_file(path, currents_ua, vddf_drops_mv=(0, 0, 0, 0), ready=True):
     """Ideal standby waveform written at its breakpoints only, with the given current in each window.
 
     currents_ua are in the order zeros/low, zeros/high, ones/low, ones/high.
@@ -236,11 +236,6 @@ def standby_file(path, currents_ua, vddf_drops_mv=(0, 0, 0, 0), corrupt_row=None
     for (begin, end), value, drop in zip(stretches, currents_ua, vddf_drops_mv):
         events["i(vdd)"] += [(begin + 10e-9, -value * 1e-6), (end, -50e-6)]
         events["xalym.vddf"] += [(begin + idle / 4, 0.3), (end - middle, 0.3 - drop / 1000), (end, VDD)]
-    for index, (kind, row, word) in enumerate(ops):
-        if kind == "read":
-            data = word ^ (1 << 3) if row == corrupt_row else word
-            for bit in range(16):
-                events[f"q{bit}"].append((rises[stim.FIRST_OP_EDGE + index] + 2e-9, VDD * (data >> bit & 1)))
     times = sorted({at for steps in events.values() for at, _ in steps} | {at - 1e-12 for steps in events.values()
                                                                            for at, _ in steps if at > 0})
     times.append(falls[-1] + TCK)
@@ -268,14 +263,8 @@ def test_standby_takes_the_worst_window(tmp_path, capsys, currents, worst):
     assert float(figures["idd_ua"]) == pytest.approx(worst, rel=1e-3)
     assert float(figures["idd_ua_zeros_low"]) == pytest.approx(currents[0], rel=1e-3)
     assert float(figures["idd_ua_ones_high"]) == pytest.approx(currents[3], rel=1e-3)
-    assert figures["readback_errors"] == "0"
-
-
-def test_standby_counts_wrong_bits_read_back(tmp_path, capsys):
-    path = standby_file(tmp_path / "standby.txt", (1, 1, 1, 1), corrupt_row=4)
-    assert check_waves.main(["standby", str(path), "--vdd", str(VDD)]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert figures["readback_errors"] == "1"
+    # the bench reads nothing back, so it prints no read-back figure, not a zero
+    assert "readback_errors" not in figures
 
 
 def test_standby_reports_a_gated_supply_still_falling(tmp_path, capsys):

@@ -249,7 +249,7 @@ def sense_pulse(waves, vdd, cycles):
 
 
 def check_standby(waves, vdd):
-    """Supply current at the end of each stretch of stopped clock, and the data read back."""
+    """Supply current at the end of each stretch of stopped clock, and the data read back if any is."""
     time = waves["time"]
     ops = stim.standby_ops()
     edges = clock_edges(waves, vdd, ops)
@@ -270,7 +270,8 @@ def check_standby(waves, vdd):
             figures[f"idd_ua_{name}"] = -1e6 * average(time, supply, start, end)
             figures[f"vddf_drop_mv_{name}"] = 1e3 * (value_at(time, gated, start) - value_at(time, gated, end))
     figures["idd_ua"] = max(value for name, value in figures.items() if name.startswith("idd_ua_"))
-    figures["readback_errors"] = read_errors(waves, vdd, ops, edges)
+    if stim.expected_reads(ops):
+        figures["readback_errors"] = read_errors(waves, vdd, ops, edges)
     return figures
 
 

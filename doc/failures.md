@@ -98,11 +98,28 @@ their bench.
 
 - **The standby bench stopped with "timestep too small" on the extracted array.** At ff, 38.6 ns into the
   run (calibration), ngspice gave up at the bench's own clock buffer with the 2 ns maximum step that the
-  stretches of stopped clock had used (`.ci/run` of commit 5779938). Truncated copies of the deck finished
-  the first 80 ns at 100 ps and at 500 ps and stopped at 200 ps in the supply ramp. A whole copy at 500 ps
-  passed calibration, the first 16 writes and 3 us of the first stretch of stopped clock within 1450 s of
-  CPU (stretches at about 7 ns of simulated time per CPU second), so the bench now takes a 500 ps step. At
-  100 ps the stretches alone would take about three hours. No whole standby run at 500 ps has finished yet.
+  stretches of stopped clock had used (`.ci/run` of commit 5779938). At a 500 ps step the bench cost about
+  4700 s of CPU and stopped again, at 16.6068 us, 2.8 ns after the clock edge of the fifteenth read of the
+  read-back after the stretches (`signoff sim signoff/alym.toml standby --corner ff`, sources of commit
+  d44c17e; this is what failed the CI of that commit). Copies of that deck, changed only in the maximum step
+  and the options, were then run to find the cause (2026-12-25, scratch folders, one ngspice thread each):
+  - Every stop fell 2.6 to 2.8 ns after the clock edge of a read, where the replica bitline is being
+    precharged back through about 1.1 V (a copy that saved the control and timer nets, stopped at 38.6 ns),
+    in the calibration reads or in the read-back. The reported node changed from run to run (the bench's
+    clock buffer, CLK, PCHB, the read latch RBUSY), and the step had fallen to 1e-20 to 1e-22 s.
+  - At the default tolerances (abstol 1 pA, vntol 1 uV) a 2 ns step stopped at 38.6 ns with gear, with
+    `itl4=100` and with the Sparse solver in place of KLU; trapezoidal integration and an ideal clock
+    source in place of the clock buffer stopped in the supply ramp; `rshunt=1e12` stopped at 38.6 ns.
+  - Loosening abstol to 100 pA or vntol to 10 uV alone still stopped at 38.6 ns. Both together carried a
+    2 ns step through calibration, the writes and all four stretches, in about 2400 s of CPU, but the
+    read-back still stopped: at the fifteenth read with 4 us stretches, at the seventh with 2 us. With the
+    same tolerances a 500 ps or 1 ns step stopped at 62.7 ns (calibration), and a 10 ns step at the
+    seventh read of the read-back.
+  - The macro, access and timing benches, at 100 ps and 50 ps steps, have never stopped at any corner.
+  The cause inside the simulation was not found. The standby bench now runs at a 2 ns step with abstol
+  100 pA and vntol 10 uV and ends with the last stretch: it measures the four standby states and reads
+  nothing back, and the standby_retention row is pending. In the run that read back fourteen rows before it
+  stopped, every row read right.
 - **The drawn array's write bench let the bitline under test float.** It ramped WBL and WBLB through a
   kit buffer whose ground pin carried the ramp, so until the ramp had fallen a threshold below VDD the
   buffer's output NMOS was off and the bitline floated inside it. The bitlines of the far cell are now ideal

@@ -40,5 +40,29 @@ Without mismatch the same deck gave 4.851 ns with a first passing tap of 3 (tap 
   mismatch. The slowest of the 16 fixed cells that discharge their bitlines sets it, and under mismatch that
   cell is slower than the nominal one. The widest spread across the finished samples is 1 tap, and each sample
   read its words right one tap after its own first passing tap.
-- The macro bench's 20 samples (every word of the checkerboard, its inverse and one-hot words under mismatch)
-  were not run: at about 3700 s of CPU a sample they need 20 CPU-hours.
+
+## Macro bench
+
+The macro bench (`benches/macro.sp`: calibration, then the checkerboard, its inverse and one-hot words, every
+row written and read) ran with mismatch at ss, 0.9 V, -40 C on the sources of commit d44c17e (extracted
+array), on 2026-12-25, with `signoff sim mismatch/alym_mismatch.toml macro --corner ss --samples 8 -j 4 --out
+build/mismatch_macro`, beside other runs. Only the first eight of the twenty fixed-seed samples were run, to
+leave the machine for CI; samples 1 to 8 are the same draws as in a 20-sample run.
+
+| Sample | bit_errors | first passing tap | tap | calibration clocks |
+|---|---|---|---|---|
+| none (same deck, no mismatch) | 0 | 2 | 3 | 7 |
+| 1 | 0 | 4 | 5 | 11 |
+| 2 | 0 | 4 | 5 | 12 |
+| 3 | 0 | 4 | 5 | 12 |
+| 4 | 0 | 4 | 5 | 11 |
+| 5 | 0 | 4 | 5 | 12 |
+| 6 | 0 | 4 | 5 | 12 |
+| 7 | 0 | 4 | 5 | 12 |
+| 8 | 0 | 4 | 5 | 12 |
+
+- Every finished sample read every word right at its chosen tap.
+- The first passing tap was 4 in every finished sample, two taps later than without mismatch (2) and one
+  later than the access bench's nominal run (3). The spread across the finished samples is 0 taps.
+- Samples 9 to 20 were not run: each finished sample took 2990 to 3300 s of wall time on one core, beside
+  other runs, so the twelve others need about 10 more core-hours.
