@@ -39,7 +39,7 @@ reads and the lowest peak that SAE reached.
 | fs, 0.9 V, -40 C | 3.129 | 0.552 | 0.916 | 2 | 1 | 6 |
 | fs, 0.9 V, 125 C (sign-off corner fs; run alone, `--out build/sae_fs`) | 2.870 | 0.546 | 0.913 | 2 | 1 | 5 |
 | fs, 1.32 V, -40 C | 1.174 | 0.245 | 1.345 | 2 | 1 | 5 |
-| fs, 1.32 V, 125 C | FS_HOT |
+| fs, 1.32 V, 125 C | 1.446 | 0.299 | 1.325 | 3 | 2 | 7 |
 
 - No run stopped with "timestep too small"; every calibration ended with READY and FAIL low.
 - The first passing tap lies between 1 and 3 at every crossing, inside the calibration_range row's 1 to 6.
