@@ -38,13 +38,11 @@ through the replica.
 ## Results
 
 The figures below come from `signoff run` on `signoff/alym_array.toml` and `signoff/alym.toml` inside
-`.ci/run` on a clean clone of commit 5779938, on 2026-12-25. Corners are the specification's: tt 1.2 V 27 C;
-ss 0.9 V -40 C; ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C. Every macro bench ran the extracted array,
-with the other blocks as schematics (the sign-off table calls such a figure "on the schematic"). The hold and
-write benches simulate one cell alone and do not use the array. The drawn array passed (SIGNOFF PASS). The
-macro run ended SIGNOFF FAIL, because its standby bench stopped with "timestep too small" at ff and gave no
-figure. That bench now runs at a 500 ps step (see the design failures note), and its figures below
-are the last ones measured, on the schematic array in the `.ci/run` of commit 8bb29d9.
+`.ci/run` on a clean clone of commit 35ab6a6, on 2026-12-25 (wall time 3297 s). Corners are the
+specification's: tt 1.2 V 27 C; ss 0.9 V -40 C; ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C. Every macro
+bench ran the extracted array, with the other blocks as schematics (the sign-off table calls such a figure
+"on the schematic"). The hold and write benches simulate one cell alone and do not use the array. The drawn
+array passed (SIGNOFF PASS); the macro run ended SIGNOFF OPEN, with every failing row on the pending list.
 
 | Row | Limit | Result | Run | Status |
 |---|---|---|---|---|
@@ -52,13 +50,13 @@ are the last ones measured, on the schematic array in the `.ci/run` of commit 8b
 | checkerboard | 0 bit errors | 0 at each of tt, ss, ff, sf, fs | macro bench, all five corners | met |
 | calibration_clocks | at most 32 | tt 7, ss 7, ff 9, sf 9, fs 5 | macro bench, all five corners | met |
 | calibration_range (project row) | first passing tap 1 to 6 | tt 2, ss 2, ff 3, sf 3, fs 1 (taps chosen 3, 3, 4, 4, 2) | macro bench, all five corners | met |
-| access_time | at most 6 ns | 4.851 ns at -40 C, 3.995 ns at 125 C | access bench, ss at 0.9 V | met |
+| access_time | at most 6 ns | 4.851 ns at -40 C, 3.995 ns at 125 C (narrowest SAE pulse 0.842 and 0.777 ns) | access bench, ss at 0.9 V | met |
 | access_time_typical (stretch) | at most 3 ns | 1.590 ns | access bench, tt | met |
 | hold_margin | at least 120 mV | worst 245.1 mV (ff); tt 344.6, ss 387.5, sf 360.8, fs 259.1 | hold bench at 0.9 V, 50 mismatch samples a corner | met |
 | write_margin | at least 150 mV | worst 183.8 mV (ss); tt 499.1, ff 693.5, sf 198.2, fs 383.8 | write bench, both polarities, 50 mismatch samples a corner | met |
-| write_margin of the drawn array | at least 150 mV | 241.7 mV (ss); tt 557.0, ff 838.5, sf 259.0, fs 437.3 | array write bench on the extracted array, far cell, both polarities | met |
-| standby_current | at most 3 uA | no figure (bench stopped); last measured 2.428 uA on the schematic array before the read path's rebuild | standby bench, ff, all 0s and all 1s, clock stopped low and high | **not measured** in this run |
-| standby_retention (project row) | 0 bit errors | no figure (bench stopped); last measured 0 | standby bench, ff | **not measured** in this run |
+| write_margin of the drawn array | at least 150 mV | 242.4 mV (ss); tt 560.0, ff 863.3, sf 259.8, fs 441.1 | array write bench on the extracted array, far cell, both polarities, bitlines driven from ideal sources at the ports | met |
+| standby_current | at most 3 uA | 2.574 uA (all 0s, clock high); all 0s low 2.480, all 1s low 2.490, all 1s high 2.533 | standby bench, ff, all 0s and all 1s, clock stopped low and high | met |
+| standby_retention (project row) | 0 bit errors | not measured: the standby bench reads nothing back, because reads after its stretches stopped ngspice (design failures note) | - | **pending** |
 | timing_limits (project row) | 0 bit errors | 0 at ss and at ff | timing bench at the limits of the ports' timing table | met |
 | read_energy | at most 2 pJ | 1.666 pJ | energy bench, tt | met |
 | model_agreement | at most 15% | not built | - | pending |
@@ -68,6 +66,11 @@ are the last ones measured, on the schematic array in the `.ci/run` of commit 8b
 The leakage bench at ff (`signoff sim signoff/alym.toml leakage --corner ff` on the sources of commit
 867559c, schematic array) puts the blocks' worst states at 2.44 uA, 0.14 uA above the table in the leakage
 note, mostly from the sense timer's short pull-ups (298 nA against 171 nA).
+
+Outside CI, the access bench and the cell's hold and write benches ran at all twenty crossings of process,
+supply and temperature (the "Corner crossings" note in `doc/`: access at most 4.851 ns, first passing tap 1
+to 3, every word right), and 17 access-bench and 8 macro-bench samples ran with mismatch at ss, 0.9 V,
+-40 C (the "Mismatch record" note: access at most 5.238 ns, no bit errors).
 
 The read and write plots below are older: they come from the macro bench at tt in the run of commit 466a8df,
 with the first cut's read path, and are not redrawn yet. The layout plot is the drawn array of this commit

@@ -1,5 +1,31 @@
 # CPU time of the sign-off benches
 
+## Run of commit 35ab6a6
+
+CPU seconds of each ngspice process in the `.ci/run` of a clean clone of commit 35ab6a6 (2026-12-25, every
+macro bench on the extracted array), read every 20 s from `ps -o times`, so each is low by at most 20 s. The
+whole `.ci/run` took 3297 s of wall time and the macro configuration's spec rows 3075 s. The standby bench
+(2 ns step, ending with its last stretch) started about 1140 s into the macro configuration's runs, after
+the access, hold and write runs had freed their cores, and ended about when the macro benches did.
+
+| Bench | Corner | CPU time |
+|---|---|---|
+| macro | ff | 2950 s |
+| macro | tt | 2909 s |
+| macro | sf | 2777 s |
+| macro | ss | 2734 s |
+| macro | fs | 2616 s |
+| standby | ff | 1728 s |
+| access | ss, -40 C | 1148 s |
+| access | ss, 125 C | 1080 s |
+| timing | ss | 955 s |
+| energy | tt | 914 s |
+| timing | ff | 850 s |
+| access | tt | 841 s |
+| array write (drawn array) | each corner | up to 143 s |
+
+The three longest are the macro bench at ff, tt and sf.
+
 ## Run of commit 5779938
 
 CPU seconds of each ngspice process in the `.ci/run` of a clean clone of commit 5779938 (2026-12-25, every

@@ -115,6 +115,9 @@ their bench.
     read-back still stopped: at the fifteenth read with 4 us stretches, at the seventh with 2 us. With the
     same tolerances a 500 ps or 1 ns step stopped at 62.7 ns (calibration), and a 10 ns step at the
     seventh read of the read-back.
+  - In the read-back every stop fell on the read of row 14 (after row 13) or of row 6 (after row 5): with
+    4, 3 and 2.5 us stretches at the fifteenth read, with 2 us at the seventh. Both reads change A0 from 1
+    to 0 and A1 from 0 to 1 at once; the decoder's response to that change was not split.
   - The macro, access and timing benches, at 100 ps and 50 ps steps, have never stopped at any corner.
   The cause inside the simulation was not found. The standby bench now runs at a 2 ns step with abstol
   100 pA and vntol 10 uV and ends with the last stretch: it measures the four standby states and reads

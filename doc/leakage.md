@@ -33,6 +33,15 @@ The leakage bench now runs the array as extracted from its layout. `signoff sim 
 holding all 1s, 164 / 170 nA for the write drivers and floating write bitlines, and 49 / 45 nA for the
 precharge and feet, all within 3 nA of the schematic array's figures above.
 
+## The whole macro on the extracted array
+
+The standby bench on the whole macro with the extracted array (in the `.ci/run` of commit 35ab6a6, and the
+same figures from `signoff sim signoff/alym.toml standby --corner ff` on those sources) gave 2.480 uA with
+all 0s and the clock low, 2.574 uA with all 0s and the clock high, 2.490 uA and 2.533 uA with all 1s. The
+worst, 2.574 uA, is 0.13 uA above the 2.44 uA that the leakage bench puts on the blocks' worst states with
+the resized sense timer, which leaves the gated logic, its header and the always-on latches about the same
+0.1 uA as before.
+
 ## Where the standby current went
 
 The first cut drew 3.29 uA. Its array alone drew 1.76 uA holding all 1s and 2.10 uA holding all 0s (review
