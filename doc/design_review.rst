@@ -5,9 +5,9 @@ The plan was read by reviewers who had no part in it, and later by a second read
 specification. Findings 1 to 12 are failing cases worked by hand. Findings 13 to 15 and 22 to 23 come from
 a review of the first cut, which reran its benches. The changed plan for the read path, standby and the
 fixed cells then went to another reviewer, who worked findings 16 to 21 with short decks of stand-in
-blocks (the new timer was not built yet) and by hand. The table keeps what we changed and where the case
-is exercised in this project. A case marked *open* is not covered by any run yet and stands in
-``signoff/pending``.
+blocks (the new timer was not built yet) and by hand. Finding 24 is a failing sample of the mismatch
+runs. The table keeps what we changed and where the case is exercised in this project. A case marked
+*open* is not covered by any run yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ is exercised in this project. A case marked *open* is not covered by any run yet
      - Write bitlines float while idle; each column's read stacks stand on a foot line that is pulled down
        only in a read; 25 input latches lose the unused calibration mux. The bench writes all 0s and all 1s
        and waits 4 us at each clock level before it averages.
-     - standby bench at ff (worst of four states; its read-back is pending, see ``signoff/pending``); leakage
+     - standby bench at ff (worst of four states, and every cell's stored nodes at the end of each stretch; reads after the stretches are pending, see ``signoff/pending``); leakage
        bench at ff
    * - 16
      - Second review: with the plan's pulse of about 3 FO4 into 16 sense stages, SAE peaked at 0.51 to 0.76 V
@@ -181,3 +181,10 @@ is exercised in this project. A case marked *open* is not covered by any run yet
      - row unjudged
      - See "Corner crossings".
      - truncated macro decks at the 20 crossings of process, supply and temperature
+   * - 24
+     - Mismatch sample 15 of the macro bench at ss, 0.9 V, -40 C: the calibration logic held a read request
+       through reset, the control's read-busy latch was set and reset at once at the edge that released
+       RST_N, hung near mid-rail, and the late read left DONE high into the next read, which then never ended.
+     - breaks function
+     - alym_cal gates CE with RST_N: no read is requested in reset.
+     - ``tests/test_cal_reset_request.py``; sample 15 rerun with the fix (doc/mismatch.md)

@@ -48,6 +48,19 @@ their bench.
 - **SAE pulse was a runt in the macro at tt.** With sixteen real sense stages on SAE, the pulse reached
   only 0.76 V and no read was captured, so calibration ended with FAIL at tap 7. Two more delay stages
   before the pulse gate widened the pulse to about 0.4 ns at tt, and the macro then calibrated at tap 0.
+- **A request held through reset hung the macro under mismatch.** alym_cal asked for a read (CE high) while
+  RST_N was still low, so the control's read set pulse at the clock edge on which the bench released RST_N
+  overlapped the end of its reset. In mismatch sample 15 of the macro bench at ss, 0.9 V, -40 C (sources of
+  commit 535da45, `make mismatch`'s deck with seed 15), the read-busy latch then sat near mid-rail (0.4 to
+  0.57 V on both nodes) from 20 to 28 ns, its read of row A began 6 ns late, and its DONE rose at 27.7 ns.
+  Precharge then had only 2.1 ns before the read of the next edge turned it off, so DONE was still high when
+  that read began; read-busy resets only on a rising edge of DONE, so it stayed set, no word line or SAE
+  moved again, and calibration ended with FAIL at tap 7 with 496 bit errors (a copy of the deck that saved the
+  control's nets, stopped at 100 ns). Fixed in the logic: CE is gated by RST_N, so no read is requested in
+  reset and the first read is at the first edge after release, as before
+  (tests/test_cal_reset_request.py). The same sample on the fixed sources (commit fc1b62a) read every word
+  right, first passing tap 5. The edge-triggered reset of read-busy still relies on DONE falling before the
+  next read, which a read within the minimum period gives.
 - **Device names clashed.** ngspice ignores case in instance names, so two devices whose names differed
   only in case were refused. Device names are now unique without regard to case.
 
@@ -121,8 +134,25 @@ their bench.
   - The macro, access and timing benches, at 100 ps and 50 ps steps, have never stopped at any corner.
   The cause inside the simulation was not found. The standby bench now runs at a 2 ns step with abstol
   100 pA and vntol 10 uV and ends with the last stretch: it measures the four standby states and reads
-  nothing back, and the standby_retention row is pending. In the run that read back fourteen rows before it
-  stopped, every row read right.
+  nothing back. In the run that read back fourteen rows before it stopped, every row read right.
+  - A time grid then carried the reads (2026-12-26, `signoff sim signoff/alym.toml standby --corner ff` on
+    a copy of the sources with all 0s read back after the first pair of stretches and all 1s after the
+    second): an unloaded pulse source with a corner every 300 ps while the clock runs makes each corner a
+    breakpoint, so the step there stays near 70 ps, with the default tolerances and a 2 ns maximum step in
+    the stretches. It read all 32 rows right, with 2.532 uA worst (all 0s, clock high), but took about
+    3300 s of CPU, which would make it the longest bench of CI and put CI over an hour. With a corner every
+    600 ps and a 20 ns maximum step it stopped with "timestep too small" at 16.63 us, in the last read-back.
+  - Retention is therefore judged inside the bench from the cells themselves: at the end of each of the
+    four stretches the bench samples Q - QB of all 256 data cells of the extracted array and counts the
+    cells on the wrong side (the standby_retention row, standby.retention_errors), and prints the weakest
+    held difference (standby.retention_mv). Reads after the stretches stay listed in signoff/pending.
+  - With the calibration logic's fix of commit fc1b62a, the bench at a bare 2 ns step with the looser
+    tolerances stopped with "timestep too small" at 1.76 ns, in the supply ramp (node xctrl.dd1). It now
+    keeps the 300 ps time grid while the clock runs, a 5 ns maximum step in the stretches and the default
+    tolerances, and reads nothing back: `signoff sim signoff/alym.toml standby --corner ff` on these
+    sources (2026-12-26) gave 2.574 uA worst (all 0s, clock high), no cell on the wrong side at the end of
+    any stretch, every cell's Q - QB at 1.320 V, in about 2000 s of CPU. The same deck with a 2 ns step in
+    the stretches was run beside it.
 - **The drawn array's write bench let the bitline under test float.** It ramped WBL and WBLB through a
   kit buffer whose ground pin carried the ramp, so until the ramp had fallen a threshold below VDD the
   buffer's output NMOS was off and the bitline floated inside it. The bitlines of the far cell are now ideal

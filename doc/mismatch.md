@@ -28,18 +28,21 @@ Without mismatch the same deck gave 4.851 ns with a first passing tap of 3 (tap 
 | 15 | 5.238 | 5 | 6 | 13 |
 | 16 | 5.125 | 4 | 5 | 12 |
 | 17 | 5.066 | 4 | 5 | 11 |
-| 18 | stopped unfinished | | | |
-| 19 | stopped unfinished | | | |
-| 20 | stopped unfinished | | | |
+| 18 | 5.249 | 4 | 5 | 12 |
+| 19 | 5.142 | 4 | 5 | 11 |
+| 20 | 5.336 | 5 | 6 | 13 |
 
-- 17 of the 20 samples finished. Samples 18 to 20 were stopped unfinished to free the machine for CI.
-- Worst access time 5.238 ns (sample 15), against the 6 ns limit. Every finished sample read the four words
-  right at its chosen tap (the waveform check fails on a wrong word). Every sample is above the 5 ns aim, by
-  up to 0.24 ns.
-- The first passing tap was 4 in 16 samples and 5 in one (sample 15), one or two taps later than without
-  mismatch. The slowest of the 16 fixed cells that discharge their bitlines sets it, and under mismatch that
-  cell is slower than the nominal one. The widest spread across the finished samples is 1 tap, and each sample
-  read its words right one tap after its own first passing tap.
+- Samples 18 to 20 were stopped unfinished in the first run to free the machine for CI, and ran on
+  2026-12-26 from copies of the deck that the sign-off command writes for a sample (sources of commit 535da45,
+  whose access deck and extracted array are those of 7186e61 with the SAE pulse saved as well), with only the
+  seed changed to the sample's number, as the command numbers them, one ngspice process each.
+- All 20 samples finished. Worst access time 5.336 ns (sample 20), against the 6 ns limit. Every sample read
+  the four words right at its chosen tap (the waveform check fails on a wrong word). Every sample is above the
+  5 ns aim, by up to 0.34 ns.
+- The first passing tap was 4 in 18 samples and 5 in two (samples 15 and 20), one or two taps later than
+  without mismatch. The slowest of the 16 fixed cells that discharge their bitlines sets it, and under
+  mismatch that cell is slower than the nominal one. The widest spread across the samples is 1 tap, and each
+  sample read its words right one tap after its own first passing tap.
 
 ## Macro bench
 
@@ -64,5 +67,43 @@ leave the machine for CI; samples 1 to 8 are the same draws as in a 20-sample ru
 - Every finished sample read every word right at its chosen tap.
 - The first passing tap was 4 in every finished sample, two taps later than without mismatch (2) and one
   later than the access bench's nominal run (3). The spread across the finished samples is 0 taps.
-- Samples 9 to 20 were not run: each finished sample took 2990 to 3300 s of wall time on one core, beside
-  other runs, so the twelve others need about 10 more core-hours.
+
+Samples 9 to 20 ran on 2026-12-26, each from a copy of the deck that the sign-off command writes for a sample
+(`signoff sim mismatch/alym_mismatch.toml macro --corner ss --samples 2`, sources of commit 535da45, whose
+macro deck and extracted array are those of d44c17e), with only the seed changed to the sample's number, as the
+command numbers them, one ngspice process each (folder `/work/runs/mm`, not kept in the project).
+
+| Sample | bit_errors | first passing tap | tap | calibration clocks | CPU time |
+|---|---|---|---|---|---|
+| 9 | 0 | 4 | 5 | 11 | 2974 s |
+| 10 | 0 | 4 | 5 | 11 | 2964 s |
+| 11 | 0 | 4 | 5 | 12 | 2962 s |
+| 12 | 0 | 4 | 5 | 11 | 2955 s |
+| 13 | 0 | 3 | 4 | 9 | 2942 s |
+| 14 | 0 | 4 | 5 | 12 | 2961 s |
+| 15 | **496** | none: FAIL at tap 7 | 7 | - | 1996 s |
+| 15, after the fix (commit fc1b62a) | 0 | 5 | 6 | 13 | 3248 s |
+| 16 | 0 | 4 | 5 | 12 | 3137 s |
+| 17 | 0 | 4 | 5 | 12 | 3176 s |
+| 18 | 0 | 4 | 5 | 12 | 3269 s |
+| 19 | 0 | 4 | 5 | 11 | 3211 s |
+| 20 | 0 | 4 | 5 | 11 | 3186 s |
+
+- **Sample 15 failed.** No word line, precharge or SAE moved after the third clock, Q stayed at all 1s, and
+  calibration tried every tap and ended with FAIL at tap 7, so every read was wrong (496 bits). A copy of its
+  deck that saved the control's nets and stopped at 100 ns showed the cause: the calibration logic requested
+  a read while RST_N was low, so the control's read set pulse at the edge that released RST_N overlapped the
+  end of its reset; the read-busy latch sat near mid-rail for 8 ns, its late read left DONE high into the
+  next edge's read, and read-busy, which resets only on a rising edge of DONE, stayed set (design failures
+  note, Timing and control; design review, finding 24).
+- Fixed in alym_cal (commit fc1b62a: CE is low while RST_N is low). The same seed on the fixed sources read
+  every word right, with a first passing tap of 5. Its deck differs only in the calibration logic's netlist,
+  which the macro instantiates after the control, array and sense stages; that the draws of those devices
+  are the same as before the fix is expected from that order and was not checked.
+- The other samples ran before the fix. The fix removes only the read request during reset; the first read
+  still falls on the first edge after RST_N rises, so their calibration and reads are the same sequence.
+  They were not rerun on the fixed sources.
+- Over the twenty samples, with sample 15 after the fix, the first passing tap was 3 in one (sample 13), 5
+  in one (sample 15) and 4 in the other eighteen: a spread of 2 taps (3 to 5), against 2 without mismatch.
+  Every sample that calibrated read every word right one tap after its own first passing tap, so the one tap
+  of margin was enough in each.
