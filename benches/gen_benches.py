@@ -211,9 +211,6 @@ def leakage_deck():
     return "\n".join(lines)
 
 
-GRID_PS = 300             # the standby bench's time grid: a breakpoint this often while the clock runs
-
-
 def standby_deck(ops, edges):
     def edge_time(edge, offset="0"):
         return f"{{tck*{edge + 0.5}+tidle*{stim.idle_stretches_before(ops, edge)}+{offset}}}"
@@ -225,43 +222,16 @@ def standby_deck(ops, edges):
         points.append(f"{edge_time(edge)} 0 {edge_time(edge, '100p')} {{vdd}} "
                       f"{edge_time(edge, high)} {{vdd}} {edge_time(edge, high + '+100p')} 0")
     clock = "Vclk clk_s 0 pwl(" + "\n+ ".join(points) + ")"
-    # The stretches of stopped clock, where nothing switches, take a 5 ns maximum step. While the clock runs,
-    # an unloaded source with a corner every GRID_PS makes each corner a breakpoint, so the step stays near
-    # 70 ps there, as in the macro bench. A bare 2 ns step stopped the extracted macro with "timestep too
-    # small" in calibration, and with looser Newton tolerances in the supply ramp once the calibration logic
-    # changed (doc/failures.md); the grid carries the default tolerances.
-    grid = [f"* TIME GRID: a breakpoint every {GRID_PS} ps while the clock runs, none in the stretches"]
-    runs = zip([0] + [stop + 1 for stop in stops], [stop - 1 for stop in stops] + [edges - 1])
-    for index, (first, last) in enumerate(runs):
-        begin = f"tck*{first}+tidle*{stim.idle_stretches_before(ops, first)}" if first else "0"
-        end = f"tck*{last + 1.5}+tidle*{stim.idle_stretches_before(ops, last)}"
-        corner = f"{GRID_PS}p"
-        grid += [f".param tg{index}a={{{begin}}} tg{index}b={{{end}}}",
-                 f"Vgrid{index} grid{index} 0 pulse(0 1 {{tg{index}a}} {corner} {corner} {corner} {4 * GRID_PS}p "
-                 f"{{floor((tg{index}b-tg{index}a)/{4 * GRID_PS}p)+1}})",
-                 f"Rgrid{index} grid{index} 0 1g"]
-    # Retention is read from every data cell's stored nodes at the end of each stretch, where the current
-    # windows end, since reads after the stretches need a step that the bench cannot afford (doc/failures.md).
-    samples, cells = [], [f"xalym.xarray.xr{row}c{column}" for row in range(stim.WORDS) for column in range(stim.BITS)]
-    for stop in stops:
-        samples += [edge_time(stop, f"-{stim.RETENTION_SAMPLE_NS}n"),
-                    edge_time(stop, f"tck/2+tidle-{stim.RETENTION_SAMPLE_NS}n")]
-    params = [f".param tidle={stim.IDLE_US}u"]
-    params += [f".csparam tret{index}={at}" for index, at in enumerate(samples)]
+    # A 2 ns maximum step, so that the stretches of stopped clock cost little, with the current and voltage
+    # tolerances of Newton's iteration at 100 pA and 10 uV. At the default 1 pA and 1 uV the extracted macro
+    # stopped with "timestep too small" at 2 ns (38.6 ns, in calibration) and at 500 ps (16.6 us, in the
+    # read-back), and loosening only one of the two did not help. With them, reads after the stretches still
+    # stopped it at 500 ps, 1 ns, 2 ns and 10 ns, so the bench ends with the last stretch (doc/failures.md).
     control = waves_control("standby.txt", currents=["vdd"], probes=["xalym.vddf"])
-    # Q - QB of each cell, in row-major order, one vector per sample; "tran1" is the plot of the single run.
-    control += ["let npoints = length(time)"]
-    control += [f"let iret{index} = npoints - mean(time ge tret{index}) * npoints" for index in range(len(samples))]
-    control += ["setplot new"]
-    for index in range(len(samples)):
-        control.append(f"let ret{index} = vector({len(cells)})")
-        control += [f"let ret{index}[{number}] = tran1.v({cell}_q)[tran1.iret{index}] - "
-                    f"tran1.v({cell}_qb)[tran1.iret{index}]" for number, cell in enumerate(cells)]
-    control.append("wrdata retention.txt " + " ".join(f"ret{index}" for index in range(len(samples))))
-    return deck("ALYM standby current and retention: all 0s and all 1s stored, clock stopped low and high", ops,
-                edges, "5n", control, clock="\n".join([clock] + grid), edge_time=edge_time, params=params,
-                saves=[f"v({node})" for node in ["clk"] + PINS_OUT + ["xalym.vddf"]] + ["i(vdd)"]
-                + [f"v({cell}_{node})" for cell in cells for node in ("q", "qb")])
+    return deck("ALYM standby current: all 0s and all 1s stored, clock stopped low and high", ops, edges, "2n",
+                control, clock=clock, edge_time=edge_time,
+                params=[f".param tidle={stim.IDLE_US}u", ".option abstol=1e-10 vntol=1e-5"],
+                saves=[f"v({node})" for node in ["clk"] + PINS_OUT + ["xalym.vddf"]] + ["i(vdd)"])
 
 
 def timing_deck(ops, edges):

@@ -120,7 +120,7 @@ runs. The table keeps what we changed and where the case is exercised in this pr
      - Write bitlines float while idle; each column's read stacks stand on a foot line that is pulled down
        only in a read; 25 input latches lose the unused calibration mux. The bench writes all 0s and all 1s
        and waits 4 us at each clock level before it averages.
-     - standby bench at ff (worst of four states, and every cell's stored nodes at the end of each stretch; reads after the stretches are pending, see ``signoff/pending``); leakage
+     - standby bench at ff (worst of four states; its read-back is pending, see ``signoff/pending``); leakage
        bench at ff
    * - 16
      - Second review: with the plan's pulse of about 3 FO4 into 16 sense stages, SAE peaked at 0.51 to 0.76 V
@@ -186,5 +186,6 @@ runs. The table keeps what we changed and where the case is exercised in this pr
        through reset, the control's read-busy latch was set and reset at once at the edge that released
        RST_N, hung near mid-rail, and the late read left DONE high into the next read, which then never ended.
      - breaks function
-     - alym_cal gates CE with RST_N: no read is requested in reset.
-     - ``tests/test_cal_reset_request.py``; sample 15 rerun with the fix (doc/mismatch.md)
+     - *open*: alym_cal gating CE with RST_N (branch reset-fix) mends the sample, but is not in the product,
+       because the macro bench at ff then stopped with "timestep too small" in CI (doc/failures.md).
+     - mismatch sample 15 of the macro bench (doc/mismatch.md); listed in ``signoff/pending``

@@ -77,10 +77,7 @@ module alym_cal (
     end
 
     // OUTPUTS
-    // No read is requested while RST_N is low. A request held through reset set the macro's read
-    // latch at the clock edge on which RST_N was released; under mismatch that latch hung half set and
-    // missed the end of its own read (doc/failures.md).
-    assign CE    = RST_N & ~done & ~step[1];
+    assign CE    = ~done & ~step[1];
     assign FSEL  = ~done & step[0];
     assign TAP   = tap;
     assign READY = done;

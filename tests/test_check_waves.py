@@ -251,20 +251,6 @@ def standby_file(path, currents_ua, vddf_drops_mv=(0, 0, 0, 0), ready=True):
     header = "time " + " ".join(name if name.startswith("i(") else f"v({name})" for name in names)
     rows = [header] + [f"{at:.9e} " + " ".join(f"{level(events[name], at):.6e}" for name in names) for at in times]
     path.write_text("\n".join(rows) + "\n")
-    retention_file(path.parent / "retention.txt")
-    return path
-
-
-def retention_file(path, changes=(), cells=256):
-    """Q - QB of each cell at the four stretch ends as wrdata writes it: all 0s held at -VDD, then all 1s at
-    +VDD, except the (sample, cell, volts) in changes."""
-    columns = [[-VDD] * cells, [-VDD] * cells, [VDD] * cells, [VDD] * cells]
-    for sample, cell, volts in changes:
-        columns[sample][cell] = volts
-    rows = [" ret0            ret0            ret1            ret2            ret3"]
-    rows += [" ".join(f"{value: .8e}" for value in [column[0][cell]] + [column[cell] for column in columns])
-             for cell, column in enumerate([columns] * cells)]
-    path.write_text("\n".join(rows) + "\n")
     return path
 
 
@@ -279,47 +265,6 @@ def test_standby_takes_the_worst_window(tmp_path, capsys, currents, worst):
     assert float(figures["idd_ua_ones_high"]) == pytest.approx(currents[3], rel=1e-3)
     # the bench reads nothing back, so it prints no read-back figure, not a zero
     assert "readback_errors" not in figures
-    assert figures["retention_errors"] == "0"
-
-
-@pytest.mark.parametrize("changes, errors, weakest", [
-    ((), 0, 1e3 * VDD),
-    (((1, 37, 0.3),), 1, -300.0),                      # a cell of all 0s flipped to +0.3 V at the high stretch
-    (((2, 200, 0.4), (3, 17, -0.9)), 1, -900.0),      # a weak 1 that holds, a flipped 1
-    (((3, 17, 0.4), (2, 200, -0.9)), 1, -900.0),      # the same, the other way round
-    (((0, 5, 0.25), (1, 5, 0.3)), 1, -300.0),        # one cell lost at both ends of its stop counts once
-    (((0, 9, -0.45), (3, 9, 0.2)), 0, 200.0),         # weaker holds, the weakest picked
-])
-def test_standby_retention(tmp_path, capsys, changes, errors, weakest):
-    path = standby_file(tmp_path / "standby.txt", (1, 1, 1, 1))
-    retention_file(tmp_path / "retention.txt", changes)
-    assert check_waves.main(["standby", str(path), "--vdd", str(VDD)]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert figures["retention_errors"] == str(errors)
-    assert float(figures["retention_mv"]) == pytest.approx(weakest, abs=0.5)
-
-
-def test_retention_follows_the_bits_of_the_word():
-    ops = [("write", 0, 0x0001), ("stop", None, None)]
-    held = [[0.5, -0.5] + [-0.5] * 14] * 2
-    assert check_waves.retention(held, ops) == {"retention_errors": 0, "retention_mv": pytest.approx(500.0)}
-    swapped = [[-0.5, 0.5] + [-0.5] * 14] * 2
-    assert check_waves.retention(swapped, ops)["retention_errors"] == 2
-
-
-@pytest.mark.parametrize("damage", ["missing", "short", "garbled", "no_column"])
-def test_standby_bad_retention_file_fails(tmp_path, capsys, damage):
-    path = standby_file(tmp_path / "standby.txt", (1, 1, 1, 1))
-    retention = tmp_path / "retention.txt"
-    if damage == "missing":
-        retention.unlink()
-    elif damage == "short":
-        retention_file(retention, cells=255)
-    elif damage == "garbled":
-        retention.write_text(retention.read_text().replace(f"{-VDD:.8e}", "nan?", 1))
-    else:
-        retention.write_text(retention.read_text().replace("ret3", "ret9", 1))
-    assert check_waves.main(["standby", str(path), "--vdd", str(VDD)]) == 1
 
 
 def test_standby_reports_a_gated_supply_still_falling(tmp_path, capsys):

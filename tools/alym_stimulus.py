@@ -8,7 +8,6 @@ FIRST_OP_EDGE = RESET_CLOCKS + CAL_WINDOW
 INPUT_DELAY_NS = 0.2      # inputs change this long after each rising edge
 IDLE_US = 4               # each stretch of the stopped clock in the standby bench
 WINDOW_US = 1             # standby current is averaged over the end of each stretch
-RETENTION_SAMPLE_NS = 1   # the cells' stored nodes are sampled this long before each stretch ends
 WORDS = 16
 BITS = 16
 CHECKERBOARD = 0x5555
@@ -56,8 +55,7 @@ def standby_ops():
 
     A stop is one clock edge with CE low, with the clock held low for IDLE_US before it and
     held high for IDLE_US after it. The rows are not read back after the stretches: reads
-    there stopped ngspice at the bench's step (doc/failures.md), so retention is judged from
-    every data cell's stored nodes at the end of each stretch.
+    there stopped ngspice (doc/failures.md), so retention is not judged by this bench.
     """
     ops = [("write", row, 0) for row in range(WORDS)] + [("stop", None, None)]
     return ops + [("write", row, 0xFFFF) for row in range(WORDS)] + [("stop", None, None)]

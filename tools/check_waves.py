@@ -25,19 +25,6 @@ class WaveError(Exception):
     pass
 
 
-def number_rows(path, lines, width):
-    """The split lines after a header as numbers, each line `width` long."""
-    rows = []
-    for number, row in enumerate(lines, start=2):
-        if len(row) != width:
-            raise WaveError(f"{path}:{number}: {len(row)} values for {width} columns")
-        try:
-            rows.append([float(value) for value in row])
-        except ValueError:
-            raise WaveError(f"{path}:{number}: not a number in {' '.join(row)!r}") from None
-    return rows
-
-
 def read_waves(path):
     """wrdata output with wr_singlescale and wr_vecnames: a header, then columns."""
     path = pathlib.Path(path)
@@ -50,7 +37,13 @@ def read_waves(path):
     if header[0] != "time":
         raise WaveError(f"{path}: first column is {header[0]!r}, not time")
     columns = {name: [] for name in header}
-    for values in number_rows(path, lines[1:], len(header)):
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(header):
+            raise WaveError(f"{path}:{number}: {len(row)} values for {len(header)} columns")
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            raise WaveError(f"{path}:{number}: not a number in {' '.join(row)!r}") from None
         for name, value in zip(header, values):
             columns[name].append(value)
     time = columns["time"]
@@ -255,56 +248,8 @@ def sense_pulse(waves, vdd, cycles):
     return {"sae_width_ns": min(widths) * 1e9, "sae_peak_v": min(peaks)}
 
 
-def read_retention(path, samples=4, cells=stim.WORDS * stim.BITS):
-    """The standby bench's Q - QB of every data cell (row-major) at the end of each stretch.
-
-    wrdata writes the first vector once more as the scale column, so each sample is taken from its
-    last column of that name.
-    """
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise WaveError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise WaveError(f"{path}: empty")
-    header = [name.lower() for name in lines[0]]
-    names = [f"ret{index}" for index in range(samples)]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise WaveError(f"{path}: no column {missing[0]}")
-    if len(lines) - 1 != cells:
-        raise WaveError(f"{path}: {len(lines) - 1} cells, not {cells}")
-    where = {name: len(header) - 1 - header[::-1].index(name) for name in names}
-    rows = number_rows(path, lines[1:], len(header))
-    return [[values[where[name]] for values in rows] for name in names]
-
-
-def retention(columns, ops):
-    """Cells on the wrong side at the end of a stretch, once per cell and stored word, and the weakest hold.
-
-    The samples come two per stop (end of the low stretch, end of the high one), in the order of the stops;
-    the word written before a stop is the one every cell should hold.
-    """
-    words, word = [], None
-    for kind, _row, value in ops:
-        if kind == "write":
-            word = value
-        elif kind == "stop":
-            words += [word, word]
-    if len(words) != len(columns):
-        raise WaveError(f"{len(columns)} retention samples for {len(words)} stretch ends")
-    lost, weakest = set(), None
-    for sample, (word, column) in enumerate(zip(words, columns)):
-        for cell, difference in enumerate(column):
-            held = difference if word >> (cell % stim.BITS) & 1 else -difference
-            weakest = held if weakest is None else min(weakest, held)
-            if held <= 0:
-                lost.add((sample // 2, cell))
-    return {"retention_errors": len(lost), "retention_mv": 1e3 * weakest}
-
-
-def check_standby(waves, vdd, cells=None):
-    """Supply current at the end of each stretch of stopped clock, and each cell's stored data there."""
+def check_standby(waves, vdd):
+    """Supply current at the end of each stretch of stopped clock, and the data read back if any is."""
     time = waves["time"]
     ops = stim.standby_ops()
     edges = clock_edges(waves, vdd, ops)
@@ -325,9 +270,8 @@ def check_standby(waves, vdd, cells=None):
             figures[f"idd_ua_{name}"] = -1e6 * average(time, supply, start, end)
             figures[f"vddf_drop_mv_{name}"] = 1e3 * (value_at(time, gated, start) - value_at(time, gated, end))
     figures["idd_ua"] = max(value for name, value in figures.items() if name.startswith("idd_ua_"))
-    if cells is None:
-        raise WaveError("no retention samples")
-    figures.update(retention(cells, ops))
+    if stim.expected_reads(ops):
+        figures["readback_errors"] = read_errors(waves, vdd, ops, edges)
     return figures
 
 
@@ -345,12 +289,8 @@ def main(argv=None):
     path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
     try:
         waves = read_waves(path)
-        checks = {"macro": check_macro, "access": check_access, "timing": check_timing}
-        if args.bench == "standby":
-            cells = read_retention(os.path.join(os.path.dirname(path), "retention.txt"))
-            figures = check_standby(waves, vdd, cells)
-        else:
-            figures = checks[args.bench](waves, vdd)
+        checks = {"macro": check_macro, "access": check_access, "standby": check_standby, "timing": check_timing}
+        figures = checks[args.bench](waves, vdd)
     except WaveError as error:
         print(f"check_waves: {error}", file=sys.stderr)
         return 1

@@ -56,7 +56,7 @@ array passed (SIGNOFF PASS); the macro run ended SIGNOFF OPEN, with every failin
 | write_margin | at least 150 mV | worst 183.8 mV (ss); tt 499.1, ff 693.5, sf 198.2, fs 383.8 | write bench, both polarities, 50 mismatch samples a corner | met |
 | write_margin of the drawn array | at least 150 mV | 242.4 mV (ss); tt 560.0, ff 863.3, sf 259.8, fs 441.1 | array write bench on the extracted array, far cell, both polarities, bitlines driven from ideal sources at the ports | met |
 | standby_current | at most 3 uA | 2.574 uA (all 0s, clock high); all 0s low 2.480, all 1s low 2.490, all 1s high 2.533 | standby bench, ff, all 0s and all 1s, clock stopped low and high | met |
-| standby_retention (project row) | 0 cells | 0 cells on the wrong side; every cell's Q - QB at 1.320 V | standby bench, ff: Q - QB of all 256 data cells at the end of each stretch (reads after the stretches are in signoff/pending) | met |
+| standby_retention (project row) | 0 bit errors | not measured: the standby bench reads nothing back, because reads after its stretches stopped ngspice (design failures note) | - | **pending** |
 | timing_limits (project row) | 0 bit errors | 0 at ss and at ff | timing bench at the limits of the ports' timing table | met |
 | read_energy | at most 2 pJ | 1.666 pJ | energy bench, tt | met |
 | model_agreement | at most 15% | not built | - | pending |
@@ -71,8 +71,8 @@ Outside CI, the access bench and the cell's hold and write benches ran at all tw
 supply and temperature (the "Corner crossings" note in `doc/`: access at most 4.851 ns, first passing tap 1
 to 3, every word right), and the access and macro benches ran 20 mismatch samples each at ss, 0.9 V, -40 C
 (the "Mismatch record" note: access at most 5.336 ns; macro sample 15 hung at the release of reset and read
-every word wrong, which the calibration logic's fix in commit fc1b62a mended, and the other 19 read every
-word right; first passing tap 3 to 5).
+every word wrong, and the other 19 read every word right, first passing tap 3 or 4). A fix of the hang in the
+calibration logic is on the branch reset-fix and not in the product yet (signoff/pending).
 
 The read and write plots below are older: they come from the macro bench at tt in the run of commit 466a8df,
 with the first cut's read path, and are not redrawn yet. The layout plot is the drawn array of this commit

@@ -49,9 +49,45 @@ reads and the lowest peak that SAE reached.
 - SAE reaches the supply at every crossing (its lowest peak is at or above VDD). The narrowest
   pulse, 0.220 ns, is at ff, 1.32 V, -40 C, where the reads are fastest; at fs, 0.9 V, 125 C, the crossing
   of the second design review's finding 16, it is 0.546 ns.
-- Only the access bench ran whole at the crossings. The macro bench (every word of the checkerboard, its
-  inverse and one-hot words) ran whole only at the five sign-off corners, and the truncated runs below
-  cover calibration and five writes at the others.
+- The macro bench ran whole at some of the other crossings, on the sources of the branch reset-fix (next
+  section); at the rest, only the truncated runs further below cover it (calibration and five writes).
+
+## The whole macro bench at the other crossings
+
+The macro bench (calibration, then the checkerboard, its inverse and one-hot words, every row written and
+read) ran whole on the sources of commit fc1b62a, on 2026-12-26: the product's sources with the calibration
+logic's reset fix, which is kept on the branch reset-fix and is not in the product (design failures note),
+extracted array, the other blocks as schematics, 100 ps maximum step. One crossing per run, with
+
+    signoff sim signoff/alym.toml macro --corner P --at vdd=V --at temp=T -j 1 --out /work/runs/xm/P_V_T
+
+beside the mismatch and standby runs and, for the last ones, below the priority of a CI run. The four
+sign-off corners among the crossings run in CI. A run that was stopped to free the machine is listed as such.
+
+| Crossing | bit_errors | tap | first passing tap | calibration clocks | timestep too small |
+|---|---|---|---|---|---|
+| ff, 0.9 V, 125 C | 0 | 3 | 2 | 7 | no |
+| ss, 0.9 V, 125 C | 0 | 3 | 2 | 7 | no |
+| fs, 0.9 V, -40 C | 0 | 2 | 1 | 5 | no |
+| tt, 0.9 V, -40 C | 0 | 3 | 2 | 7 | no |
+| tt, 0.9 V, 125 C | 0 | 3 | 2 | 7 | no |
+| ff, 0.9 V, -40 C | 0 | 3 | 2 | 7 | no |
+| sf, 0.9 V, 125 C | stopped unfinished by the sign-off command's 90-minute limit, while below a CI run | | | | no |
+| ss, 1.32 V, -40 C | stopped unfinished by the sign-off command's 90-minute limit, while below a CI run | | | | no |
+| ss, 1.32 V, 125 C | stopped unfinished to free the machine | | | | no |
+| ff, 1.32 V, -40 C | stopped unfinished to free the machine | | | | no |
+| sf, 1.32 V, -40 C | stopped unfinished to free the machine | | | | no |
+| sf, 1.32 V, 125 C | stopped unfinished to free the machine | | | | no |
+| fs, 1.32 V, -40 C | stopped unfinished to free the machine | | | | no |
+| fs, 1.32 V, 125 C | stopped unfinished to free the machine | | | | no |
+| tt, 1.32 V, -40 C | not run | | | | |
+| tt, 1.32 V, 125 C | not run | | | | |
+
+- Six crossings, all at 0.9 V, ran whole: every word right, calibration with READY and FAIL low, first
+  passing tap 1 to 2, and no "timestep too small". The runs at 1.32 V did not finish; none of them had
+  stopped with "timestep too small" when it was stopped.
+- These runs are of the branch's sources, not the product's; with the same fix, the macro bench at ff
+  (1.32 V, 125 C) stopped with "timestep too small" in CI.
 
 ## The cell's hold and write benches at every crossing
 

@@ -56,11 +56,13 @@ their bench.
   Precharge then had only 2.1 ns before the read of the next edge turned it off, so DONE was still high when
   that read began; read-busy resets only on a rising edge of DONE, so it stayed set, no word line or SAE
   moved again, and calibration ended with FAIL at tap 7 with 496 bit errors (a copy of the deck that saved the
-  control's nets, stopped at 100 ns). Fixed in the logic: CE is gated by RST_N, so no read is requested in
-  reset and the first read is at the first edge after release, as before
-  (tests/test_cal_reset_request.py). The same sample on the fixed sources (commit fc1b62a) read every word
-  right, first passing tap 5. The edge-triggered reset of read-busy still relies on DONE falling before the
-  next read, which a read within the minimum period gives.
+  control's nets, stopped at 100 ns). A fix in the logic, CE gated by RST_N so that no read is requested in
+  reset (commit fc1b62a, kept on the branch reset-fix with an Icarus test), read every word right in the same
+  sample, first passing tap 5. It is not in the product: with it, the macro bench at ff in `.ci/run`
+  (commit 31af58d, 2026-12-26) stopped with "timestep too small" at 870.5 ns, 2.5 ns after the edge of the
+  read of one-hot row 1, at the bench's own clock buffer, and there was no time left to carry that run. The
+  hang stays open in signoff/pending. The edge-triggered reset of read-busy relies on DONE falling before
+  the next read.
 - **Device names clashed.** ngspice ignores case in instance names, so two devices whose names differed
   only in case were refused. Device names are now unique without regard to case.
 
@@ -142,17 +144,12 @@ their bench.
     the stretches. It read all 32 rows right, with 2.532 uA worst (all 0s, clock high), but took about
     3300 s of CPU, which would make it the longest bench of CI and put CI over an hour. With a corner every
     600 ps and a 20 ns maximum step it stopped with "timestep too small" at 16.63 us, in the last read-back.
-  - Retention is therefore judged inside the bench from the cells themselves: at the end of each of the
-    four stretches the bench samples Q - QB of all 256 data cells of the extracted array and counts the
-    cells on the wrong side (the standby_retention row, standby.retention_errors), and prints the weakest
-    held difference (standby.retention_mv). Reads after the stretches stay listed in signoff/pending.
-  - With the calibration logic's fix of commit fc1b62a, the bench at a bare 2 ns step with the looser
-    tolerances stopped with "timestep too small" at 1.76 ns, in the supply ramp (node xctrl.dd1). It now
-    keeps the 300 ps time grid while the clock runs, a 5 ns maximum step in the stretches and the default
-    tolerances, and reads nothing back: `signoff sim signoff/alym.toml standby --corner ff` on these
-    sources (2026-12-26) gave 2.574 uA worst (all 0s, clock high), no cell on the wrong side at the end of
-    any stretch, every cell's Q - QB at 1.320 V, in about 2000 s of CPU. The same deck with a 2 ns step in
-    the stretches was run beside it.
+  - On the branch reset-fix (the calibration logic's fix above), the bench at its bare 2 ns step with the
+    looser tolerances stopped with "timestep too small" at 1.76 ns, in the supply ramp (node xctrl.dd1).
+    The branch's bench keeps the 300 ps grid while the clock runs, a 5 ns step in the stretches and the
+    default tolerances, reads nothing back and samples Q - QB of all 256 data cells at the end of each
+    stretch: 2.574 uA worst, no cell on the wrong side, every cell at 1.320 V, about 2000 s of CPU (2400 s
+    with a 2 ns step in the stretches). It is not in the product, with the fix.
 - **The drawn array's write bench let the bitline under test float.** It ramped WBL and WBLB through a
   kit buffer whose ground pin carried the ramp, so until the ramp had fallen a threshold below VDD the
   buffer's output NMOS was off and the bitline floated inside it. The bitlines of the far cell are now ideal

@@ -82,7 +82,7 @@ command numbers them, one ngspice process each (folder `/work/runs/mm`, not kept
 | 13 | 0 | 3 | 4 | 9 | 2942 s |
 | 14 | 0 | 4 | 5 | 12 | 2961 s |
 | 15 | **496** | none: FAIL at tap 7 | 7 | - | 1996 s |
-| 15, after the fix (commit fc1b62a) | 0 | 5 | 6 | 13 | 3248 s |
+| 15, with the fix of branch reset-fix (commit fc1b62a), not in the product | 0 | 5 | 6 | 13 | 3248 s |
 | 16 | 0 | 4 | 5 | 12 | 3137 s |
 | 17 | 0 | 4 | 5 | 12 | 3176 s |
 | 18 | 0 | 4 | 5 | 12 | 3269 s |
@@ -96,14 +96,14 @@ command numbers them, one ngspice process each (folder `/work/runs/mm`, not kept
   end of its reset; the read-busy latch sat near mid-rail for 8 ns, its late read left DONE high into the
   next edge's read, and read-busy, which resets only on a rising edge of DONE, stayed set (design failures
   note, Timing and control; design review, finding 24).
-- Fixed in alym_cal (commit fc1b62a: CE is low while RST_N is low). The same seed on the fixed sources read
-  every word right, with a first passing tap of 5. Its deck differs only in the calibration logic's netlist,
-  which the macro instantiates after the control, array and sense stages; that the draws of those devices
-  are the same as before the fix is expected from that order and was not checked.
-- The other samples ran before the fix. The fix removes only the read request during reset; the first read
-  still falls on the first edge after RST_N rises, so their calibration and reads are the same sequence.
-  They were not rerun on the fixed sources.
-- Over the twenty samples, with sample 15 after the fix, the first passing tap was 3 in one (sample 13), 5
-  in one (sample 15) and 4 in the other eighteen: a spread of 2 taps (3 to 5), against 2 without mismatch.
-  Every sample that calibrated read every word right one tap after its own first passing tap, so the one tap
-  of margin was enough in each.
+- A fix in alym_cal (commit fc1b62a on the branch reset-fix: CE is low while RST_N is low) mends it: the
+  same seed on the fixed sources read every word right, with a first passing tap of 5. Its deck differs
+  only in the calibration logic's netlist, which the macro instantiates after the control, array and sense
+  stages; that the draws of those devices are the same as before the fix is expected from that order and
+  was not checked. The fix is not in the product, because with it the macro bench at ff stopped with
+  "timestep too small" in CI (design failures note), so sample 15 stays a failing sample, listed in
+  signoff/pending.
+- The other samples ran on the product's sources.
+- Over the nineteen samples that calibrated, the first passing tap was 3 in one (sample 13) and 4 in the
+  other eighteen, a spread of 1 tap (2 taps, 3 to 5, with sample 15 on the fix branch), against 2 without
+  mismatch. Each of them read every word right one tap after its own first passing tap.
