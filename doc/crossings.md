@@ -166,7 +166,8 @@ and the first five writes; no read of a data row falls inside it. CPU time is us
 The sign-off corners (ss 0.9 V -40 C, ff 1.32 V 125 C, sf 0.9 V -40 C, fs 0.9 V 125 C) are the other four
 crossings and run in CI. No crossing stopped with "timestep too small", and calibration ended with READY and
 FAIL low at every one. The first passing tap lay between 1 and 3. The lowest, 1, is at fs, 0.9 V, -40 C, which leaves that crossing
-the least calibration range; its cause was not split. The whole macro bench has not been run at any crossing.
+the least calibration range; its cause was not split. These truncated runs are of the product's sources; the whole macro bench ran at six
+crossings only on the branch reset-fix (above).
 
 ## Earlier results
 

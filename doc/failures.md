@@ -133,7 +133,8 @@ their bench.
   - In the read-back every stop fell on the read of row 14 (after row 13) or of row 6 (after row 5): with
     4, 3 and 2.5 us stretches at the fifteenth read, with 2 us at the seventh. Both reads change A0 from 1
     to 0 and A1 from 0 to 1 at once; the decoder's response to that change was not split.
-  - The macro, access and timing benches, at 100 ps and 50 ps steps, have never stopped at any corner.
+  - The macro, access and timing benches, at 100 ps and 50 ps steps, had never stopped at any corner until
+    then (the macro bench at ff later did, on the branch reset-fix; see the hang at reset release above).
   The cause inside the simulation was not found. The standby bench now runs at a 2 ns step with abstol
   100 pA and vntol 10 uV and ends with the last stretch: it measures the four standby states and reads
   nothing back. In the run that read back fourteen rows before it stopped, every row read right.

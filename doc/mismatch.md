@@ -105,5 +105,5 @@ command numbers them, one ngspice process each (folder `/work/runs/mm`, not kept
   signoff/pending.
 - The other samples ran on the product's sources.
 - Over the nineteen samples that calibrated, the first passing tap was 3 in one (sample 13) and 4 in the
-  other eighteen, a spread of 1 tap (2 taps, 3 to 5, with sample 15 on the fix branch), against 2 without
+  other eighteen, a spread of 1 tap (2 taps, 3 to 5, with sample 15 on the fix branch), against a first passing tap of 2 without
   mismatch. Each of them read every word right one tap after its own first passing tap.
