@@ -5,13 +5,13 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLIST := build/netlist
 
-LEAF_CELLS := alym_cell alym_cell_fixed0 alym_cell_fixed1 alym_cell_replica alym_decoder alym_wldrv alym_precharge_replica alym_inlatch_plain \
+LEAF_CELLS := alym_cell alym_cell_fixed0 alym_cell_fixed1 alym_cell_replica alym_decoder alym_wldrv alym_precharge_replica alym_inlatch_plain alym_rstsync \
 	alym_precharge alym_wdrv alym_sense alym_sae_timer alym_ctrl alym_inlatch alym_calpower
 LEAF_NETLISTS := $(LEAF_CELLS:%=$(NETLIST)/%.spice)
 ARRAY := spice/alym_array_drawn.spice
-DECKS := benches/macro.sp benches/access.sp benches/energy.sp benches/standby.sp benches/leakage.sp
+DECKS := benches/macro.sp benches/access.sp benches/energy.sp benches/standby.sp benches/leakage.sp benches/timing.sp benches/reset.sp
 
-.PHONY: all netlists check test clean plots mismatch
+.PHONY: all netlists check test clean plots mismatch drift
 
 # MAIN JOB
 all: netlists $(NETLIST)/alym_cal.spice $(DECKS) layout
@@ -54,6 +54,10 @@ check: netlists $(DECKS) layout test
 # 20 mismatch samples of the access and macro benches at ss, 0.9 V, -40 C, outside CI
 mismatch: netlists $(DECKS) layout
 	signoff sim mismatch/alym_mismatch.toml access macro --corner ss --out build/mismatch
+
+# Codes chosen at one end of the temperature range, read at the other, outside CI
+drift: netlists $(DECKS) layout
+	$(PYTHON) tools/run_drift.py
 
 clean:
 	rm -rf build

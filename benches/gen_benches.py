@@ -140,6 +140,8 @@ def main(benches=ROOT / "benches"):
     ops = stim.timing_ops()
     (benches / "timing.sp").write_text(timing_deck(ops, stim.FIRST_OP_EDGE + len(ops) + 1))
 
+    (benches / "reset.sp").write_text(reset_deck())
+
 
 # block, instance count in the macro, pins, and the .ic of its held nodes for each idle state
 LEAKAGE_BLOCKS = [
@@ -222,16 +224,47 @@ def standby_deck(ops, edges):
         points.append(f"{edge_time(edge)} 0 {edge_time(edge, '100p')} {{vdd}} "
                       f"{edge_time(edge, high)} {{vdd}} {edge_time(edge, high + '+100p')} 0")
     clock = "Vclk clk_s 0 pwl(" + "\n+ ".join(points) + ")"
-    # A 2 ns maximum step, so that the stretches of stopped clock cost little, with the current and voltage
-    # tolerances of Newton's iteration at 100 pA and 10 uV. At the default 1 pA and 1 uV the extracted macro
-    # stopped with "timestep too small" at 2 ns (38.6 ns, in calibration) and at 500 ps (16.6 us, in the
-    # read-back), and loosening only one of the two did not help. With them, reads after the stretches still
-    # stopped it at 500 ps, 1 ns, 2 ns and 10 ns, so the bench ends with the last stretch (doc/failures.md).
+
+    # STEP WINDOW
+    # The 2 ns maximum step keeps the stretches cheap, but a step that long across the replica's restore,
+    # 2.6 to 2.8 ns after a read edge at ff, failed Newton's iteration, and ngspice then retried from the
+    # failed iterate down to "timestep too small". An unloaded source with a corner every 50 ps from
+    # 1.5 to 4 ns after each rising edge, and over the supply ramp, makes each corner a breakpoint there.
+    corners = [f"{{tramp*{index}/40}}" for index in range(41)]
+    for edge in range(edges):
+        corners += [edge_time(edge, f"{1.5 + 0.05 * index:.2f}n") for index in range(51)]
+    window = "Vwindow window 0 pwl(" + "\n+ ".join(f"{at} {index % 2}" for index, at in enumerate(corners)) + ")"
     control = waves_control("standby.txt", currents=["vdd"], probes=["xalym.vddf"])
-    return deck("ALYM standby current: all 0s and all 1s stored, clock stopped low and high", ops, edges, "2n",
-                control, clock=clock, edge_time=edge_time,
-                params=[f".param tidle={stim.IDLE_US}u", ".option abstol=1e-10 vntol=1e-5"],
+    return deck("ALYM standby current: all 0s and all 1s stored, clock stopped low and high, every row read back",
+                ops, edges, "2n", control, clock=clock + "\n" + window, edge_time=edge_time,
+                params=[f".param tidle={stim.IDLE_US}u"],
                 saves=[f"v({node})" for node in ["clk"] + PINS_OUT + ["xalym.vddf"]] + ["i(vdd)"])
+
+
+# inner nets of the reset bench: the logic's read request, the fixed rows' read word lines, the synchronised reset
+RESET_PROBES = ["xalym.ce_cal", "xalym.rwl16", "xalym.rwl17", "xalym.rsts_n"]
+
+
+def reset_deck():
+    """RST_N released at each phase of stim.RESET_PHASES, then asserted again in mid-cycle."""
+    releases = stim.reset_release_edges()
+    edges = releases[-1] + stim.RESET_LAST_CLOCKS + 1
+    points = ["0 0"]
+    for (share, offset), edge in zip(stim.RESET_PHASES, releases):
+        release = f"tck*{edge + 0.5 + share}{offset:+}n"
+        points.append(f"{{{release}}} 0 {{{release}+100p}} {{vdd}}")
+        if edge != releases[-1]:
+            again = f"tck*{edge + stim.RESET_RELEASE_CLOCKS}"
+            points.append(f"{{{again}}} {{vdd}} {{{again}+100p}} 0")
+    # CE and WE stay high at the pins, which the macro must ignore until READY.
+    text = deck("ALYM reset release at every phase of the clock", [], edges, "100p",
+                waves_control("reset.txt", ["rst_n"] + RESET_PROBES), first_op=edges,
+                saves=[f"v({node})" for node in ["clk", "rst_n"] + PINS_OUT + RESET_PROBES])
+    lines = text.split("\n")
+    for index, line in enumerate(lines):
+        if line.startswith("Vrst_n rst_n_s 0 "):
+            lines[index] = "Vrst_n rst_n_s 0 pwl(" + "\n+ ".join(points) + ")"
+    return "\n".join(lines)
 
 
 def timing_deck(ops, edges):

@@ -6,7 +6,9 @@ specification. Findings 1 to 12 are failing cases worked by hand. Findings 13 to
 a review of the first cut, which reran its benches. The changed plan for the read path, standby and the
 fixed cells then went to another reviewer, who worked findings 16 to 21 with short decks of stand-in
 blocks (the new timer was not built yet) and by hand. Finding 24 is a failing sample of the mismatch
-runs. The table keeps what we changed and where the case is exercised in this project. A case marked
+runs. Findings 25 to 28 come from a third review of the drawn array and the corners, which reran CI and
+split the simulator's stops with copies of the standby deck; finding 26 also holds the failure of the
+first repair in the reset bench. The table keeps what we changed and where the case is exercised in this project. A case marked
 *open* is not covered by any run yet and stands in ``signoff/pending``.
 
 .. list-table::
@@ -186,6 +188,52 @@ runs. The table keeps what we changed and where the case is exercised in this pr
        through reset, the control's read-busy latch was set and reset at once at the edge that released
        RST_N, hung near mid-rail, and the late read left DONE high into the next read, which then never ended.
      - breaks function
-     - *open*: alym_cal gating CE with RST_N (branch reset-fix) mends the sample, but is not in the product,
-       because the macro bench at ff then stopped with "timestep too small" in CI (doc/failures.md).
-     - mismatch sample 15 of the macro bench (doc/mismatch.md); listed in ``signoff/pending``
+     - Rows 25 and 26.
+     - mismatch sample 15 of the macro bench (doc/mismatch.md)
+   * - 25
+     - Third review: RST_N released 0.20 to 0.25 ns after a rising CLK edge at ss, 0.9 V, -40 C started a read
+       from the request held through reset, 0.30 ns after it the latch rose partly and fell back. Any
+       asynchronous release can land in that window, and gating the request with RST_N moves the request
+       but not the phase of the release.
+     - breaks function in the field
+     - ``alym_rstsync`` releases RST_N to the control, the calibration logic and its power switch on the
+       second falling edge of CLK, half a clock from the rising edge that sets an access, and asserts it at
+       once. The calibration logic resets into a state with no request and asks for its first read one
+       clock after the release.
+     - reset bench (row reset_release at ss and ff, nine release phases); ``tests/test_cal_reset.py`` (sixteen
+       phases in Icarus, with a deliberate-bug copy of each block)
+   * - 26
+     - Third review: read-busy was cleared only by DONE's rising edge, so a set that landed while DONE was
+       still high left it set with no edge to follow. Holding it clear while DONE is high removed the hang,
+       but the first reset bench at ss then dropped every second calibration read: DONE stayed high until the
+       tap chain had cleared, 7.9 ns after it rose (split of one read: 1.6 ns to precharge, 1.3 ns to restore
+       the replica to VDD/2, 1.5 ns in the detector's three-stack pull-down, 2.2 ns through the clear line and
+       the pulse chain), 0.5 ns past the next edge.
+     - breaks function (hang), then every read at the minimum period at ss
+     - Read-busy is held clear while DONE is high, and DONE now means that SAE has fired and the replica is
+       still discharged: a NOR of the pulse chain's output and the detector, through an inverter of its own,
+       so DONE falls 0.74 ns after the detector and frees the latch 1.1 ns before the next set at ss. A set
+       that lands while the replica is still discharged is dropped; any set let through discharges the
+       replica again, so DONE rises again and clears the latch.
+     - reset bench at ss and ff; ``tests/test_ctrl_busy_start.py`` (a latch found set at power-up clears
+       itself before RST_N falls)
+   * - 27
+     - Third review: the tap of margin is meant to hold the code as temperature drifts, and the first passing
+       tap moves by one tap between -40 and 125 C at fs 1.32 V, ff 0.9 V and ss 0.9 V. Nothing measured
+       whether a code chosen at one end still reads the data rows at the other.
+     - margin unmeasured
+     - A forced-code access deck on a build-time copy of the top level whose tap latches take the code from
+       the bench (``tools/gen_drift.py``, ``drift/alym_drift.toml``), reading rows 0 and 15 at the code and at
+       each code below it in one run.
+     - *open*: the drift record is not run yet (``signoff/pending``)
+   * - 28
+     - Third review: ngspice retries a failed step from the failed iterate, and the kit's OSDI models have no
+       history-based starting guess, so one failed long step across the replica's restore fell to
+       "timestep too small". It stopped the standby read-back and, on the first reset fix, the macro bench at
+       ff.
+     - row unjudged
+     - The configuration keeps its options (reltol 1e-3, gear, KLU) and the macro-level benches their 100 ps
+       or 50 ps step, which carried them at the five corners; the standby bench, whose 2 ns step spans the
+       restore, gets an unloaded source with a corner every 50 ps from 1.5 to 4 ns after each rising edge.
+       ``trtol=1`` and the same window on the macro bench at ff each carried it too, at about 50% more CPU.
+     - every macro-level bench in CI; the macro bench at the 1.32 V crossings (doc/crossings.md)

@@ -13,6 +13,7 @@ module alym_cal (
     localparam logic [1:0] READ_A = 2'd0;   // request fixed row A
     localparam logic [1:0] READ_B = 2'd1;   // request row B, check row A
     localparam logic [1:0] CHECK_B = 2'd2;  // check row B
+    localparam logic [1:0] START = 2'd3;    // no request
 
     logic [2:0] tap;
     logic [1:0] step;
@@ -42,10 +43,12 @@ module alym_cal (
 
     // STATE
     // Once done, step[0] holds FAIL, which keeps the register count at six.
+    // Reset leaves the logic in START, which requests nothing, so the first read is set one clock
+    // after the release and never by the edge that meets the control's own reset release.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             tap  <= 3'd0;
-            step <= READ_A;
+            step <= START;
             done <= 1'b0;
         end else if (!done) begin
             case (step)
@@ -71,7 +74,7 @@ module alym_cal (
                     end
                 end
 
-                default: step <= READ_A;
+                START: step <= READ_A;
             endcase
         end
     end

@@ -2,8 +2,13 @@
 .subckt alym CLK RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY FAIL TAP0 TAP1 TAP2 VDD VSS
 
+* RESET
+* RST_N asserts at once but is released on a falling edge of CLK, half a clock away from the rising
+* edge that sets an access. The control, the calibration logic and its power switch see only RSTS_N.
+Xsync CLK RST_N RSTS_N VDD VSS alym_rstsync
+
 * CONTROL
-Xctrl CLK RST_N CE_L WE_L DONE PCHB RWLEN WWLEN WDEN LOPEN LOPENB VDD VSS alym_ctrl
+Xctrl CLK RSTS_N CE_L WE_L DONE PCHB RWLEN WWLEN WDEN LOPEN LOPENB VDD VSS alym_ctrl
 
 * INPUT LATCHES
 * The calibration mux takes CE from the logic and forces WE to 0 while CAL is high. The other
@@ -147,9 +152,9 @@ Xtimer RRBL TAP0_L TAP1_L TAP2_L SAE DONE VDD VSS alym_sae_timer
 
 * CALIBRATION
 * The logic runs from VDDF, which alym_calpower switches off once READY is held.
-Xcal CLK RST_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
+Xcal CLK RSTS_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + F_CE F_FSEL F_TAP0 F_TAP1 F_TAP2 F_READY F_FAIL VDDF VSS alym_cal
-Xcalpower RST_N F_CE F_FSEL F_TAP0 F_TAP1 F_TAP2 F_READY F_FAIL VDDF CE_CAL FSEL_CAL TAP0 TAP1 TAP2
+Xcalpower RSTS_N F_CE F_FSEL F_TAP0 F_TAP1 F_TAP2 F_READY F_FAIL VDDF CE_CAL FSEL_CAL TAP0 TAP1 TAP2
 + READY FAIL CAL VDD VSS alym_calpower
 
 * GLOBAL WIRE LOADS
@@ -163,6 +168,7 @@ XCwwlen WWLEN VSS cparasitic c=11f
 XClopen LOPEN VSS cparasitic c=16f
 XClopenb LOPENB VSS cparasitic c=16f
 XCdone DONE VSS cparasitic c=4f
+XCrsts RSTS_N VSS cparasitic c=10f
 XCce CE_L VSS cparasitic c=4f
 XCwe WE_L VSS cparasitic c=4f
 XCa0 A0_L VSS cparasitic c=4f

@@ -145,6 +145,16 @@ def test_access_counts_from_the_rising_edge(tmp_path, capsys):
     assert figures["calibration_clocks"] == "4" and figures["first_tap"] == "0"
 
 
+def test_access_takes_a_bouncing_pin_at_its_last_crossing(tmp_path, capsys):
+    pins = access_pins({})
+    first_read = stim.FIRST_OP_EDGE + 2
+    pins.set("q1", edge(first_read) + 2.4e-9, 0)
+    pins.set("q1", edge(first_read) + 2.9e-9, 1)
+    code, figures = run(tmp_path, capsys, "access", pins)
+    assert code == 0
+    assert float(figures["access_ns"]) == pytest.approx(2.9, abs=0.03)
+
+
 def test_access_wrong_word_fails(tmp_path, capsys):
     pins = access_pins({})
     pins.set("q3", edge(stim.FIRST_OP_EDGE + 5) + 2.5e-9, 1)
@@ -210,10 +220,12 @@ def test_macro_takes_the_slowest_calibration_in_time(tmp_path, capsys):
 
 # STANDBY
 
-def standby_file(path, currents_ua, vddf_drops_mv=(0, 0, 0, 0), ready=True):
+def standby_file(path, currents_ua, vddf_drops_mv=(0, 0, 0, 0), ready=True, flipped=()):
     """Ideal standby waveform written at its breakpoints only, with the given current in each window.
 
-    currents_ua are in the order zeros/low, zeros/high, ones/low, ones/high.
+    currents_ua are in the order zeros/low, zeros/high, ones/low, ones/high. Each read puts its word
+    on Q 3 ns after its edge, with bit 0 inverted in the reads whose row is in `flipped` (as
+    (word, row) pairs).
     """
     ops = stim.standby_ops()
     idle = stim.IDLE_US * 1e-6
@@ -232,6 +244,11 @@ def standby_file(path, currents_ua, vddf_drops_mv=(0, 0, 0, 0), ready=True):
     for k in stops:
         stretches += [(falls[k - 1], rises[k]), (rises[k], falls[k])]
     events["xalym.vddf"].append((rises[stim.FIRST_OP_EDGE - 1], VDD))
+    for index, (kind, row, word) in enumerate(ops):
+        if kind == "read":
+            shown = word ^ 1 if (word, row) in flipped else word
+            for bit in range(16):
+                events[f"q{bit}"].append((rises[stim.FIRST_OP_EDGE + index] + 3e-9, VDD * (shown >> bit & 1)))
     middle = WINDOW_GUARD + stim.WINDOW_US * 1e-6 / 2
     for (begin, end), value, drop in zip(stretches, currents_ua, vddf_drops_mv):
         events["i(vdd)"] += [(begin + 10e-9, -value * 1e-6), (end, -50e-6)]
@@ -263,8 +280,15 @@ def test_standby_takes_the_worst_window(tmp_path, capsys, currents, worst):
     assert float(figures["idd_ua"]) == pytest.approx(worst, rel=1e-3)
     assert float(figures["idd_ua_zeros_low"]) == pytest.approx(currents[0], rel=1e-3)
     assert float(figures["idd_ua_ones_high"]) == pytest.approx(currents[3], rel=1e-3)
-    # the bench reads nothing back, so it prints no read-back figure, not a zero
-    assert "readback_errors" not in figures
+    assert figures["readback_errors"] == "0"
+
+
+@pytest.mark.parametrize("flipped", [[(0, 3)], [(0xFFFF, 12)], [(0, 0), (0xFFFF, 15)]])
+def test_standby_counts_each_wrong_read_back(tmp_path, capsys, flipped):
+    path = standby_file(tmp_path / "standby.txt", (1, 1, 1, 1), flipped=flipped)
+    assert check_waves.main(["standby", str(path), "--vdd", str(VDD)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["readback_errors"] == str(len(flipped))
 
 
 def test_standby_reports_a_gated_supply_still_falling(tmp_path, capsys):

@@ -1,4 +1,4 @@
-"""alym_ctrl woken with an access in progress must return to idle on RST_N."""
+"""alym_ctrl woken with a read in progress must return to idle, by itself and after RST_N."""
 import os
 import pathlib
 import re
@@ -39,13 +39,16 @@ def run_deck(tmp_path):
 
 def test_reset_ends_an_access_left_set_at_power_up(tmp_path):
     result, figures = run_deck(tmp_path)
-    needed = ["pchb_before", "rbl_before", "pchb_end", "rwl_end", "wwl_end", "lopen_end", "rbl_end"]
+    needed = ["pchb_start", "rbl_start", "pchb_f", "rst_f", "pchb_end", "rwl_end", "wwl_end", "lopen_end", "rbl_end"]
     missing = [name for name in needed if name not in figures]
     assert not missing, f"measures missing {missing}:\n{result.stdout[-2000:]}"
 
-    # stuck before the reset: precharge off, bitlines empty
-    assert figures["pchb_before"] > 0.9 * VDD
-    assert figures["rbl_before"] < 0.1 * VDD
+    # set at the start: precharge off, bitlines empty
+    assert figures["pchb_start"] > 0.9 * VDD
+    assert figures["rbl_start"] < 0.1 * VDD
+
+    # The empty replica fires the timer, whose DONE clears read-busy before RST_N falls.
+    assert figures["pchb_f"] < figures["rst_f"]
 
     # idle after it
     assert figures["pchb_end"] < 0.1 * VDD

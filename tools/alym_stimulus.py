@@ -1,9 +1,12 @@
 """Pin sequences shared by the bench generator and the waveform checks."""
 
 RESET_CLOCKS = 2          # edges 0 and 1 with RST_N low
-# The slowest calibration, through tap 7 or to FAIL, takes 25 clocks. Every bench allows
-# that many and gives no figure unless READY is high before its first access.
-CAL_WINDOW = 25
+# RST_N reaches the logic two falling edges after its release, and the logic waits one clock more,
+# so the first fixed-row read starts at edge 4. A tap that fails row A costs two clocks and one that
+# passes it three, so a first pass at tap k ends calibration by edge 7 + 2k, or 7 + 3k when row A
+# passed at every tap below. Every bench allows 20 clocks, which covers tap 7 in the first case and
+# tap 5 in the second, and gives no figure unless READY is high before its first access.
+CAL_WINDOW = 20
 FIRST_OP_EDGE = RESET_CLOCKS + CAL_WINDOW
 INPUT_DELAY_NS = 0.2      # inputs change this long after each rising edge
 IDLE_US = 4               # each stretch of the stopped clock in the standby bench
@@ -51,14 +54,35 @@ def energy_ops(reads=8):
 
 
 def standby_ops():
-    """All 0s, clock stopped low then high, all 1s, stopped again.
+    """All 0s, clock stopped low then high, every row read back; then the same with all 1s.
 
     A stop is one clock edge with CE low, with the clock held low for IDLE_US before it and
-    held high for IDLE_US after it. The rows are not read back after the stretches: reads
-    there stopped ngspice (doc/failures.md), so retention is not judged by this bench.
+    held high for IDLE_US after it.
     """
-    ops = [("write", row, 0) for row in range(WORDS)] + [("stop", None, None)]
-    return ops + [("write", row, 0xFFFF) for row in range(WORDS)] + [("stop", None, None)]
+    ops = []
+    for word in (0, 0xFFFF):
+        ops += [("write", row, word) for row in range(WORDS)] + [("stop", None, None)]
+        ops += [("read", row, word) for row in range(WORDS)]
+    return ops
+
+
+# Releases of RST_N in the reset bench, each as (share of the clock period, ns) after a rising edge:
+# four just after the edge, where a release once raced the first read, both sides of the falling edge
+# on which the synchroniser samples, and the rest of the period. The last release runs a whole
+# calibration.
+RESET_PHASES = [(0, 0.05), (0, 0.2), (0, 0.3), (0, 0.45), (0.25, 0), (0.5, -0.05), (0.5, 0.05), (0.75, 0),
+                (1, -0.1)]
+RESET_RELEASE_CLOCKS = 9  # release to release; RST_N falls again half a clock before the next
+# After the last release the bench runs 22 clocks, and calibration must end inside them. That is
+# tighter than the 32 clocks that the specification allows, and holds any first passing tap up to 7
+# when row A fails below it.
+RESET_LAST_CLOCKS = 22
+RESET_READS = 3           # requested reads that each release must carry out
+
+
+def reset_release_edges():
+    """Rising edge after which each release of the reset bench falls."""
+    return [1 + RESET_RELEASE_CLOCKS * index for index in range(len(RESET_PHASES))]
 
 
 # Input timing of the timing bench in ns, at 0.9 V and at 1.2 V and above

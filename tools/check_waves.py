@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Reads the pin waveforms of the macro-level benches and prints their figures.
 
-    python3 tools/check_waves.py macro|access|standby|timing [FILE] [--vdd V]
+    python3 tools/check_waves.py macro|access|standby|timing|reset [FILE] [--vdd V]
 
 FILE defaults to BENCH.txt in $SIGNOFF_DIR; the supply defaults to
 $SIGNOFF_VDD. Any missing, short or garbled input is an error (exit 1).
@@ -275,9 +275,54 @@ def check_standby(waves, vdd):
     return figures
 
 
+def read_pulse(time, lines, vdd, start, end):
+    """True when one of the word lines rises above VDD/2 and falls back inside (start, end)."""
+    for line in lines:
+        for rise in crossings(time, line, vdd / 2, after=start, before=end):
+            if crossings(time, line, vdd / 2, rising=False, after=rise, before=end):
+                return True
+    return False
+
+
+def check_reset(waves, vdd):
+    """Releases of RST_N after which a requested read did not run, or too few ran.
+
+    Each release must carry out stim.RESET_READS reads that the logic requests, each raising and
+    dropping a fixed row's read word line inside its own clock; the last must carry out every read
+    it requests and end calibration with READY high and FAIL low before the waveform ends. Edges
+    whose clock RST_N cuts short are not judged.
+    """
+    time, half = waves["time"], vdd / 2
+    edges = crossings(time, column(waves, "clk"), half)
+    releases = crossings(time, column(waves, "rst_n"), half)
+    asserts = crossings(time, column(waves, "rst_n"), half, rising=False)
+    if len(releases) != len(stim.RESET_PHASES):
+        raise WaveError(f"RST_N rose {len(releases)} times, the bench releases it {len(stim.RESET_PHASES)} times")
+    request, ready, fail = column(waves, "xalym.ce_cal"), column(waves, "ready"), column(waves, "fail")
+    lines = [column(waves, "xalym.rwl16"), column(waves, "xalym.rwl17")]
+
+    hangs = reads = 0
+    for number, release in enumerate(releases):
+        end = next((at for at in asserts if at > release), time[-1])
+        last = number == len(releases) - 1
+        cycles = [(start, stop) for start, stop in zip(edges, edges[1:]) if release < start and stop < end]
+        requested = [(start, stop) for start, stop in cycles
+                     if value_at(time, request, start - SAMPLE_BEFORE_EDGE_NS * 1e-9) > half]
+        done = sum(read_pulse(time, lines, vdd, start, stop) for start, stop in requested)
+        reads += len(requested)
+        ready_rises = crossings(time, ready, half, after=release, before=end)
+        ended = bool(ready_rises) and value_at(time, fail, end) < half
+        if last:
+            good = done == len(requested) and ended
+        else:
+            good = done == len(requested) and (len(requested) >= stim.RESET_READS or ended)
+        hangs += not good
+    return {"hangs": hangs, "releases": len(releases), "reads": reads}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["macro", "access", "standby", "timing"])
+    parser.add_argument("bench", choices=["macro", "access", "standby", "timing", "reset"])
     parser.add_argument("file", nargs="?")
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
@@ -289,7 +334,8 @@ def main(argv=None):
     path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
     try:
         waves = read_waves(path)
-        checks = {"macro": check_macro, "access": check_access, "standby": check_standby, "timing": check_timing}
+        checks = {"macro": check_macro, "access": check_access, "standby": check_standby, "timing": check_timing,
+                  "reset": check_reset}
         figures = checks[args.bench](waves, vdd)
     except WaveError as error:
         print(f"check_waves: {error}", file=sys.stderr)

@@ -39,35 +39,13 @@ XMNSETWa SETWB CLK SETW_n0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; NAND4: CLK
 XMNSETWb SETW_n0 CLKDB SETW_n1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; NAND4: CLK on top, stack 4x
 XMNSETWc SETW_n1 CE SETW_n2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; NAND4: CLK on top, stack 4x
 XMNSETWd SETW_n2 WE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; NAND4: CLK on top, stack 4x
-* DONE EDGE
-XMPDD1 DD1 DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; DONE edge delay, min
-XMNDD1 DD1 DONE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; DONE edge delay, min
-XMPLDD1 VDD DD1 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1 ; gate load: pulse twice the latch reset time
-XMNLDD1 VSS DD1 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1 ; gate load: pulse twice the latch reset time
-XMPDD2 DD2 DD1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; DONE edge delay, min
-XMNDD2 DD2 DD1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; DONE edge delay, min
-XMPLDD2 VDD DD2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1 ; gate load: pulse twice the latch reset time
-XMNLDD2 VSS DD2 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1 ; gate load: pulse twice the latch reset time
-XMPDD3 DD3 DD2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; DONE edge delay, min
-XMNDD3 DD3 DD2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; DONE edge delay, min
-XMPLDD3 VDD DD3 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1 ; gate load: pulse twice the latch reset time
-XMNLDD3 VSS DD3 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1 ; gate load: pulse twice the latch reset time
-XMPDD4 DD4 DD3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; DONE edge delay, min
-XMNDD4 DD4 DD3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; DONE edge delay, min
-XMPLDD4 VDD DD4 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1 ; gate load: pulse twice the latch reset time
-XMNLDD4 VSS DD4 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1 ; gate load: pulse twice the latch reset time
-XMPDD5 DONEDB DD4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; DONE edge delay, min
-XMNDD5 DONEDB DD4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; DONE edge delay, min
-XMPLDD5 VDD DONEDB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1 ; gate load: pulse twice the latch reset time
-XMNLDD5 VSS DONEDB VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1 ; gate load: pulse twice the latch reset time
-XMPDONEPa DONEPB DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; low pulse on the DONE rise
-XMPDONEPb DONEPB DONEDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; low pulse on the DONE rise
-XMNDONEPa DONEPB DONE DONEP_n0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; low pulse on the DONE rise
-XMNDONEPb DONEP_n0 DONEDB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; low pulse on the DONE rise
-XMPRRESa RRES DONEPB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; reset = DONE edge or RST_N low
-XMPRRESb RRES RST_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; reset = DONE edge or RST_N low
-XMNRRESa RRES DONEPB RRES_n0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; reset = DONE edge or RST_N low
-XMNRRESb RRES_n0 RST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; reset = DONE edge or RST_N low
+* DONE LEVEL
+XMPDONEB DONEB DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; min. Read-busy is held clear while DONE is high, so a set that comes before the last read has ended is dropped and cannot leave the latch set with no DONE edge to end it
+XMNDONEB DONEB DONE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; min
+XMPRRESa RRES DONEB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; reset while DONE is high or RST_N low
+XMPRRESb RRES RST_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; reset while DONE is high or RST_N low
+XMNRRESa RRES DONEB RRES_n0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; reset while DONE is high or RST_N low
+XMNRRESb RRES_n0 RST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; reset while DONE is high or RST_N low
 * READ LATCH
 XMNRBUSYa RBUSY SETRB RBUSY_n VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; AOI21 set-reset latch, reset wins
 XMNRBUSYb RBUSY_n RBUSYB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; AOI21 set-reset latch, reset wins
@@ -78,10 +56,8 @@ XMPRBUSYb RBUSY RBUSYB RBUSY_p VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; AOI21 se
 XMPRFB RBUSYB RBUSY VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ; latch feedback, min
 XMNRFB RBUSYB RBUSY VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; latch feedback, min
 * PRECHARGE AND WORD-LINE ENABLE
-XMNPCHNa PCHN RBUSY VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 ; NOR2: PD 0.8 for a fast PCHB rise
-XMNPCHNb PCHN RWLEN VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 ; NOR2: PD 0.8 for a fast PCHB rise
-XMPPCHNa PCHN_p0 RBUSY VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; NOR2: PD 0.8 for a fast PCHB rise
-XMPPCHNb PCHN RWLEN PCHN_p0 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; NOR2: PD 0.8 for a fast PCHB rise
+XMNPCHN PCHN RBUSY VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 ; PD 0.8 for a fast PCHB rise
+XMPPCHN PCHN RBUSY VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; precharge back on as soon as read-busy clears, without waiting for the word line: the column feet, also on PCHB, cut the read stacks off first
 XMPPCHB PCHB PCHN VDD VDD sg13_lv_pmos w=6u l=0.25u ng=1 m=1 ; PU long: off in standby; 17 gates + 50 fF
 XMNPCHB PCHB PCHN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 ; PD: precharge back on
 XMPRWLN RWLENB RBUSY VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; word lines off soon after DONE

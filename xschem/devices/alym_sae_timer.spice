@@ -171,6 +171,12 @@ XMPDONENa DONEN_p0 SELDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMPDONENb DONEI SAE DONEN_p0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMPDONE1 DONEIB DONEI VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMNDONE1 DONEIB DONEI VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMPDONE2 DONE DONEIB VDD VDD sg13_lv_pmos w=0.6u l=0.25u ng=1 m=1 ; drives the ctrl reset gate; PU long
-XMNDONE2 DONE DONEIB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMPRLO RLO RRBL VDD VDD sg13_lv_pmos w=0.3u l=0.25u ng=1 m=1 ; replica low, at a plain trip near VDD/2: the detector's high trip makes it slow to fall on the restore; PU long, off in standby
+XMNRLO RLO RRBL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMPRHI RHI RLO VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMNRHI RHI RLO VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; min: its fall is not timed
+XMPDONE2a DONE_p RHI VDD VDD sg13_lv_pmos w=1.2u l=0.25u ng=1 m=1 ; NOR2: DONE only while the replica is still low, so it falls half way through the restore and the control's read latch is free before the next edge; PU stack 2x, long
+XMPDONE2b DONE DONEIB DONE_p VDD sg13_lv_pmos w=1.2u l=0.25u ng=1 m=1
+XMNDONE2a DONE DONEIB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMNDONE2b DONE RHI VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 .ends alym_sae_timer

@@ -1,0 +1,61 @@
+"""Reset synchroniser and the calibration logic's first clocks after release, in Icarus."""
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "cal_reset"
+BENCH = CASES / "cal_reset_tb.sv"
+RTL = {"alym_rstsync": ROOT / "rtl" / "alym_rstsync.sv", "alym_cal": ROOT / "rtl" / "alym_cal.sv"}
+
+
+def simulate(tmp_path, sources):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not installed")
+    image = tmp_path / "sim.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(BENCH), *map(str, sources)],
+                           capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
+    found = re.search(r"^errors = (\d+)$", run.stdout, re.M)
+    assert found, f"no error count in the output:\n{run.stdout}{run.stderr}"
+    return int(found.group(1)), run.stdout
+
+
+def patched(tmp_path, block, patch_name):
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not installed")
+    copy = tmp_path / f"{block}.sv"
+    result = subprocess.run(["patch", "-o", str(copy), str(RTL[block]), str(CASES / patch_name)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return copy
+
+
+def test_release_at_every_phase(tmp_path):
+    errors, output = simulate(tmp_path, RTL.values())
+    assert errors == 0, output
+
+
+def test_request_in_reset_is_caught(tmp_path):
+    buggy = patched(tmp_path, "alym_cal", "request_in_reset.patch")
+    errors, output = simulate(tmp_path, [RTL["alym_rstsync"], buggy])
+    assert "read requested at the first edge after the release" in output
+    assert errors >= 16
+
+
+def test_release_on_the_rising_edge_is_caught(tmp_path):
+    buggy = patched(tmp_path, "alym_rstsync", "release_on_rising_edge.patch")
+    errors, output = simulate(tmp_path, [buggy, RTL["alym_cal"]])
+    assert "RSTS_N rose while CLK was high" in output
+    assert errors >= 16
+
+
+def test_missing_source_fails(tmp_path):
+    image = tmp_path / "sim.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(BENCH), str(tmp_path / "none.sv")],
+                           capture_output=True, text=True, timeout=120)
+    assert build.returncode != 0

@@ -1,0 +1,38 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import run_drift  # noqa: E402
+
+OUTPUT = """access ss_temp_125: access_ns=3.995, sae_width_ns=0.777, tap=3, calibration_clocks=9, first_tap=2
+row access_time, met: 3.995 (at most 6) at ss
+access ss_temp_-40: access_ns=4.851, tap=4, first_tap=3
+"""
+
+
+def test_figures_of_each_corner_in_order():
+    found = run_drift.figures_of(OUTPUT, "access")
+    assert [corner for corner, _ in found] == ["ss_temp_125", "ss_temp_-40"]
+    assert found[0][1]["tap"] == "3" and found[1][1]["tap"] == "4"
+    assert found[1][1]["access_ns"] == "4.851"
+
+
+def test_another_bench_is_not_taken():
+    with pytest.raises(run_drift.RunError):
+        run_drift.figures_of(OUTPUT, "drift")
+
+
+def test_row_takes_the_access_at_the_calibrated_code():
+    figures = {"lowest_right": "1", "access_ns_c3": "4.6", "access_ns_c2": "4.4"}
+    assert run_drift.row("case", 3, "2", figures) == "| case | 3 | 2 | 1 | 4.6 |"
+    assert run_drift.row("case", 2, "1", figures) == "| case | 2 | 1 | 1 | 4.4 |"
+
+
+def test_every_moving_crossing_is_run_both_ways(capsys):
+    assert run_drift.main(["--dry-run"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 2 * len(run_drift.CROSSINGS) + 1
+    assert "calibrate at -40 C, read at 125 C" in lines[0] and "calibrate at 125 C, read at -40 C" in lines[1]

@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""Drift record: calibrate with the access bench at one end of the temperature range, read at the other with that code."""
+import argparse
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TEMPERATURES = (-40, 125)
+
+# Process and supply of the crossings whose first passing tap moved with temperature in the corner
+# crossings record.
+CROSSINGS = [("ss", 0.9), ("ff", 0.9), ("sf", 0.9), ("ff", 1.32), ("sf", 1.32), ("fs", 1.32)]
+MISMATCH = ("ss", 0.9, 125, -40)   # calibrated hot on nominal devices, read cold under mismatch
+SAMPLES = 20
+
+
+class RunError(Exception):
+    pass
+
+
+def figures_of(output, bench):
+    """The 'BENCH CORNER: name=value, ...' lines that `signoff sim` prints, as a list of dicts."""
+    found = []
+    for line in output.splitlines():
+        match = re.match(rf"^{bench} (\S+): (.*)$", line)
+        if match:
+            found.append((match.group(1), dict(pair.split("=", 1) for pair in match.group(2).split(", "))))
+    if not found:
+        raise RunError(f"no figures of the {bench} bench in:\n{output[-2000:]}")
+    return found
+
+
+def simulate(arguments, bench, out):
+    command = ["signoff", "sim", *arguments, "-j", "1", "--out", str(out)]
+    print(" ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RunError(f"{' '.join(command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return figures_of(result.stdout, bench)
+
+
+def calibrated_tap(process, vdd, temp, out):
+    (_, figures), = simulate(["signoff/alym.toml", "access", "--corner", process, "--at", f"vdd={vdd}",
+                              "--at", f"temp={temp}"], "access", out)
+    if "tap" not in figures:
+        raise RunError(f"the access bench at {process}, {vdd} V, {temp} C printed no tap")
+    return int(figures["tap"]), figures.get("first_tap", "-"), figures["access_ns"]
+
+
+def forced_reads(process, vdd, temp, code, out, samples=None):
+    arguments = ["drift/alym_drift.toml", "drift", "--corner", process, "--at", f"vdd={vdd}",
+                 "--at", f"temp={temp}", "--at", f"code={code}"]
+    if samples:
+        arguments += ["--samples", str(samples)]
+    return simulate(arguments, "drift", out)
+
+
+def row(case, tap, first, figures):
+    lowest = figures["lowest_right"]
+    access = figures.get(f"access_ns_c{tap}", "-")
+    return f"| {case} | {tap} | {first} | {lowest} | {access} |"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build" / "drift_record"))
+    parser.add_argument("--dry-run", action="store_true", help="list the cases and run nothing")
+    args = parser.parse_args(argv)
+    out = pathlib.Path(args.out)
+
+    cases = [(process, vdd, hot, cold) for process, vdd in CROSSINGS
+             for hot, cold in (TEMPERATURES, TEMPERATURES[::-1])]
+    if args.dry_run:
+        for process, vdd, calibrated, read in cases:
+            print(f"{process}, {vdd} V: calibrate at {calibrated} C, read at {read} C")
+        process, vdd, calibrated, read = MISMATCH
+        print(f"{process}, {vdd} V: calibrate at {calibrated} C, read at {read} C under {SAMPLES} mismatch samples")
+        return 0
+
+    subprocess.run([sys.executable, str(ROOT / "tools" / "gen_drift.py")], check=True)
+    lines = ["| Case | code | first passing tap where calibrated | lowest code that reads right | access at the code (ns) |",
+             "|---|---|---|---|---|"]
+    try:
+        for process, vdd, calibrated, read in cases:
+            name = f"{process}_{vdd}V_{calibrated}C_to_{read}C"
+            tap, first, _ = calibrated_tap(process, vdd, calibrated, out / f"calibrate_{process}_{vdd}V_{calibrated}C")
+            (_, figures), = forced_reads(process, vdd, read, tap, out / name)
+            lines.append(row(f"{process}, {vdd} V, calibrated at {calibrated} C, read at {read} C", tap, first, figures))
+            print(lines[-1], flush=True)
+
+        process, vdd, calibrated, read = MISMATCH
+        tap, first, _ = calibrated_tap(process, vdd, calibrated, out / f"calibrate_{process}_{vdd}V_{calibrated}C")
+        for corner, figures in forced_reads(process, vdd, read, tap, out / "mismatch", samples=SAMPLES):
+            lines.append(row(f"{process}, {vdd} V, calibrated at {calibrated} C, read at {read} C, {corner}",
+                             tap, first, figures))
+            print(lines[-1], flush=True)
+    except RunError as error:
+        print(f"run_drift: {error}", file=sys.stderr)
+        return 1
+    finally:
+        out.mkdir(parents=True, exist_ok=True)
+        (out / "record.md").write_text("\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

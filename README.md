@@ -16,8 +16,8 @@ through the replica.
 ## Block diagram
 
 ```
-          A[3:0] CE WE D[15:0]              RST_N
-                 |                            |
+          A[3:0] CE WE D[15:0]              RST_N --> alym_rstsync (released on a falling CLK edge)
+                 |                                         | RSTS_N
  CLK --> alym_ctrl <--- alym_inlatch <--- alym_cal (SystemVerilog, kit cells)
             |  |  \           |           behind alym_calpower --> READY FAIL TAP[2:0]
             |  |   \          v                         ^ Q[15:0]
@@ -90,7 +90,7 @@ met, or whose bench is not built yet, are listed with their reason in `signoff/p
 | Port | Direction | Description |
 |---|---|---|
 | CLK | input | a rising edge starts an access |
-| RST_N | input | asynchronous reset, active low; its release starts calibration, and it also ends any access left in progress at power-up |
+| RST_N | input | asynchronous reset, active low; it asserts at once and also ends any access left in progress at power-up, and its release reaches the macro on the second falling edge of CLK and starts calibration one clock later |
 | CE | input | access enable, sampled at the rising edge; ignored while READY is low |
 | WE | input | 1 writes, 0 reads, sampled at the rising edge |
 | A[3:0] | input | word address, sampled at the rising edge |
@@ -144,6 +144,7 @@ is on the pending list.
 | `spice/alym_array_drawn.spice` | the 18 x 17 array as drawn, written by `spice/gen_array.py`; the layout is matched to it, and the benches simulate the layout's extraction |
 | `layout/alym_array.tcl` | the drawn array in Magic Tcl; `make layout` writes `build/layout/alym_array.gds` |
 | `rtl/alym_cal.sv` | the calibration state machine |
+| `rtl/alym_rstsync.sv` | behavioural view of the reset synchroniser `alym_rstsync`, for the Icarus test of the release |
 | `syn/` | Yosys script and make rules that map it to the kit's cells; `tools/verilog_to_spice.py` turns the result into SPICE |
 | `benches/` | sign-off decks; `macro`, `access`, `energy`, `standby`, `leakage` and `timing` are written by `benches/gen_benches.py` |
 | `signoff/` | the macro's configuration (kind models), the drawn array's (kind analog), their locked limits and the pending list |

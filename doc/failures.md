@@ -58,11 +58,18 @@ their bench.
   moved again, and calibration ended with FAIL at tap 7 with 496 bit errors (a copy of the deck that saved the
   control's nets, stopped at 100 ns). A fix in the logic, CE gated by RST_N so that no read is requested in
   reset (commit fc1b62a, kept on the branch reset-fix with an Icarus test), read every word right in the same
-  sample, first passing tap 5. It is not in the product: with it, the macro bench at ff in `.ci/run`
-  (commit 31af58d, 2026-12-26) stopped with "timestep too small" at 870.5 ns, 2.5 ns after the edge of the
-  read of one-hot row 1, at the bench's own clock buffer, and there was no time left to carry that run. The
-  hang stays open in signoff/pending. The edge-triggered reset of read-busy relies on DONE falling before
-  the next read.
+  sample, first passing tap 5. It was taken out again, because the macro bench at ff in `.ci/run`
+  (commit 31af58d, 2026-12-26) then stopped with "timestep too small" at 870.5 ns, 2.5 ns after the edge of
+  the read of one-hot row 1. A later block deck at ss, 0.9 V, -40 C put the race between 0.25 and 0.30 ns
+  after a rising edge, and a release inside the CE latch's transparent window could still reach the set
+  gate as a runt, so gating CE alone did not remove it.
+  Fixed by construction in three places. RST_N now reaches the control, the calibration logic and its
+  power switch only through `alym_rstsync`, two falling-edge flip-flops with an asynchronous clear, so
+  the release always lands on a falling edge of CLK, half a clock from the rising edge that sets an
+  access, while the assertion still acts at once. The calibration logic resets into a state that requests
+  nothing and asks for its first read one clock after that release. And read-busy is now held clear while
+  DONE is high instead of being cleared by DONE's rising edge, so a set that arrives while the last read's
+  DONE is still high is dropped, and the latch can no longer stay set with no DONE edge to end it.
 - **Device names clashed.** ngspice ignores case in instance names, so two devices whose names differed
   only in case were refused. Device names are now unique without regard to case.
 
@@ -135,9 +142,9 @@ their bench.
     to 0 and A1 from 0 to 1 at once; the decoder's response to that change was not split.
   - The macro, access and timing benches, at 100 ps and 50 ps steps, had never stopped at any corner until
     then (the macro bench at ff later did, on the branch reset-fix; see the hang at reset release above).
-  The cause inside the simulation was not found. The standby bench now runs at a 2 ns step with abstol
-  100 pA and vntol 10 uV and ends with the last stretch: it measures the four standby states and reads
-  nothing back. In the run that read back fourteen rows before it stopped, every row read right.
+  The cause inside the simulation was not found then (see the setting below). The standby bench then ran
+  at a 2 ns step with abstol 100 pA and vntol 10 uV and ended with the last stretch, measuring the four
+  standby states and reading nothing back. In the run that read back fourteen rows before it stopped, every row read right.
   - A time grid then carried the reads (2026-12-26, `signoff sim signoff/alym.toml standby --corner ff` on
     a copy of the sources with all 0s read back after the first pair of stretches and all 1s after the
     second): an unloaded pulse source with a corner every 300 ps while the clock runs makes each corner a
@@ -151,6 +158,24 @@ their bench.
     default tolerances, reads nothing back and samples Q - QB of all 256 data cells at the end of each
     stretch: 2.574 uA worst, no cell on the wrong side, every cell at 1.320 V, about 2000 s of CPU (2400 s
     with a 2 ns step in the stretches). It is not in the product, with the fix.
+- **Why ngspice stopped, and the setting that carries the benches.** When Newton's iteration fails on a
+  step, ngspice 45 steps time back, divides the step by eight and retries, but starts the retry from the
+  failed iterate. The built-in MOS models have a history-based starting guess on a retry; the kit's models
+  come through OSDI, whose loader has none, so every retry fails again, down to the minimum step. The
+  node that ngspice names is only the first unconverged node in node order, which is why it moved from run
+  to run. The trigger in every stop that was split was a long step across the replica detector's switching
+  while the replica bitline is precharged back, 2.6 to 2.8 ns after a read edge at ff. A step there can be
+  kept short in two ways, and both carried the macro bench at ff on the repaired sources, with the same
+  figures as the run without them (0 bit errors, tap 4, first passing tap 3, 11 calibration clocks):
+  `.option trtol=1`, and an unloaded source with a corner every 50 ps from 1.5 to 4 ns after each rising
+  edge. Each cost about 50% more CPU (the window 4406 s and 38337 output points, against about 2790 s and
+  15686 points; CPU times in the CPU-time note). On every macro-level bench that would put CI well over an
+  hour, and the macro-level benches at their 100 ps or 50 ps step did not stop at any sign-off corner on
+  these sources, so the configuration keeps its options (reltol 1e-3, gear, KLU) and the 100 ps or 50 ps
+  step. The standby bench's 2 ns step spans the restore, so it alone carries the window, and it now runs at
+  the default tolerances and reads every row back. The macro bench at the 1.32 V crossings is the evidence
+  that the default carries beyond the sign-off corners (the "Corner crossings" note). Neither change
+  removes the mechanism: each only makes a long step across the detector's switching unlikely.
 - **The drawn array's write bench let the bitline under test float.** It ramped WBL and WBLB through a
   kit buffer whose ground pin carried the ramp, so until the ramp had fallen a threshold below VDD the
   buffer's output NMOS was off and the bitline floated inside it. The bitlines of the far cell are now ideal
