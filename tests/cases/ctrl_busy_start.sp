@@ -79,7 +79,7 @@ Xc15 RBL15 CLAMP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .control
 run
 meas tran rbl_start find v(RBL0) at=0.4n
-meas tran pchb_start find v(PCHB) at=0.4n
+meas tran pchb_start find v(PCHB) at=0.02n
 meas tran rbl_before find v(RBL0) at=2.9n
 meas tran rrbl_before find v(RRBL) at=2.9n
 meas tran done_r when v(DONE)=0.6 rise=1
