@@ -205,18 +205,21 @@ first repair in the reset bench. The table keeps what we changed and where the c
    * - 26
      - Third review: read-busy was cleared only by DONE's rising edge, so a set that landed while DONE was
        still high left it set with no edge to follow. Holding it clear while DONE is high removed the hang,
-       but the first reset bench at ss then dropped every second calibration read: DONE stayed high until the
-       tap chain had cleared, 7.9 ns after it rose (split of one read: 1.6 ns to precharge, 1.3 ns to restore
-       the replica to VDD/2, 1.5 ns in the detector's three-stack pull-down, 2.2 ns through the clear line and
-       the pulse chain), 0.5 ns past the next edge.
-     - breaks function (hang), then every read at the minimum period at ss
-     - Read-busy is held clear while DONE is high, and DONE now means that SAE has fired and the replica is
-       still discharged: a NOR of the pulse chain's output and the detector, through an inverter of its own,
-       so DONE falls 0.74 ns after the detector and frees the latch 1.1 ns before the next set at ss. A set
-       that lands while the replica is still discharged is dropped; any set let through discharges the
-       replica again, so DONE rises again and clears the latch.
-     - reset bench at ss and ff; ``tests/test_ctrl_busy_start.py`` (a latch found set at power-up clears
-       itself before RST_N falls)
+       but then a read whose cycle outlasted the clock dropped the next one. The first reset bench at ss
+       dropped every second calibration read (DONE stayed high 7.9 ns, to 0.5 ns past the next edge: 1.6 ns
+       to precharge, 1.3 ns to restore the replica to VDD/2, 1.5 ns in the detector's three-stack
+       pull-down, 2.2 ns through the clear line and the pulse chain), and with DONE taken from the detector
+       instead, mismatch sample 15 at ss (tap 6) still dropped every third read of the macro bench.
+     - breaks function (hang), then reads at the minimum period
+     - Read-busy is held clear while DONE is high, and DONE now means that SAE has fired and the replica
+       bitline is still below about half supply (a NOR of the pulse chain's output and a plain inverter
+       pair on the replica bitline). Precharge returns as soon as read-busy clears, without waiting for the
+       word line (the column feet cut the stacks off first), and the replica's precharge device is 1.2 um.
+       At ss the cycle from DONE's rise to its fall is now 3.1 ns, and read-busy is free 3.9 ns before the
+       next set. A set that lands while the replica is still low is dropped; any set let through discharges
+       the replica again, so DONE rises again and clears the latch.
+     - reset bench at ss and ff; mismatch sample 15 of the macro bench; ``tests/test_ctrl_busy_start.py``
+       (a latch found set at power-up clears itself before RST_N falls)
    * - 27
      - Third review: the tap of margin is meant to hold the code as temperature drifts, and the first passing
        tap moves by one tap between -40 and 125 C at fs 1.32 V, ff 0.9 V and ss 0.9 V. Nothing measured

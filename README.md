@@ -119,7 +119,7 @@ gave no bit errors there and, outside CI, at tt, sf, fs and ss at 125 C.
 ## Building and testing
 
 The flow needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Magic, Yosys with
-read_slang, Python 3 with pytest, the klayout module and matplotlib (plots only), and the sign-off command
+read_slang, Icarus Verilog, patch, Python 3 with pytest, the klayout module and matplotlib (plots only), and the sign-off command
 `signoff`, which the project needs as a tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
@@ -129,6 +129,7 @@ is on the pending list.
 | `make layout` | draws the array in Magic and writes `build/layout/alym_array.gds` |
 | `make check` | the project's tests, the latch-up and wide-metal rules on the drawn array, `signoff run` on `signoff/alym_array.toml` and on `signoff/alym.toml`, then prints `signoff/pending` (this is what CI runs) |
 | `make mismatch` | 20 fixed-seed mismatch samples of the access and macro benches at ss, 0.9 V, -40 C, outside CI |
+| `make drift` | the drift record outside CI: codes that calibration chooses at one end of the temperature range, read at the other with the code forced (`tools/run_drift.py`) |
 | `make plots` | the macro bench at tt, then the datasheet's read and write plots in `doc/` |
 
 `.ci/run` installs what it uses and calls `make check`.

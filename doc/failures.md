@@ -68,8 +68,23 @@ their bench.
   the release always lands on a falling edge of CLK, half a clock from the rising edge that sets an
   access, while the assertion still acts at once. The calibration logic resets into a state that requests
   nothing and asks for its first read one clock after that release. And read-busy is now held clear while
-  DONE is high instead of being cleared by DONE's rising edge, so a set that arrives while the last read's
-  DONE is still high is dropped, and the latch can no longer stay set with no DONE edge to end it.
+  DONE is high instead of being cleared by DONE's rising edge, so the latch can no longer stay set with no
+  DONE edge to end it (next item).
+- **Read-busy held clear by DONE dropped reads at the minimum period.** With the level reset and DONE as it
+  was, the reset bench at ss (nine releases) carried out every read of row A and none of row B: DONE stayed
+  high until the tap chain had cleared, 7.9 ns after it rose, and the set of the next edge came 0.5 ns before
+  it fell (split of one read from a copy of the bench that saved the control's and the timer's nets: 0.6 ns
+  to clear read-busy, 1.6 ns to turn the precharge on, 1.3 ns to bring the replica to VDD/2, 1.5 ns for the
+  detector's three-stack pull-down, 2.2 ns through the clear line and the pulse chain). DONE taken from the
+  detector through an inverter of its own fell 0.74 ns after the detector and carried the reset bench, but
+  mismatch sample 15 of the macro bench at ss (tap 6) still dropped every third read, 170 bit errors. DONE
+  now means that SAE has fired and the replica bitline is still below about half supply, from a plain
+  inverter pair on the replica bitline. Precharge returns as soon as read-busy clears instead of after the
+  word-line enable has fallen, because the column feet on the same line cut the read stacks off first, and
+  the replica's precharge device went from 0.6 to 1.2 um. At ss the cycle from DONE's rise to its fall is now
+  3.1 ns and read-busy is free 3.9 ns before the next set, with SAE where it was (57.63 ns against 57.61 ns in
+  the split). Each of these runs used sources that were changed afterwards; the product's figures are in
+  the mismatch and corner crossing notes.
 - **Device names clashed.** ngspice ignores case in instance names, so two devices whose names differed
   only in case were refused. Device names are now unique without regard to case.
 
