@@ -8,7 +8,11 @@ fixed cells then went to another reviewer, who worked findings 16 to 21 with sho
 blocks (the new timer was not built yet) and by hand. Finding 24 is a failing sample of the mismatch
 runs. Findings 25 to 28 come from a third review of the drawn array and the corners, which reran CI and
 split the simulator's stops with copies of the standby deck; finding 26 also holds the failure of the
-first repair in the reset bench. The table keeps what we changed and where the case is exercised in this project. A case marked
+first repair in the reset bench. The repaired reset and control then went to a reviewer who had no part
+in them, who ran decks of the top level with the array cut to rows 0, 1, 16 and 17 and the whole replica
+column (the other rows as lumped loads taken from the extraction) on the sources before the last change
+of finding 26, and of the synchroniser alone; findings 29 to 31 are theirs, and their first finding is
+finding 26. The table keeps what we changed and where the case is exercised in this project. A case marked
 *open* is not covered by any run yet and stands in ``signoff/pending``.
 
 .. list-table::
@@ -238,5 +242,37 @@ first repair in the reset bench. The table keeps what we changed and where the c
      - The configuration keeps its options (reltol 1e-3, gear, KLU) and the macro-level benches their 100 ps
        or 50 ps step, which carried them at the five corners; the standby bench, whose 2 ns step spans the
        restore, gets an unloaded source with a corner every 50 ps from 1.5 to 4 ns after each rising edge.
-       ``trtol=1`` and the same window on the macro bench at ff each carried it too, at about 50% more CPU.
-     - every macro-level bench in CI; the macro bench at the 1.32 V crossings (doc/crossings.md)
+       ``trtol=1`` and the same window on the macro bench at ff each carried it too, at 73% and 58% more CPU.
+     - every macro-level bench in CI (the CI run of commit d424c4d: no stop at any corner); the macro bench
+       at the 1.32 V crossings (doc/crossings.md)
+   * - 29
+     - Review of the repair: an RST_N pulse shorter than about 0.6 ns at ss (0.24 ns at ff) pulled the
+       synchroniser's output low through its NOR before the weak keeper had turned the stored node, so the
+       output came back as a runt (0.36 V for 0.68 ns at 0.575 ns) or was released 3 to 5 ns after a rising
+       edge with CLK high, off the falling edge. From 0.597 ns at ss and 0.2436 ns at ff the clear was whole.
+     - degrades margin
+     - The README's port timing now asks for RST_N low for at least 1.5 ns at 0.9 V and 0.6 ns at 1.2 V and
+       above, about 2.5 times the widths that cleared. A clear that forces the stored nodes themselves is
+       not built.
+     - the reviewer's pulse sweeps of the synchroniser at ss and ff (1 ns after a rising edge, widths 0.05 to
+       3 ns, then bisection)
+   * - 30
+     - Review of the repair: with the read cycle of the first repair, DONE's fall landed inside the next
+       set pulse for clock periods of 12.45 to 12.6 ns at ss, tap 0, and left read-busy at mid-rail for up
+       to 6.5 ns (the state of finding 24, moved to DONE's fall) before it resolved, with the read lost or
+       set 0.41 ns late.
+     - breaks function at those periods
+     - Finding 26: DONE now falls about 4 ns before the next set at the minimum period at ss, so its fall
+       meets a set pulse only at periods below the minimum. The latch still resolves either way, and
+       resolves to a lost read at worst.
+     - reset bench and timing bench (minimum period) at ss and ff; copies of the reviewer's forced-tap
+       decks with the final control, timer and replica precharge: at tap 7 at ss, -40 C both back-to-back
+       calibration reads ran and DONE fell 9.66 ns after its edge, 2.3 ns before the next (12.45 ns, and the
+       next read dropped, before the last change); at tap 5 at ss, 125 C it fell at 7.9 ns
+   * - 31
+     - Review of the repair: at ss a release up to about 0.19 ns after a falling edge at the pin is taken at
+       that edge, through the clock buffer's delay, so the synchroniser releases one clock earlier than its
+       behavioural view (``rtl/alym_rstsync.sv``) says. The release is still on a falling edge.
+     - style
+     - Noted here; the behavioural view and its Icarus test are unchanged.
+     - the reviewer's release sweeps of the synchroniser near the falling edge at ss

@@ -38,41 +38,42 @@ through the replica.
 ## Results
 
 The figures below come from `signoff run` on `signoff/alym_array.toml` and `signoff/alym.toml` inside
-`.ci/run` on a clean clone of commit 35ab6a6, on 2026-12-25 (wall time 3297 s). Corners are the
-specification's: tt 1.2 V 27 C; ss 0.9 V -40 C; ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C. Every macro
-bench ran the extracted array, with the other blocks as schematics (the sign-off table calls such a figure
-"on the schematic"). The hold and write benches simulate one cell alone and do not use the array. The drawn
-array passed (SIGNOFF PASS); the macro run ended SIGNOFF OPEN, with every failing row on the pending list.
+`.ci/run` on a clean clone of commit d424c4d, on 2026-12-26 (wall time 5583 s, with up to five other
+ngspice runs on the machine for part of it). Corners are the specification's: tt 1.2 V 27 C; ss 0.9 V -40 C;
+ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C. Every macro bench ran the extracted array, with the other
+blocks as schematics (the sign-off table calls such a figure "on the schematic"). The hold and write benches
+simulate one cell alone and do not use the array. The drawn array passed (SIGNOFF PASS); the macro run ended
+SIGNOFF OPEN, with every failing row on the pending list.
 
 | Row | Limit | Result | Run | Status |
 |---|---|---|---|---|
 | function_typical | 0 bit errors | 0 | macro bench, tt | met |
 | checkerboard | 0 bit errors | 0 at each of tt, ss, ff, sf, fs | macro bench, all five corners | met |
-| calibration_clocks | at most 32 | tt 7, ss 7, ff 9, sf 9, fs 5 | macro bench, all five corners | met |
+| calibration_clocks | at most 32 | tt 9, ss 9, ff 11, sf 11, fs 7 | macro bench, all five corners | met |
 | calibration_range (project row) | first passing tap 1 to 6 | tt 2, ss 2, ff 3, sf 3, fs 1 (taps chosen 3, 3, 4, 4, 2) | macro bench, all five corners | met |
-| access_time | at most 6 ns | 4.851 ns at -40 C, 3.995 ns at 125 C (narrowest SAE pulse 0.842 and 0.777 ns) | access bench, ss at 0.9 V | met |
-| access_time_typical (stretch) | at most 3 ns | 1.590 ns | access bench, tt | met |
+| access_time | at most 6 ns | 4.867 ns at -40 C, 3.997 ns at 125 C (narrowest SAE pulse 0.839 and 0.777 ns) | access bench, ss at 0.9 V | met |
+| access_time_typical (stretch) | at most 3 ns | 1.593 ns | access bench, tt | met |
 | hold_margin | at least 120 mV | worst 245.1 mV (ff); tt 344.6, ss 387.5, sf 360.8, fs 259.1 | hold bench at 0.9 V, 50 mismatch samples a corner | met |
 | write_margin | at least 150 mV | worst 183.8 mV (ss); tt 499.1, ff 693.5, sf 198.2, fs 383.8 | write bench, both polarities, 50 mismatch samples a corner | met |
 | write_margin of the drawn array | at least 150 mV | 242.4 mV (ss); tt 560.0, ff 863.3, sf 259.8, fs 441.1 | array write bench on the extracted array, far cell, both polarities, bitlines driven from ideal sources at the ports | met |
-| standby_current | at most 3 uA | 2.574 uA (all 0s, clock high); all 0s low 2.480, all 1s low 2.490, all 1s high 2.533 | standby bench, ff, all 0s and all 1s, clock stopped low and high | met |
-| standby_retention (project row) | 0 bit errors | not measured: the standby bench reads nothing back, because reads after its stretches stopped ngspice (design failures note) | - | **pending** |
+| standby_current | at most 3 uA | 2.543 uA (all 0s, clock high); all 0s low 2.492, all 1s low 2.484, all 1s high 2.529 | standby bench, ff, all 0s and all 1s, clock stopped low and high | met |
+| standby_retention (project row) | 0 bit errors | 0: all 32 rows read back right after the stretches | standby bench, ff | met |
 | timing_limits (project row) | 0 bit errors | 0 at ss and at ff | timing bench at the limits of the ports' timing table | met |
-| read_energy | at most 2 pJ | 1.666 pJ | energy bench, tt | met |
+| reset_release (project row) | 0 hangs | 0 of 9 releases at ss (45 requested reads) and at ff (46) | reset bench, ss and ff | met |
+| read_energy | at most 2 pJ | 1.686 pJ | energy bench, tt | met |
 | model_agreement | at most 15% | not built | - | pending |
 | logic_bench, logic_reset | 0 | not built | - | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | - | pending |
 
 The leakage bench at ff (`signoff sim signoff/alym.toml leakage --corner ff` on the sources of commit
 867559c, schematic array) puts the blocks' worst states at 2.44 uA, 0.14 uA above the table in the leakage
-note, mostly from the sense timer's short pull-ups (298 nA against 171 nA).
+note, mostly from the sense timer's short pull-ups (298 nA against 171 nA). It has no entry for the reset
+synchroniser, which leaked 33 nA at ff in the design review's decks.
 
-Outside CI, the access bench and the cell's hold and write benches ran at all twenty crossings of process,
-supply and temperature (the "Corner crossings" note in `doc/`: access at most 4.851 ns, first passing tap 1
-to 3, every word right), and the access and macro benches ran 20 mismatch samples each at ss, 0.9 V, -40 C
-(the "Mismatch record" note: access at most 5.336 ns; macro sample 15 hung at the release of reset and read
-every word wrong, and the other 19 read every word right, first passing tap 3 or 4). A fix of the hang in the
-calibration logic is on the branch reset-fix and not in the product yet (signoff/pending).
+Mismatch sample 15 of the macro bench at ss, 0.9 V, -40 C, which hung at the release of reset before the
+repair, read every word right on these sources (first passing tap 3); the other samples of `make mismatch`
+and the corner crossings are not rerun on them yet (the "Mismatch record" and "Corner crossings" notes in
+`doc/`, and signoff/pending).
 
 The read and write plots below are older: they come from the macro bench at tt in the run of commit 466a8df,
 with the first cut's read path, and are not redrawn yet. The layout plot is the drawn array of this commit
@@ -90,7 +91,7 @@ met, or whose bench is not built yet, are listed with their reason in `signoff/p
 | Port | Direction | Description |
 |---|---|---|
 | CLK | input | a rising edge starts an access |
-| RST_N | input | asynchronous reset, active low; it asserts at once and also ends any access left in progress at power-up, and its release reaches the macro on the second falling edge of CLK and starts calibration one clock later |
+| RST_N | input | asynchronous reset, active low; it reaches the control within 1.5 ns at 0.9 V (0.5 ns at 1.32 V) without waiting for the clock, and also ends any access left in progress at power-up; its release reaches the macro on the second falling edge of CLK and starts calibration one clock later |
 | CE | input | access enable, sampled at the rising edge; ignored while READY is low |
 | WE | input | 1 writes, 0 reads, sampled at the rising edge |
 | A[3:0] | input | word address, sampled at the rising edge |
@@ -115,6 +116,7 @@ gave no bit errors there and, outside CI, at tt, sf, fs and ss at 125 C.
 | minimum high time | 4 ns | 2 ns | passes at 3.5 ns (ss, run 3) and 1.5 ns (tt, run 4); not searched |
 | input setup to the rising edge | 1.5 ns | 0.8 ns | WE: passes at 1.29 ns, fails at 1.09 ns (ss, run 3); passes at 0.43 ns, fails at 0.33 ns (tt, run 4) |
 | input hold after the rising edge | 0.2 ns | 0.2 ns | A: passes at 0 ns, fails at -0.03 ns (ff, run 2); passes at -0.03 ns (ss, run 1) |
+| RST_N low time | 1.5 ns | 0.6 ns | a pulse at the pin from 0.60 ns at ss and from 0.25 ns at ff cleared the synchroniser; shorter ones left a runt on its output or a release off the falling edge (review decks of the synchroniser, 2026-12-26; design review, finding 29) |
 
 ## Building and testing
 

@@ -1,5 +1,61 @@
 # CPU time of the sign-off benches
 
+## Run of commit d424c4d
+
+CPU seconds of each ngspice process in the `.ci/run` of a clean clone of commit d424c4d (2026-12-26, every
+macro bench on the extracted array), read every 20 s from `ps -o times`, so each is low by at most 20 s. The
+whole `.ci/run` took 5583 s of wall time and the macro configuration's rows 5322 s. It did not have the
+machine to itself: one mismatch run and a reviewer's two block decks ran beside it for its first 35
+minutes, and five macro runs at the 1.32 V crossings for its last 40, so every process had less than a whole
+core for part of the time.
+
+| Bench | Corner | CPU time |
+|---|---|---|
+| standby | ff | 3836 s |
+| macro | ff | 2926 s |
+| macro | tt | 2851 s |
+| macro | ss | 2695 s |
+| macro | sf | 2644 s |
+| macro | fs | 2546 s |
+| reset | ff | 2047 s |
+| reset | ss | 1894 s |
+| access | ss, -40 C | 973 s |
+| timing | ss | 907 s |
+| access | ss, 125 C | 904 s |
+| energy | tt | 847 s |
+| timing | ff | 783 s |
+| access | tt | 700 s |
+| array write (drawn array) | each corner | up to 122 s |
+
+The ngspice processes add up to about 27200 s. By bench: macro 13660 s (50%), reset 3940 s, standby
+3840 s, access 2580 s, timing 1690 s, energy 850 s, the drawn array's write bench 610 s; hold and write
+samples take well under a second each. The three longest are the standby bench at ff and the macro bench
+at ff and tt. The standby bench sets the wall time: the sign-off command starts it only once the access
+benches have freed their cores, about 1500 s into the rows, and it then runs alone for over an hour. Its
+cost comes from the read-back (32 more clocks) and the step window after each edge (design failures note);
+the reset bench is new. On 8 cores CI cannot end under about 90 minutes while the standby bench starts that
+late and costs that much, which is over the 60 minutes that CI aims at, and leaves no room for the model
+bench yet.
+
+## Settings for the simulator's stops
+
+The macro bench at ff was run three ways on 2026-12-26, each one ngspice process on one thread, on the
+working sources with the first form of the reset repair (synchroniser and idle reset state in, read-busy
+held clear by the timer's first DONE; these sources did not land, the later change shortened the read
+cycle). Each run is the deck that `signoff sim signoff/alym.toml macro --corner ff` wrote, with only the
+change named, in a scratch folder beside it, timed with GNU time (the first from the deck's and the
+waveform file's times, at about one CPU second per second).
+
+| Change | CPU time | Output points | bit_errors | tap | first passing tap | calibration clocks |
+|---|---|---|---|---|---|---|
+| none (reltol 1e-3, gear, KLU, 100 ps step) | about 2790 s | 15686 | 0 | 4 | 3 | 11 |
+| a corner every 50 ps from 1.5 to 4 ns after each rising edge | 4406 s | 38337 | 0 | 4 | 3 | 11 |
+| `.option trtol=1` | 4830 s | 29982 | 0 | 3 | 2 | 9 |
+
+Both changes carried the bench, and both cost 58 to 73% more CPU. trtol=1 also moved the first passing
+tap by one at ff, where a tap is 70 to 80 ps, so the step still moves the calibration decision there. The
+configuration keeps its options, and only the standby bench carries the window (design failures note).
+
 ## Run of commit 35ab6a6
 
 CPU seconds of each ngspice process in the `.ci/run` of a clean clone of commit 35ab6a6 (2026-12-25, every

@@ -180,14 +180,13 @@ their bench.
   node that ngspice names is only the first unconverged node in node order, which is why it moved from run
   to run. The trigger in every stop that was split was a long step across the replica detector's switching
   while the replica bitline is precharged back, 2.6 to 2.8 ns after a read edge at ff. A step there can be
-  kept short in two ways, and both carried the macro bench at ff on the repaired sources, with the same
-  figures as the run without them (0 bit errors, tap 4, first passing tap 3, 11 calibration clocks):
-  `.option trtol=1`, and an unloaded source with a corner every 50 ps from 1.5 to 4 ns after each rising
-  edge. Each cost about 50% more CPU (the window 4406 s and 38337 output points, against about 2790 s and
-  15686 points; CPU times in the CPU-time note). On every macro-level bench that would put CI well over an
-  hour, and the macro-level benches at their 100 ps or 50 ps step did not stop at any sign-off corner on
-  these sources, so the configuration keeps its options (reltol 1e-3, gear, KLU) and the 100 ps or 50 ps
-  step. The standby bench's 2 ns step spans the restore, so it alone carries the window, and it now runs at
+  kept short in two ways, and both carried the macro bench at ff on the first form of the reset repair
+  with 0 bit errors: an unloaded source with a corner every 50 ps from 1.5 to 4 ns after each rising edge
+  (tap 4, first passing tap 3, as without it), and `.option trtol=1` (tap 3, first passing tap 2). They
+  cost 58% and 73% more CPU (4406 s and 4830 s against about 2790 s; the CPU-time note). On every
+  macro-level bench that would put CI well over an hour, and the run without either did not stop, so the
+  configuration keeps its options (reltol 1e-3, gear, KLU) and the macro-level benches their 100 ps or
+  50 ps step. The standby bench's 2 ns step spans the restore, so it alone carries the window, and it now runs at
   the default tolerances and reads every row back. The macro bench at the 1.32 V crossings is the evidence
   that the default carries beyond the sign-off corners (the "Corner crossings" note). Neither change
   removes the mechanism: each only makes a long step across the detector's switching unlikely.

@@ -1,5 +1,25 @@
 # Mismatch record
 
+## Sample 15 on the repaired sources
+
+Sample 15 of the macro bench, which hung at the release of reset in the record below, ran again on the
+sources of commit d424c4d (reset synchroniser, idle reset state, read-busy held clear while the replica is
+low, shorter read cycle) on 2026-12-26: the deck that `signoff sim mismatch/alym_mismatch.toml macro
+--corner ss --samples 2` writes for its first sample, with only the seed changed to 15, as the command
+numbers samples, and that commit's `cells.spice`, one ngspice process, 2789 s of CPU, read by
+`tools/check_waves.py macro`.
+
+| Sample | bit errors | tap | first passing tap | calibration clocks |
+|---|---|---|---|---|
+| 15 | 0 | 4 | 3 | 11 |
+
+An intermediate form of the repair (DONE taken from the detector through an inverter of its own) had
+calibrated this sample at tap 6 with a first passing tap of 5 and dropped every third read, 170 bit errors;
+the design failures note gives the cause. The other 19 samples, and the 20 samples of the access bench,
+are not rerun on these sources yet, so the tables below still hold the earlier sources' figures.
+
+## Earlier sources
+
 The read path was run with mismatch at ss, 0.9 V, -40 C, where the access time is longest. Each sample is
 the access bench (`benches/access.sp`) on the extracted array with the kit's mismatch sections and a fixed
 seed per sample, from `signoff sim mismatch/alym_mismatch.toml access --corner ss -j 4 --out
