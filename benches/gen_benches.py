@@ -226,9 +226,9 @@ def standby_deck(ops, edges):
     clock = "Vclk clk_s 0 pwl(" + "\n+ ".join(points) + ")"
 
     # STEP WINDOW
-    # The 2 ns maximum step keeps the stretches cheap, but a step that long across the replica's restore,
-    # 2.6 to 2.8 ns after a read edge at ff, failed Newton's iteration, and ngspice then retried from the
-    # failed iterate down to "timestep too small". An unloaded source with a corner every 50 ps from
+    # The 2 ns maximum step keeps the stretches cheap, but a step that long across the replica's restore
+    # (2.6 to 2.8 ns after a read edge at ff before the read cycle was shortened, earlier since) failed
+    # Newton's iteration, and ngspice then retried from the failed iterate down to "timestep too small". An unloaded source with a corner every 50 ps from
     # 1.5 to 4 ns after each rising edge, and over the supply ramp, makes each corner a breakpoint there.
     corners = [f"{{tramp*{index}/40}}" for index in range(41)]
     for edge in range(edges):

@@ -71,9 +71,10 @@ note, mostly from the sense timer's short pull-ups (298 nA against 171 nA). It h
 synchroniser, which leaked 33 nA at ff in the design review's decks.
 
 Mismatch sample 15 of the macro bench at ss, 0.9 V, -40 C, which hung at the release of reset before the
-repair, read every word right on these sources (first passing tap 3); the other samples of `make mismatch`
-and the corner crossings are not rerun on them yet (the "Mismatch record" and "Corner crossings" notes in
-`doc/`, and signoff/pending).
+repair, read every word right on these sources (first passing tap 3), and the macro bench ran whole with no
+bit error and no simulator stop at five 1.32 V crossings (ss, ff and tt at -40 C, sf and fs at 125 C). The
+other samples of `make mismatch` and the other crossings are not rerun on them yet (the "Mismatch record"
+and "Corner crossings" notes in `doc/`, and signoff/pending).
 
 The read and write plots below are older: they come from the macro bench at tt in the run of commit 466a8df,
 with the first cut's read path, and are not redrawn yet. The layout plot is the drawn array of this commit

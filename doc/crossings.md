@@ -20,9 +20,10 @@ run (configuration options unchanged: reltol 1e-3, gear, KLU, 100 ps maximum ste
 | ff, 1.32 V, -40 C | 0 | no | 3 | 2 | 9 | 3167 s |
 | sf, 1.32 V, 125 C | 0 | no | 4 | 3 | 11 | 2862 s |
 | fs, 1.32 V, 125 C | 0 | no | 3 | 2 | 9 | 2855 s |
+| tt, 1.32 V, -40 C | 0 | no | 3 | 2 | 9 | 3096 s |
+
 ss, 1.32 V, -40 C is the crossing at which the macro bench of commit 0dbd598 stopped with "timestep too
-small" at 728.9 ns with these options. tt, 1.32 V, -40 C was started with them and had not finished when
-this note was written. ss and tt at 1.32 V and 125 C and sf and fs at 1.32 V and -40 C are not run on these
+small" at 728.9 ns with these options. ss and tt at 1.32 V and 125 C and sf and fs at 1.32 V and -40 C are not run on these
 sources, nor any crossing at 0.9 V other than the sign-off corners (`signoff/pending`).
 
 ## The access bench at every crossing
