@@ -7,17 +7,27 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import run_drift  # noqa: E402
 
-OUTPUT = """access ss_temp_125: access_ns=3.995, sae_width_ns=0.777, tap=3, calibration_clocks=9, first_tap=2
-row access_time, met: 3.995 (at most 6) at ss
-access ss_temp_-40: access_ns=4.851, tap=4, first_tap=3
+# Lines as `signoff sim signoff/alym.toml access --corner ss` printed them on 2026-12-26
+OUTPUT = """access ss temp=-40: access_ns=4.89, sae_width_ns=0.8439, sae_peak_v=0.9255, tap=4, calibration_clocks=11, first_tap=3
+access ss temp=125: access_ns=4.025, sae_width_ns=0.7739, sae_peak_v=0.9177, tap=3, calibration_clocks=9, first_tap=2
+row access_time, met on the schematic: 4.89 ns (at most 6) at ss temp=-40; 2 values from 4.025 to 4.89
 """
 
 
 def test_figures_of_each_corner_in_order():
     found = run_drift.figures_of(OUTPUT, "access")
-    assert [corner for corner, _ in found] == ["ss_temp_125", "ss_temp_-40"]
-    assert found[0][1]["tap"] == "3" and found[1][1]["tap"] == "4"
-    assert found[1][1]["access_ns"] == "4.851"
+    assert [corner for corner, _ in found] == ["ss temp=-40", "ss temp=125"]
+    assert found[0][1]["tap"] == "4" and found[1][1]["tap"] == "3"
+    assert found[0][1]["access_ns"] == "4.89"
+
+
+def test_runs_that_disagree_fail():
+    found = run_drift.figures_of(OUTPUT, "access")
+    assert run_drift.agreed(found[:1], "tap")["tap"] == "4"
+    with pytest.raises(run_drift.RunError):
+        run_drift.agreed(found, "tap")
+    with pytest.raises(run_drift.RunError):
+        run_drift.agreed(found[:1], "lowest_right")
 
 
 def test_another_bench_is_not_taken():

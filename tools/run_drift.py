@@ -24,12 +24,20 @@ def figures_of(output, bench):
     """The 'BENCH CORNER: name=value, ...' lines that `signoff sim` prints, as a list of dicts."""
     found = []
     for line in output.splitlines():
-        match = re.match(rf"^{bench} (\S+): (.*)$", line)
+        match = re.match(rf"^{bench} ([^:]+): (.*)$", line)
         if match:
             found.append((match.group(1), dict(pair.split("=", 1) for pair in match.group(2).split(", "))))
     if not found:
         raise RunError(f"no figures of the {bench} bench in:\n{output[-2000:]}")
     return found
+
+
+def agreed(found, name):
+    """The one value of `name` on every line: runs of one bench at one crossing must agree."""
+    values = {figures.get(name) for _, figures in found}
+    if len(values) != 1 or None in values:
+        raise RunError(f"the runs printed {name} as {sorted(map(str, values))}")
+    return found[0][1]
 
 
 def simulate(arguments, bench, out):
@@ -42,10 +50,9 @@ def simulate(arguments, bench, out):
 
 
 def calibrated_tap(process, vdd, temp, out):
-    (_, figures), = simulate(["signoff/alym.toml", "access", "--corner", process, "--at", f"vdd={vdd}",
-                              "--at", f"temp={temp}"], "access", out)
-    if "tap" not in figures:
-        raise RunError(f"the access bench at {process}, {vdd} V, {temp} C printed no tap")
+    found = simulate(["signoff/alym.toml", "access", "--corner", process, "--at", f"vdd={vdd}",
+                      "--at", f"temp={temp}"], "access", out)
+    figures = agreed(found, "tap")
     return int(figures["tap"]), figures.get("first_tap", "-"), figures["access_ns"]
 
 
@@ -86,7 +93,7 @@ def main(argv=None):
         for process, vdd, calibrated, read in cases:
             name = f"{process}_{vdd}V_{calibrated}C_to_{read}C"
             tap, first, _ = calibrated_tap(process, vdd, calibrated, out / f"calibrate_{process}_{vdd}V_{calibrated}C")
-            (_, figures), = forced_reads(process, vdd, read, tap, out / name)
+            figures = agreed(forced_reads(process, vdd, read, tap, out / name), "lowest_right")
             lines.append(row(f"{process}, {vdd} V, calibrated at {calibrated} C, read at {read} C", tap, first, figures))
             print(lines[-1], flush=True)
 
