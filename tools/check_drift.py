@@ -7,7 +7,8 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import gen_drift as drift  # noqa: E402
-from check_waves import SAMPLE_BEFORE_EDGE_NS, WaveError, column, crossings, read_waves, value_at, word_at  # noqa: E402
+from check_waves import (SAMPLE_BEFORE_EDGE_NS, WaveError, column, crossings, print_figures, read_waves,  # noqa: E402
+                         value_at, word_at)
 
 BITS = 16
 
@@ -99,8 +100,7 @@ def main(argv=None):
     except WaveError as error:
         print(f"check_drift: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

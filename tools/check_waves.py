@@ -320,6 +320,12 @@ def check_reset(waves, vdd):
     return {"hangs": hangs, "releases": len(releases), "reads": reads}
 
 
+def print_figures(figures):
+    """One 'name = value' line a figure, as the sign-off command reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=["macro", "access", "standby", "timing", "reset"])
@@ -340,8 +346,7 @@ def main(argv=None):
     except WaveError as error:
         print(f"check_waves: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 
