@@ -160,6 +160,10 @@ LEAKAGE_BLOCKS = [
     ("inlatch_plain", 25, "{pin} {open} {openb} out_{state}", "alym_inlatch_plain",
      {"open_d0": {"x": 1, "y": 0}, "open_d1": {"x": 0, "y": 1},
       "closed_d0": {"x": 1, "y": 0}, "closed_d1": {"x": 0, "y": 1}}),
+    # released: both flops hold 1, so RSTS_N is high and the clear is off
+    ("rstsync", 1, "{clock} vdd rsts", "alym_rstsync",
+     {state: {"m1": 1, "mb1": 0, "s1": 0, "q1": 1, "m2": 1, "mb2": 0, "s2": 0, "q2": 1, "qb": 0}
+      for state in ("clk_low", "clk_high")}),
 ]
 
 
