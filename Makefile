@@ -2,6 +2,8 @@ PDK_ROOT ?= /opt/pdk
 override PDK := ihp-sg13g2
 export PDK_ROOT PDK
 PYTHON ?= python3
+# runs side by side in the long records outside CI, one ngspice thread each
+JOBS ?= $(shell nproc)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLIST := build/netlist
 
@@ -57,7 +59,7 @@ mismatch: netlists $(DECKS) layout
 
 # Codes chosen at one end of the temperature range, read at the other, outside CI
 drift: netlists $(DECKS) layout
-	$(PYTHON) tools/run_drift.py
+	$(PYTHON) tools/run_drift.py -j $(JOBS)
 
 clean:
 	rm -rf build

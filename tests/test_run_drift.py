@@ -46,3 +46,18 @@ def test_every_moving_crossing_is_run_both_ways(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 2 * len(run_drift.CROSSINGS) + 1
     assert "calibrate at -40 C, read at 125 C" in lines[0] and "calibrate at 125 C, read at -40 C" in lines[1]
+
+
+def test_each_calibration_end_is_run_once_in_order():
+    cases = [("ss", 0.9, -40, 125), ("ss", 0.9, 125, -40), ("ff", 1.32, 125, -40)]
+    assert run_drift.calibration_ends(cases + [("ss", 0.9, 125, -40)]) == [
+        ("ss", 0.9, -40), ("ss", 0.9, 125), ("ff", 1.32, 125)]
+    every = [(p, v, hot, cold) for p, v in run_drift.CROSSINGS
+             for hot, cold in (run_drift.TEMPERATURES, run_drift.TEMPERATURES[::-1])]
+    ends = run_drift.calibration_ends(every + [run_drift.MISMATCH])
+    assert len(ends) == 2 * len(run_drift.CROSSINGS) and run_drift.MISMATCH[:3] in ends
+
+
+def test_jobs_below_one_fail():
+    with pytest.raises(SystemExit):
+        run_drift.main(["-j", "0"])

@@ -5,6 +5,7 @@ import pathlib
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TEMPERATURES = (-40, 125)
@@ -40,8 +41,8 @@ def agreed(found, name):
     return found[0][1]
 
 
-def simulate(arguments, bench, out):
-    command = ["signoff", "sim", *arguments, "-j", "1", "--out", str(out)]
+def simulate(arguments, bench, out, cores=1):
+    command = ["signoff", "sim", *arguments, "-j", str(cores), "--out", str(out)]
     print(" ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
@@ -56,12 +57,12 @@ def calibrated_tap(process, vdd, temp, out):
     return int(figures["tap"]), figures.get("first_tap", "-"), figures["access_ns"]
 
 
-def forced_reads(process, vdd, temp, code, out, samples=None):
+def forced_reads(process, vdd, temp, code, out, samples=None, cores=1):
     arguments = ["drift/alym_drift.toml", "drift", "--corner", process, "--at", f"vdd={vdd}",
                  "--at", f"temp={temp}", "--at", f"code={code}"]
     if samples:
         arguments += ["--samples", str(samples)]
-    return simulate(arguments, "drift", out)
+    return simulate(arguments, "drift", out, cores)
 
 
 def row(case, tap, first, figures):
@@ -70,12 +71,21 @@ def row(case, tap, first, figures):
     return f"| {case} | {tap} | {first} | {lowest} | {access} |"
 
 
+def calibration_ends(cases):
+    """Each process, supply and temperature at which some case calibrates, once, in the order of the cases."""
+    return list(dict.fromkeys(case[:3] for case in cases))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "drift_record"))
+    parser.add_argument("-j", "--jobs", type=int, default=1,
+                        help="runs side by side, each one ngspice process on one thread")
     parser.add_argument("--dry-run", action="store_true", help="list the cases and run nothing")
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
 
     cases = [(process, vdd, hot, cold) for process, vdd in CROSSINGS
              for hot, cold in (TEMPERATURES, TEMPERATURES[::-1])]
@@ -89,17 +99,33 @@ def main(argv=None):
     subprocess.run([sys.executable, str(ROOT / "tools" / "gen_drift.py")], check=True)
     lines = ["| Case | code | first passing tap where calibrated | lowest code that reads right | access at the code (ns) |",
              "|---|---|---|---|---|"]
+
+    def calibrate(end):
+        process, vdd, temp = end
+        return calibrated_tap(process, vdd, temp, out / f"calibrate_{process}_{vdd}V_{temp}C")
+
+    def read_forced(case):
+        process, vdd, calibrated, read = case
+        tap = taps[case[:3]][0]
+        return forced_reads(process, vdd, read, tap, out / f"{process}_{vdd}V_{calibrated}C_to_{read}C")
+
     try:
-        for process, vdd, calibrated, read in cases:
-            name = f"{process}_{vdd}V_{calibrated}C_to_{read}C"
-            tap, first, _ = calibrated_tap(process, vdd, calibrated, out / f"calibrate_{process}_{vdd}V_{calibrated}C")
-            figures = agreed(forced_reads(process, vdd, read, tap, out / name), "lowest_right")
+        # Every calibration first, then every forced read, each stage spread over the jobs.
+        ends = calibration_ends(cases + [MISMATCH])
+        with ThreadPoolExecutor(args.jobs) as pool:
+            taps = dict(zip(ends, pool.map(calibrate, ends)))
+            forced = list(pool.map(read_forced, cases))
+        for case, found in zip(cases, forced):
+            process, vdd, calibrated, read = case
+            tap, first, _ = taps[case[:3]]
+            figures = agreed(found, "lowest_right")
             lines.append(row(f"{process}, {vdd} V, calibrated at {calibrated} C, read at {read} C", tap, first, figures))
             print(lines[-1], flush=True)
 
         process, vdd, calibrated, read = MISMATCH
-        tap, first, _ = calibrated_tap(process, vdd, calibrated, out / f"calibrate_{process}_{vdd}V_{calibrated}C")
-        for corner, figures in forced_reads(process, vdd, read, tap, out / "mismatch", samples=SAMPLES):
+        tap, first, _ = taps[MISMATCH[:3]]
+        for corner, figures in forced_reads(process, vdd, read, tap, out / "mismatch", samples=SAMPLES,
+                                            cores=args.jobs):
             lines.append(row(f"{process}, {vdd} V, calibrated at {calibrated} C, read at {read} C, {corner}",
                              tap, first, figures))
             print(lines[-1], flush=True)

@@ -66,9 +66,8 @@ SIGNOFF OPEN, with every failing row on the pending list.
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | - | pending |
 
 The leakage bench at ff (`signoff sim signoff/alym.toml leakage --corner ff` on the sources of commit
-867559c, schematic array) puts the blocks' worst states at 2.44 uA, 0.14 uA above the table in the leakage
-note, mostly from the sense timer's short pull-ups (298 nA against 171 nA). It has no entry for the reset
-synchroniser, which leaked 33 nA at ff in the design review's decks.
+53975da, extracted array) puts the blocks' worst states at 2.47 uA, of which the reset synchroniser draws
+33 nA with the clock low (leakage note).
 
 Mismatch sample 15 of the macro bench at ss, 0.9 V, -40 C, which hung at the release of reset before the
 repair, read every word right on these sources (first passing tap 3), and the macro bench ran whole with no

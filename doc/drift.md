@@ -22,12 +22,15 @@ directions it calibrates with the access bench at one temperature, reads the `ta
 runs the drift deck at the other temperature with that code; it then calibrates at ss, 0.9 V, 125 C on
 nominal devices and reads at ss, 0.9 V, -40 C under 20 fixed-seed mismatch samples with that code. It
 writes `build/drift_record/record.md`, a table of the case, the code, the first passing tap where it was
-calibrated, the lowest code that reads right and the access time at the code.
+calibrated, the lowest code that reads right and the access time at the code. It runs the twelve
+calibrations first (the ss, 0.9 V, 125 C calibration serves the mismatch case too), then the twelve forced
+reads, then the 20 samples, each stage spread over `-j` runs side by side (`make drift` passes
+`JOBS`, all the cores unless set), each one ngspice process on one thread.
 
 ## Runs
 
-The record has not been run yet. It holds 45 simulations, about 1200 s of CPU each at 1.32 V and 2000 s at
-0.9 V, and is listed in `signoff/pending`.
+The record has not been run yet. It holds 44 simulations, about 1200 s of CPU each at 1.32 V and 2000 s at
+0.9 V, so about 70,000 s of CPU, and is listed in `signoff/pending`.
 
 One run checked the tooling: `signoff sim drift/alym_drift.toml drift --corner tt --at code=3` on the
 working sources of 2026-12-26 between the first and the final form of the reset repair (the control's

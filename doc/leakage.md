@@ -42,6 +42,31 @@ worst, 2.574 uA, is 0.13 uA above the 2.44 uA that the leakage bench puts on the
 the resized sense timer, which leaves the gated logic, its header and the always-on latches about the same
 0.1 uA as before.
 
+## With the reset synchroniser
+
+The leakage bench now also runs alym_rstsync (the two flops released, so RSTS_N is high and the clear is
+off), with the clock low and high. `signoff sim signoff/alym.toml leakage --corner ff -j 1` on the sources
+of commit 53975da, on 2026-12-26 (extracted array, the other blocks as schematics):
+
+| Block | Instances | Idle state | nA |
+|---|---|---|---|
+| array, from VDD | 1 | all 0s / all 1s | 797 / 796 |
+| write drivers and floating write bitlines | 16 | all 0s / all 1s | 164 / 170 |
+| precharge and feet, from the read bitlines | 17 | all 0s / all 1s | 69 / 66 |
+| sense stages | 16 | Q = 0 / Q = 1 | 287 / 314 |
+| word-line drivers | 34 | one selected | 225 |
+| input latches without mux | 25 | open or closed, 0 or 1, worst | 199 |
+| input latches with mux | 2 | worst | 22 |
+| control | 1 | clock low / high | 234 / 242 |
+| sense timer | 1 | idle | 301 |
+| decoder | 1 | address 0 | 98 |
+| reset synchroniser | 1 | clock low / high | 33 / 31 |
+| sum of the worst states | | | 2471 |
+
+The worst state of each block, summed, is 2.47
+uA; the synchroniser adds 33 nA of it. The standby bench on the whole macro gave 2.543 uA in the `.ci/run`
+of commit d424c4d, so about 0.07 uA is left for the gated logic, its header and the always-on latches.
+
 ## Where the standby current went
 
 The first cut drew 3.29 uA. Its array alone drew 1.76 uA holding all 1s and 2.10 uA holding all 0s (review
