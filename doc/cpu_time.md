@@ -1,5 +1,33 @@
 # CPU time of the sign-off benches
 
+## Where CI's wall time goes
+
+The CI run of commit ead8ca6 (the project's CI service, 2026-12-26, on its own machine) passed in 4806 s of
+wall time, 80 minutes, against the 60 that CI aims at; its per-bench CPU is not on record. The CPU of the
+local `.ci/run` of commit d424c4d below, about 27,200 s, would take 3400 s on 8 cores if every core were busy
+all the time, so the order of the runs matters as much as their sum.
+
+The comment in `signoff/alym.toml` says it: the sign-off command starts the runs in the order of the rows,
+the specification's rows first and the project's own rows after them, each run as soon as a core is free.
+Read that way (an estimate from the run order and the CPU table below, not a timed trace):
+
+- the spec rows' runs (macro at five corners, access, hold, write, the drawn array's write bench, standby,
+  timing, energy) fill the 8 cores for about the first 2900 s; the standby bench at ff (3836 s) starts
+  about 1500 s in;
+- the project's reset bench at ss and ff (about 1900 to 2050 s each) comes last in the queue, so it starts
+  when the queue drains and ends near 4800 s.
+
+So the reset bench and the standby bench together set CI's wall time, and a cheaper macro bench alone would
+not bring it under 60 minutes. Two levers, neither tried yet:
+
+- split the reset bench's nine releases over two runs of the same bench (a parameter that chooses the
+  phases, so that the row reset_release reads the worst of both), which halves its part of the critical
+  path with the same CPU;
+- give the standby bench the macro bench's step regime across each active clock (a breakpoint every
+  100 ps over the whole period) in place of the 50 ps window from 1.5 to 4 ns after each edge: it has about
+  88 clocks against the macro bench's 118 and costs 3836 s against about 2900 s, so about 44 s a clock against
+  25 s. Whether that still carries the bench through the replica's restore has to be shown at ff first.
+
 ## Run of commit d424c4d
 
 CPU seconds of each ngspice process in the `.ci/run` of a clean clone of commit d424c4d (2026-12-26, every

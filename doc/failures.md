@@ -6,6 +6,14 @@ their bench.
 
 ## Cell and bitline periphery
 
+- **One tap of margin did not cover a data cell read cold at the hot code.** In one mismatch draw of the
+  drift deck at ss, 0.9 V, -40 C, with the code forced to 3 (the tap chosen at 125 C without mismatch), the
+  fixed rows read right at code 3 but bit 9 of row 15 read wrong at codes 3 to 1 and right from code 4
+  (drift record note). Cause, as far as split: the slowest data column under mismatch is more than one tap
+  slower than the slowest fixed cell when the temperature has moved; whether the cell or the column's
+  sense stage takes the time is not split. Not fixed yet: the margin is to be chosen from the whole drift
+  record (`signoff/pending`).
+
 - **Sense stage tripped at 0.45 VDD.** A longer NMOS in the first stage was meant to weaken it, but the
   reverse short-channel effect made it stronger. Fixed with a stack of two minimum NMOS under a
   1.0/0.25 um PMOS, which trips at 0.54 to 0.59 VDD over the five corners.

@@ -1,5 +1,49 @@
 # Mismatch record
 
+## make mismatch on the repaired sources
+
+`make mismatch` (`signoff sim mismatch/alym_mismatch.toml access macro --corner ss --out build/mismatch`,
+all 8 cores, one ngspice thread a run) ran on the sources of commit ead8ca6 on 2026-12-26, started at
+14:35: the access and macro benches at ss, 0.9 V, -40 C under 20 fixed-seed mismatch samples each,
+extracted array, the other blocks as schematics, configuration options unchanged. The figures below are
+what `tools/check_waves.py` wrote for each run (`post.log` in the run's folder).
+
+### Access bench
+
+Without mismatch the same run gave 4.867 ns, tap 4, first passing tap 3, 11 calibration clocks.
+
+| Sample | access_ns | first passing tap | tap | calibration clocks |
+|---|---|---|---|---|
+| 1 | 5.133 | 4 | 5 | 14 |
+| 2 | 5.120 | 4 | 5 | 13 |
+| 3 | 5.264 | 4 | 5 | 13 |
+| 4 | 5.176 | 4 | 5 | 14 |
+| 5 | 5.060 | 4 | 5 | 13 |
+| 6 | 5.149 | 4 | 5 | 13 |
+| 7 | 5.107 | 4 | 5 | 13 |
+| 8 | 5.164 | 4 | 5 | 13 |
+| 9 | 5.064 | 4 | 5 | 14 |
+| 10 | 5.130 | 4 | 5 | 14 |
+| 11 | 5.201 | 4 | 5 | 14 |
+| 12 | 5.108 | 4 | 5 | 13 |
+| 13 | 5.401 | 5 | 6 | 17 |
+| 14 | 5.387 | 5 | 6 | 15 |
+| 15 | 4.967 | 3 | 4 | 11 |
+| 16 | 5.191 | 4 | 5 | 14 |
+| 17 | 5.454 | 5 | 6 | 15 |
+| 18 | 5.416 | 5 | 6 | 17 |
+| 19 | 5.256 | 4 | 5 | 13 |
+| 20 | 5.057 | 4 | 5 | 14 |
+
+- All 20 samples read their words right at the tap that calibration chose (the waveform check fails a
+  run on any wrong word), and every calibration ended with READY high and FAIL low.
+- Worst access time 5.454 ns (sample 17), 0.55 ns under the 6 ns limit. The aim of 5 ns was set for the
+  schematic array, to leave room for the drawn wiring; these runs have the drawn array, extracted, and 19
+  of 20 samples are over 5 ns.
+- The first passing tap is 4 in 15 samples, 5 in four (13, 14, 17, 18) and 3 in one (15), against 3
+  without mismatch. The highest tap chosen is 6, one below the last of the eight.
+- Calibration took 11 to 17 clocks, inside the 20 that the bench allows before its first access.
+
 ## Sample 15 on the repaired sources
 
 Sample 15 of the macro bench, which hung at the release of reset in the record below, ran again on the
