@@ -38,8 +38,9 @@ through the replica.
 ## Results
 
 The figures below come from `signoff run` on `signoff/alym_array.toml` and `signoff/alym.toml` inside
-`.ci/run` on a clean clone of commit d424c4d, on 2026-12-26 (wall time 5583 s, with up to five other
-ngspice runs on the machine for part of it). Corners are the specification's: tt 1.2 V 27 C; ss 0.9 V -40 C;
+`.ci/run` on a clean clone of commit 5751f12, on 2026-12-26 (exit 0, wall time 6808 s, with four to six
+ngspice runs of `make mismatch` on the same 8 cores for its first 75 minutes; the figures are those of the
+run of commit d424c4d, unchanged). Corners are the specification's: tt 1.2 V 27 C; ss 0.9 V -40 C;
 ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C. Every macro bench ran the extracted array, with the other
 blocks as schematics (the sign-off table calls such a figure "on the schematic"). The hold and write benches
 simulate one cell alone and do not use the array. The drawn array passed (SIGNOFF PASS); the macro run ended
@@ -69,11 +70,14 @@ The leakage bench at ff (`signoff sim signoff/alym.toml leakage --corner ff` on 
 53975da, extracted array) puts the blocks' worst states at 2.47 uA, of which the reset synchroniser draws
 33 nA with the clock low (leakage note).
 
-Mismatch sample 15 of the macro bench at ss, 0.9 V, -40 C, which hung at the release of reset before the
-repair, read every word right on these sources (first passing tap 3), and the macro bench ran whole with no
-bit error and no simulator stop at five 1.32 V crossings (ss, ff and tt at -40 C, sf and fs at 125 C). The
-other samples of `make mismatch` and the other crossings are not rerun on them yet (the "Mismatch record"
-and "Corner crossings" notes in `doc/`, and signoff/pending).
+`make mismatch` on the sources of commit ead8ca6 (ss, 0.9 V, -40 C, 20 fixed-seed samples a bench,
+2026-12-26): the macro bench read every word right in 20 of 20 samples (first passing tap 3 to 5), and the
+access bench gave 4.967 to 5.454 ns, every sample under the 6 ns limit (first passing tap 3 to 5). The macro
+bench also ran whole with no bit error and no simulator stop at five 1.32 V crossings (ss, ff and tt at
+-40 C, sf and fs at 125 C); the other crossings are not rerun on these sources. One case of the drift
+record, run by hand, reads wrong: with the code chosen hot at ss (3) and one mismatch draw at -40 C, one
+data bit read right only from code 4 ("Drift record" note; signoff/pending). The "Mismatch record" and
+"Corner crossings" notes in `doc/` give the runs.
 
 The read and write plots below are older: they come from the macro bench at tt in the run of commit 466a8df,
 with the first cut's read path, and are not redrawn yet. The layout plot is the drawn array of this commit

@@ -1,5 +1,35 @@
 # CPU time of the sign-off benches
 
+## Run of commit 5751f12
+
+CPU seconds of each ngspice process in the `.ci/run` of a clean clone of commit 5751f12 (2026-12-26, 17:07
+to 19:01), read every 20 s from `ps -o times`, so each is low by at most 20 s. The run exited 0 after 6808 s
+of wall time, but it shared the 8 cores with the last six, then four, macro samples of `make mismatch` for
+its first 75 minutes, so its wall time says little about CI alone; the CPU times are the better guide,
+though sharing the memory also raises them a little (macro ff 3102 s against 2926 s in the run below).
+
+| Bench | Corner | CPU time |
+|---|---|---|
+| standby | ff | 3835 s |
+| macro | ff | 3102 s |
+| macro | tt | 3021 s |
+| macro | ss | 2868 s |
+| macro | sf | 2838 s |
+| macro | fs | 2712 s |
+| reset | ff | 2046 s |
+| reset | ss | 1974 s |
+| access | ss, -40 C | 1056 s |
+| access | ss, 125 C | 1002 s |
+| timing | ss | 923 s |
+| energy | tt | 889 s |
+| timing | ff | 844 s |
+| access | tt | 781 s |
+| array write (drawn array) | each corner | up to 145 s |
+
+The ngspice processes add up to about 28,600 s: macro 14,540 s (51%), reset 4020 s, standby 3835 s,
+access 2840 s, timing 1770 s, energy 890 s, the drawn array's write bench 690 s. The three longest are the
+standby bench at ff and the macro bench at ff and tt.
+
 ## Where CI's wall time goes
 
 The CI run of commit ead8ca6 (the project's CI service, 2026-12-26, on its own machine) passed in 4806 s of

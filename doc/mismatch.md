@@ -44,6 +44,47 @@ Without mismatch the same run gave 4.867 ns, tap 4, first passing tap 3, 11 cali
   without mismatch. The highest tap chosen is 6, one below the last of the eight.
 - Calibration took 11 to 17 clocks, inside the 20 that the bench allows before its first access.
 
+### Macro bench
+
+Without mismatch the same run gave 0 bit errors, tap 3, first passing tap 2, 9 calibration clocks.
+
+| Sample | bit_errors | first passing tap | tap | calibration clocks |
+|---|---|---|---|---|
+| 1 | 0 | 4 | 5 | 14 |
+| 2 | 0 | 3 | 4 | 11 |
+| 3 | 0 | 4 | 5 | 13 |
+| 4 | 0 | 4 | 5 | 14 |
+| 5 | 0 | 4 | 5 | 13 |
+| 6 | 0 | 4 | 5 | 13 |
+| 7 | 0 | 4 | 5 | 14 |
+| 8 | 0 | 4 | 5 | 13 |
+| 9 | 0 | 4 | 5 | 14 |
+| 10 | 0 | 4 | 5 | 14 |
+| 11 | 0 | 3 | 4 | 11 |
+| 12 | 0 | 4 | 5 | 13 |
+| 13 | 0 | 4 | 5 | 14 |
+| 14 | 0 | 5 | 6 | 15 |
+| 15 | 0 | 3 | 4 | 11 |
+| 16 | 0 | 3 | 4 | 11 |
+| 17 | 0 | 4 | 5 | 13 |
+| 18 | 0 | 4 | 5 | 15 |
+| 19 | 0 | 4 | 5 | 13 |
+| 20 | 0 | 4 | 5 | 14 |
+
+- **20 of 20 samples read every word right**: calibration, then the checkerboard, its inverse and one-hot
+  words, every row written and read, with READY high and FAIL low at the first access.
+- The first passing tap is 4 in fifteen samples, 3 in four and 5 in one, against 2 without mismatch; taps
+  chosen 4 to 6; 11 to 15 calibration clocks.
+- The draws of one seed are not the same in the access and macro decks (their netlists differ), so sample
+  n of one table is not sample n of the other; sample 15, which hung before the reset repair, read right
+  in both.
+- The command's summary lines: `row access_mismatch, met: 5.454 ns (at most 6) at ss temp=-40 sample 17;
+  20 values from 4.967 to 5.454` and `row macro_mismatch, met: 0 (at most 0) ... 20 values from 0 to 0`.
+  The same run also printed access_time_typical as missed at ss: that row is the tt stretch row, taken at
+  ss only because the command line forces the corner.
+- `make mismatch` took 230 minutes of wall time and 82,500 s of CPU (GNU time of the make), with one
+  ngspice process of a scratch drift run beside it for about 80 minutes, and a `.ci/run` for its last 75.
+
 ## Sample 15 on the repaired sources
 
 Sample 15 of the macro bench, which hung at the release of reset in the record below, ran again on the
@@ -59,8 +100,8 @@ numbers samples, and that commit's `cells.spice`, one ngspice process, 2789 s of
 
 An intermediate form of the repair (DONE taken from the detector through an inverter of its own) had
 calibrated this sample at tap 6 with a first passing tap of 5 and dropped every third read, 170 bit errors;
-the design failures note gives the cause. The other 19 samples, and the 20 samples of the access bench,
-are not rerun on these sources yet, so the tables below still hold the earlier sources' figures.
+the design failures note gives the cause. `make mismatch` above reran all 20 samples of both benches on
+these sources; the tables further below hold the earlier sources' figures.
 
 ## Earlier sources
 
