@@ -25,7 +25,7 @@ run (configuration options unchanged: reltol 1e-3, gear, KLU, 100 ps maximum ste
 ss, 1.32 V, -40 C is the crossing at which the macro bench of commit 0dbd598 stopped with "timestep too
 small" at 728.9 ns with these options. ss and tt at 1.32 V and 125 C and sf and fs at 1.32 V and -40 C are not run on these
 sources, nor any crossing at 0.9 V other than the sign-off corners (`signoff/pending`). On 2026-12-26 the
-session after those runs gave the machine to `make mismatch` (about 79,000 s of CPU) and to one `.ci/run`,
+session after those runs gave the machine to `make mismatch` (82,500 s of CPU) and to one `.ci/run`,
 and the four remaining 1.32 V crossings (about 12,000 s) did not fit beside them, so they were not started.
 
 ## The access bench at every crossing

@@ -9,10 +9,10 @@ their bench.
 - **One tap of margin did not cover a data cell read cold at the hot code.** In one mismatch draw of the
   drift deck at ss, 0.9 V, -40 C, with the code forced to 3 (the tap chosen at 125 C without mismatch), the
   fixed rows read right at code 3 but bit 9 of row 15 read wrong at codes 3 to 1 and right from code 4
-  (drift record note). Cause, as far as split: the slowest data column under mismatch is more than one tap
-  slower than the slowest fixed cell when the temperature has moved; whether the cell or the column's
-  sense stage takes the time is not split. Not fixed yet: the margin is to be chosen from the whole drift
-  record (`signoff/pending`).
+  (drift record note). Cause, as far as split: in that draw one data column needs a later code than the
+  fixed rows do, and a code chosen hot gives no tap to spare cold; the fixed rows' own first passing tap
+  in that draw was not measured, and whether the cell or the column's sense stage takes the time is not
+  split. Not fixed yet: the margin is to be chosen from the whole drift record (`signoff/pending`).
 
 - **Sense stage tripped at 0.45 VDD.** A longer NMOS in the first stage was meant to weaken it, but the
   reverse short-channel effect made it stronger. Fixed with a stack of two minimum NMOS under a

@@ -75,9 +75,10 @@ Without mismatch the same run gave 0 bit errors, tap 3, first passing tap 2, 9 c
   words, every row written and read, with READY high and FAIL low at the first access.
 - The first passing tap is 4 in fifteen samples, 3 in four and 5 in one, against 2 without mismatch; taps
   chosen 4 to 6; 11 to 15 calibration clocks.
-- The draws of one seed are not the same in the access and macro decks (their netlists differ), so sample
-  n of one table is not sample n of the other; sample 15, which hung before the reset repair, read right
-  in both.
+- The two benches give a sample different first passing taps (sample 2: 4 in the access bench, 3 in the
+  macro bench), as they do without mismatch (3 and 2), so the tables are not compared sample by sample.
+  Whether a seed draws the same devices in both decks was not checked. Sample 15, which hung before the
+  reset repair, read right in both.
 - The command's summary lines: `row access_mismatch, met: 5.454 ns (at most 6) at ss temp=-40 sample 17;
   20 values from 4.967 to 5.454` and `row macro_mismatch, met: 0 (at most 0) ... 20 values from 0 to 0`.
   The same run also printed access_time_typical as missed at ss: that row is the tt stretch row, taken at
