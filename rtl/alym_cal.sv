@@ -35,11 +35,14 @@ module alym_cal (
 
     // NEXT TAP
     // Tap 7 saturates, so the failing and the passing exit of the last tap share one path.
+    // The code is the first passing tap plus two: one tap of margin for the temperature drift
+    // after reset and one for a data cell slower than the fixed rows under mismatch.
     logic       last_tap;
-    logic [2:0] tap_next;
+    logic [2:0] tap_next, tap_code;
 
     assign last_tap = &tap;
     assign tap_next = last_tap ? tap : tap + 3'd1;
+    assign tap_code = (tap[2] & tap[1]) ? 3'd7 : tap + 3'd2;
 
     // STATE
     // Once done, step[0] holds FAIL, which keeps the register count at six.
@@ -63,16 +66,16 @@ module alym_cal (
                         done <= last_tap;
                     end
 
-                CHECK_B: begin
-                    tap <= tap_next;
+                CHECK_B:
                     if (match_b) begin
+                        tap  <= tap_code;
                         step <= READ_A;
                         done <= 1'b1;
                     end else begin
+                        tap  <= tap_next;
                         step <= {1'b0, last_tap};
                         done <= last_tap;
                     end
-                end
 
                 START: step <= READ_A;
             endcase

@@ -12,11 +12,12 @@ BENCH = CASES / "cal_reset_tb.sv"
 RTL = {"alym_rstsync": ROOT / "rtl" / "alym_rstsync.sv", "alym_cal": ROOT / "rtl" / "alym_cal.sv"}
 
 
-def simulate(tmp_path, sources):
+def simulate(tmp_path, sources, passing_tap=None):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog is not installed")
     image = tmp_path / "sim.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(BENCH), *map(str, sources)],
+    parameters = [] if passing_tap is None else ["-P", f"cal_reset_tb.PASSING_TAP={passing_tap}"]
+    build = subprocess.run(["iverilog", "-g2012", *parameters, "-o", str(image), str(BENCH), *map(str, sources)],
                            capture_output=True, text=True, timeout=120)
     assert build.returncode == 0, build.stderr
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
@@ -38,6 +39,19 @@ def patched(tmp_path, block, patch_name):
 def test_release_at_every_phase(tmp_path):
     errors, output = simulate(tmp_path, RTL.values())
     assert errors == 0, output
+
+
+@pytest.mark.parametrize("passing_tap", [0, 4, 5, 6, 7])
+def test_code_is_first_passing_tap_plus_two_saturated(tmp_path, passing_tap):
+    errors, output = simulate(tmp_path, RTL.values(), passing_tap)
+    assert errors == 0, output
+
+
+def test_code_of_one_tap_of_margin_is_caught(tmp_path):
+    buggy = patched(tmp_path, "alym_cal", "one_tap_of_margin.patch")
+    errors, output = simulate(tmp_path, [RTL["alym_rstsync"], buggy])
+    assert "calibration ended READY=1 FAIL=0 TAP=3" in output
+    assert errors == 1
 
 
 def test_request_in_reset_is_caught(tmp_path):

@@ -61,3 +61,12 @@ def test_each_calibration_end_is_run_once_in_order():
 def test_jobs_below_one_fail():
     with pytest.raises(SystemExit):
         run_drift.main(["-j", "0"])
+
+
+def test_jobs_are_shared_by_the_reads_and_the_samples():
+    assert run_drift.split_jobs(1) == (None, 1)
+    assert run_drift.split_jobs(2) == (1, 1)
+    assert run_drift.split_jobs(8) == (3, 5)
+    for jobs in range(2, 33):
+        reading, sampling = run_drift.split_jobs(jobs)
+        assert reading >= 1 and sampling >= 1 and reading + sampling == jobs

@@ -76,6 +76,14 @@ def calibration_ends(cases):
     return list(dict.fromkeys(case[:3] for case in cases))
 
 
+def split_jobs(jobs):
+    """Runs of the forced reads and cores of the mismatch samples that share the jobs; one job runs them in turn."""
+    if jobs < 2:
+        return None, 1
+    reading = max(1, jobs * 3 // 8)
+    return reading, jobs - reading
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "drift_record"))
@@ -109,12 +117,27 @@ def main(argv=None):
         tap = taps[case[:3]][0]
         return forced_reads(process, vdd, read, tap, out / f"{process}_{vdd}V_{calibrated}C_to_{read}C")
 
+    def read_samples():
+        process, vdd, calibrated, read = MISMATCH
+        tap = taps[MISMATCH[:3]][0]
+        return forced_reads(process, vdd, read, tap, out / "mismatch", samples=SAMPLES, cores=sample_cores)
+
+    reading, sample_cores = split_jobs(args.jobs)
     try:
-        # Every calibration first, then every forced read, each stage spread over the jobs.
+        # Every calibration first, spread over the jobs. Then the forced reads and the mismatch samples
+        # side by side, so that neither stage leaves cores idle at its end.
         ends = calibration_ends(cases + [MISMATCH])
         with ThreadPoolExecutor(args.jobs) as pool:
             taps = dict(zip(ends, pool.map(calibrate, ends)))
-            forced = list(pool.map(read_forced, cases))
+        if reading is None:
+            with ThreadPoolExecutor(1) as pool:
+                forced = list(pool.map(read_forced, cases))
+            sampled = read_samples()
+        else:
+            with ThreadPoolExecutor(1) as side, ThreadPoolExecutor(reading) as pool:
+                samples_run = side.submit(read_samples)
+                forced = list(pool.map(read_forced, cases))
+                sampled = samples_run.result()
         for case, found in zip(cases, forced):
             process, vdd, calibrated, read = case
             tap, first, _ = taps[case[:3]]
@@ -124,8 +147,7 @@ def main(argv=None):
 
         process, vdd, calibrated, read = MISMATCH
         tap, first, _ = taps[MISMATCH[:3]]
-        for corner, figures in forced_reads(process, vdd, read, tap, out / "mismatch", samples=SAMPLES,
-                                            cores=args.jobs):
+        for corner, figures in sampled:
             lines.append(row(f"{process}, {vdd} V, calibrated at {calibrated} C, read at {read} C, {corner}",
                              tap, first, figures))
             print(lines[-1], flush=True)

@@ -1,8 +1,8 @@
 // Test input: reset released at sixteen phases of the clock through alym_rstsync into alym_cal.
 `timescale 1ns/1ps
-module cal_reset_tb;
+module cal_reset_tb #(parameter int PASSING_TAP = 2);
     localparam real PERIOD = 10.0;
-    localparam int PASSING_TAP = 2;
+    localparam int CODE = (PASSING_TAP + 2 > 7) ? 7 : PASSING_TAP + 2;
 
     logic CLK = 0, RST_N = 1;
     logic RSTS_N, CE, FSEL, READY, FAIL;
@@ -86,7 +86,7 @@ module cal_reset_tb;
         release_time = $realtime;
         RST_N = 1;
         repeat (32) @(posedge CLK);
-        if (READY !== 1'b1 || FAIL !== 1'b0 || TAP !== PASSING_TAP + 1) begin
+        if (READY !== 1'b1 || FAIL !== 1'b0 || TAP !== CODE) begin
             errors++; $display("calibration ended READY=%b FAIL=%b TAP=%0d", READY, FAIL, TAP);
         end
         $display("errors = %0d", errors);
