@@ -8,10 +8,11 @@ The read timing is what sets the design apart. A replica read bitline, loaded li
 through a replica cell on the same read word line as the accessed word, at the far end of that word line,
 with eight times a cell's read current. Its discharge starts a delay line with eight taps, and the selected
 tap fires a short sense-enable (SAE) pulse. At reset, a SystemVerilog state machine reads two hard-wired
-words at each tap, picks the fastest tap that reads both correctly and adds one tap of margin. The
-hard-wired rows read through a stack slower than a data cell's, so the cell that calibration tests is slower
-than any data cell under mismatch. The sense timing therefore follows process, supply and temperature
-through the replica.
+words at each tap, picks the fastest tap that reads both correctly and adds two taps of margin, saturating
+at tap 7. The hard-wired rows read through a stack slower than a data cell's, but under mismatch one data
+cell was still found that needed a tap more than the fixed rows, and the first passing tap moves by a tap
+between -40 and 125 C, so one tap of margin is meant for the drift and the other for the slowest data
+cell (the drift record note gives what was measured). The sense timing therefore follows process, supply and temperature through the replica.
 
 ## Block diagram
 

@@ -12,7 +12,10 @@ their bench.
   (drift record note). Cause, as far as split: in that draw one data column needs a later code than the
   fixed rows do, and a code chosen hot gives no tap to spare cold; the fixed rows' own first passing tap
   in that draw was not measured, and whether the cell or the column's sense stage takes the time is not
-  split. Not fixed yet: the margin is to be chosen from the whole drift record (`signoff/pending`).
+  split. Fixed in the calibration logic: the code is now the first passing tap plus two, saturating at 7,
+  which costs one tap (0.2 to 0.28 ns at ss) of access time. A slower fixed row would have meant redrawing
+  the array, and the case needs one tap more, not a fraction of one. The drift record on the changed
+  logic (drift record note) shows whether two taps hold.
 
 - **Sense stage tripped at 0.45 VDD.** A longer NMOS in the first stage was meant to weaken it, but the
   reverse short-channel effect made it stronger. Fixed with a stack of two minimum NMOS under a
