@@ -231,8 +231,12 @@ finding 26. The table keeps what we changed and where the case is exercised in t
      - margin unmeasured
      - A forced-code access deck on a build-time copy of the top level whose tap latches take the code from
        the bench (``tools/gen_drift.py``, ``drift/alym_drift.toml``), reading rows 0 and 15 at the code and at
-       each code below it in one run.
-     - *open*: the drift record is not run yet (``signoff/pending``)
+       each code below it in one run. Its first case, one mismatch draw at ss, 0.9 V, -40 C with the code
+       chosen hot (3), read one bit wrong below code 4, so the calibration logic now adds two taps to the
+       first passing tap, saturating at 7.
+     - the drift record on the two-tap code (drift record note); the Icarus test of the code rule
+       (``tests/test_cal_reset.py``, first passing taps 0 and 4 to 7, and a deliberate-bug patch with one tap
+       of margin)
    * - 28
      - Third review: ngspice retries a failed step from the failed iterate, and the kit's OSDI models have no
        history-based starting guess, so one failed long step across the replica's restore fell to

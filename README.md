@@ -39,30 +39,29 @@ cell (the drift record note gives what was measured). The sense timing therefore
 ## Results
 
 The figures below come from `signoff run` on `signoff/alym_array.toml` and `signoff/alym.toml` inside
-`.ci/run` on a clean clone of commit 5751f12, on 2026-12-26 (exit 0, wall time 6808 s, with four to six
-ngspice runs of `make mismatch` on the same 8 cores for its first 75 minutes; the figures are those of the
-run of commit d424c4d, unchanged). Corners are the specification's: tt 1.2 V 27 C; ss 0.9 V -40 C;
-ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C. Every macro bench ran the extracted array, with the other
-blocks as schematics (the sign-off table calls such a figure "on the schematic"). The hold and write benches
-simulate one cell alone and do not use the array. The drawn array passed (SIGNOFF PASS); the macro run ended
-SIGNOFF OPEN, with every failing row on the pending list.
+`.ci/run` on a clean clone of commit 3610416, on 2026-12-26 (exit 0, wall time 6591 s, with the drift
+record's runs at the lowest priority on the same 8 cores). Corners are the specification's: tt 1.2 V 27 C;
+ss 0.9 V -40 C; ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C. Every macro bench ran the extracted array,
+with the other blocks as schematics (the sign-off table calls such a figure "on the schematic"). The hold
+and write benches simulate one cell alone and do not use the array. The drawn array passed (SIGNOFF PASS);
+the macro run ended SIGNOFF OPEN, with every failing row on the pending list.
 
 | Row | Limit | Result | Run | Status |
 |---|---|---|---|---|
 | function_typical | 0 bit errors | 0 | macro bench, tt | met |
 | checkerboard | 0 bit errors | 0 at each of tt, ss, ff, sf, fs | macro bench, all five corners | met |
 | calibration_clocks | at most 32 | tt 9, ss 9, ff 11, sf 11, fs 7 | macro bench, all five corners | met |
-| calibration_range (project row) | first passing tap 1 to 6 | tt 2, ss 2, ff 3, sf 3, fs 1 (taps chosen 3, 3, 4, 4, 2) | macro bench, all five corners | met |
-| access_time | at most 6 ns | 4.867 ns at -40 C, 3.997 ns at 125 C (narrowest SAE pulse 0.839 and 0.777 ns) | access bench, ss at 0.9 V | met |
-| access_time_typical (stretch) | at most 3 ns | 1.593 ns | access bench, tt | met |
+| calibration_range (project row) | first passing tap 1 to 6 | tt 2, ss 2, ff 3, sf 3, fs 1 (taps chosen 4, 4, 5, 5, 3) | macro bench, all five corners | met |
+| access_time | at most 6 ns | 5.061 ns at -40 C (tap 5), 4.197 ns at 125 C (tap 4); narrowest SAE pulse 0.839 and 0.776 ns | access bench, ss at 0.9 V | met |
+| access_time_typical (stretch) | at most 3 ns | 1.670 ns (tap 4) | access bench, tt | met |
 | hold_margin | at least 120 mV | worst 245.1 mV (ff); tt 344.6, ss 387.5, sf 360.8, fs 259.1 | hold bench at 0.9 V, 50 mismatch samples a corner | met |
 | write_margin | at least 150 mV | worst 183.8 mV (ss); tt 499.1, ff 693.5, sf 198.2, fs 383.8 | write bench, both polarities, 50 mismatch samples a corner | met |
 | write_margin of the drawn array | at least 150 mV | 242.4 mV (ss); tt 560.0, ff 863.3, sf 259.8, fs 441.1 | array write bench on the extracted array, far cell, both polarities, bitlines driven from ideal sources at the ports | met |
-| standby_current | at most 3 uA | 2.543 uA (all 0s, clock high); all 0s low 2.492, all 1s low 2.484, all 1s high 2.529 | standby bench, ff, all 0s and all 1s, clock stopped low and high | met |
+| standby_current | at most 3 uA | 2.541 uA (all 0s, clock high); all 0s low 2.492, all 1s low 2.483, all 1s high 2.527 | standby bench, ff, all 0s and all 1s, clock stopped low and high | met |
 | standby_retention (project row) | 0 bit errors | 0: all 32 rows read back right after the stretches | standby bench, ff | met |
 | timing_limits (project row) | 0 bit errors | 0 at ss and at ff | timing bench at the limits of the ports' timing table | met |
 | reset_release (project row) | 0 hangs | 0 of 9 releases at ss (45 requested reads) and at ff (46) | reset bench, ss and ff | met |
-| read_energy | at most 2 pJ | 1.686 pJ | energy bench, tt | met |
+| read_energy | at most 2 pJ | 1.689 pJ | energy bench, tt | met |
 | model_agreement | at most 15% | not built | - | pending |
 | logic_bench, logic_reset | 0 | not built | - | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | - | pending |
@@ -71,14 +70,17 @@ The leakage bench at ff (`signoff sim signoff/alym.toml leakage --corner ff` on 
 53975da, extracted array) puts the blocks' worst states at 2.47 uA, of which the reset synchroniser draws
 33 nA with the clock low (leakage note).
 
-`make mismatch` on the sources of commit ead8ca6 (ss, 0.9 V, -40 C, 20 fixed-seed samples a bench,
-2026-12-26): the macro bench read every word right in 20 of 20 samples (first passing tap 3 to 5), and the
-access bench gave 4.967 to 5.454 ns, every sample under the 6 ns limit (first passing tap 3 to 5). The macro
-bench also ran whole with no bit error and no simulator stop at five 1.32 V crossings (ss, ff and tt at
--40 C, sf and fs at 125 C); the other crossings are not rerun on these sources. One case of the drift
-record, run by hand, reads wrong: with the code chosen hot at ss (3) and one mismatch draw at -40 C, one
-data bit read right only from code 4 ("Drift record" note; signoff/pending). The "Mismatch record" and
-"Corner crossings" notes in `doc/` give the runs.
+`make mismatch` on the sources of commit ead8ca6, with the one-tap code (ss, 0.9 V, -40 C, 20 fixed-seed
+samples a bench, 2026-12-26): the macro bench read every word right in 20 of 20 samples (first passing tap
+3 to 5), and the access bench gave 4.967 to 5.454 ns, every sample under the 6 ns limit. It has not run
+again on the two-tap code, which reads a tap (0.2 to 0.28 ns at ss) later (signoff/pending). The macro
+bench also ran whole with no bit error and no simulator stop at five 1.32 V crossings on the one-tap code.
+The drift record on the two-tap code (commit 313a04d) read rows 0 and 15 right wherever it finished. At
+the crossings where the first passing tap moved with temperature, a code chosen at one end read right at
+the other in the five finished cases. At ss, -40 C with the code chosen hot, 15 of the 20 mismatch samples
+read right, each with at least one tap to spare. Samples 16 to 20, among them seed 17, which read wrong
+on the one-tap code, had not finished (signoff/pending). The "Mismatch record", "Drift record"
+and "Corner crossings" notes in `doc/` give the runs.
 
 The read and write plots below are older: they come from the macro bench at tt in the run of commit 466a8df,
 with the first cut's read path, and are not redrawn yet. The layout plot is the drawn array of this commit
@@ -112,7 +114,9 @@ address is decoded in the low phase. The limits below are at the macro's pins an
 recorded in the "Input timing" note in `doc/` (section "Search runs"), with the margins stated there. The
 0.9 V column was measured at ss, 0.9 V, -40 C, and the 1.2 V column at tt, 1.2 V, 27 C, except hold, which
 binds at ff, 1.32 V, 125 C. The timing bench runs reads and writes at these limits at ss and ff, and
-gave no bit errors there and, outside CI, at tt, sf, fs and ss at 125 C.
+gave no bit errors there and, outside CI, at tt, sf, fs and ss at 125 C. The search runs and the runs
+outside CI used the one-tap code. On the two-tap code, which fires SAE a tap later, the timing bench gave no
+bit errors at ss (tap 5) and ff (tap 5) in the CI run above; the searches have not been repeated.
 
 | Parameter | 0.9 V | 1.2 V and above | Set by |
 |---|---|---|---|

@@ -1,5 +1,43 @@
 # CPU time of the sign-off benches
 
+## Run of commit 3610416
+
+CPU seconds of each ngspice process in the `.ci/run` of a clean clone of commit 3610416 (2026-12-26, 21:20
+to 23:10, the two-tap code), read every 20 s from `ps -o times`, so each is low by at most 20 s. The run
+exited 0 after 6591 s of wall time (`ci: wall time`). The drift record's runs, up to thirteen at a time,
+shared the 8 cores at the lowest priority (nice 19). They took almost no CPU while CI had eight runs going, but every CI run
+came out 15 to 30% dearer than in the run of commit 5751f12, the array's write bench (which does not
+depend on the code) included, so the sharing slowed CI's own processes as well. Neither figure is CI's
+own. Start and end are seconds after the first ngspice process of the run started.
+
+| Bench | Corner | CPU time | Start | End |
+|---|---|---|---|---|
+| standby | ff | 4820 s | 1582 s | 6468 s |
+| macro | tt | 3551 s | 236 s | 3883 s |
+| macro | ff | 3545 s | 236 s | 3883 s |
+| macro | sf | 3387 s | 236 s | 3723 s |
+| macro | ss | 3339 s | 237 s | 3663 s |
+| macro | fs | 3179 s | 236 s | 3502 s |
+| reset | ff | 2577 s | 3521 s | 6107 s |
+| reset | ss | 2354 s | 2717 s | 5105 s |
+| access | ss, -40 C | 1309 s | 237 s | 1577 s |
+| access | ss, 125 C | 1189 s | 236 s | 1456 s |
+| timing | ss | 1088 s | 1584 s | 2700 s |
+| energy | tt | 1007 s | 1583 s | 2620 s |
+| timing | ff | 986 s | 2630 s | 3643 s |
+| access | tt | 905 s | 237 s | 1156 s |
+| array write (drawn array) | each corner | up to 212 s | 0 s | 213 s |
+
+The processes add up to 34,220 s: macro 17,000 s, reset 4930 s, standby 4820 s, access 3400 s, timing
+2070 s, energy 1010 s, the drawn array's write bench 980 s.
+
+This trace confirms what the run order predicted. The macro benches and the access benches take the 8 cores
+first. The standby bench starts only when the access bench at ss, -40 C frees its core, 1582 s in, and is
+the last run to end, so its start plus its own length sets the wall time. The reset benches start later
+but end earlier. CI ends under 60 minutes only if the standby bench gets much cheaper or starts at once,
+and if the total CPU also falls, because at this run's 34,000 s (28,600 s unshared) even 8 fully busy cores
+need about an hour for the simulations alone.
+
 ## Run of commit 5751f12
 
 CPU seconds of each ngspice process in the `.ci/run` of a clean clone of commit 5751f12 (2026-12-26, 17:07
@@ -57,6 +95,25 @@ not bring it under 60 minutes. Two levers, neither tried yet:
   100 ps over the whole period) in place of the 50 ps window from 1.5 to 4 ns after each edge: it has about
   88 clocks against the macro bench's 118 and costs 3836 s against about 2900 s, so about 44 s a clock against
   25 s. Whether that still carries the bench through the replica's restore has to be shown at ff first.
+
+## The reset bench in two runs (tried, not kept)
+
+On 2026-12-26 the reset bench's nine releases were split over two runs of the same bench, chosen by a
+parameter of the row: the four releases just after the rising edge and the one at a quarter period, then
+the other four, each run ending with a whole calibration. Both parts ran at ss with
+`signoff sim signoff/alym.toml reset --corner ss --at part=N -j 1` on the sources of commit 313a04d, at
+normal priority beside eight runs of `make drift` at the lowest priority. Times are the wall times of the
+run folders, one ngspice process on one core.
+
+| Part | Releases | Clocks | hangs | requested reads | Time |
+|---|---|---|---|---|---|
+| 1 | 5 | 60 | 0 | 26 | about 1760 s |
+| 2 | 4 | 51 | 0 | 20 | about 1345 s |
+
+Together that is about 3100 s against 1974 s for the single run in the CI run of commit 5751f12, because
+each part repeats the reset, the calibration at its end and the start-up. The split shortens the reset
+bench's own tail, but CI's wall time is set by the standby bench (run of commit 3610416 above), so at ss and ff it would add about
+2200 s of CPU for no gain in wall time. It was not kept, and the reset bench still runs as one run a corner.
 
 ## Run of commit d424c4d
 

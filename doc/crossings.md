@@ -4,6 +4,10 @@ The five sign-off corners cover the specification's ranges only at chosen combin
 can break at another one, so the macro is also run at the other crossings of process (tt, ss, ff, sf, fs),
 supply (0.9 and 1.32 V) and temperature (-40 and 125 C), twenty in all, outside CI.
 
+Every run below used the one-tap code. Since commit 313a04d calibration adds two taps to the first passing
+tap, so the taps and access times below are a tap below today's. On the two-tap code only the access bench
+has run at crossings, at twelve of them, as the calibration runs of the drift record (drift record note).
+
 ## On the sources with the reset repair
 
 The reset synchroniser, the idle reset state of the calibration logic and the shorter read cycle (design

@@ -1,5 +1,10 @@
 # Mismatch record
 
+Every run below used the one-tap code (the first passing tap plus one). Since commit 313a04d the code is
+the first passing tap plus two, so each read in these runs came a tap earlier than it does now, and
+`make mismatch` has to run again on the two-tap code (`signoff/pending`, mismatch_runs). The first passing
+taps below do not depend on the code rule.
+
 ## make mismatch on the repaired sources
 
 `make mismatch` (`signoff sim mismatch/alym_mismatch.toml access macro --corner ss --out build/mismatch`,
