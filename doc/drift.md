@@ -40,9 +40,10 @@ by hand with the commands that `tools/run_drift.py` prints: the samples as one c
 forced read as its own command with `-j 1`. Three of the forced reads were paused (SIGSTOP) until the
 samples had cores. Two of them (ff, 0.9 V, calibrated at 125 C and read at -40 C; sf, 0.9 V, calibrated at
 -40 C and read at 125 C) were then stopped unfinished at 00:31, because they could not end within the
-session. Each of them reads at a code one above the code that calibration chose at its reading end, where
-that end's own calibration run read rows 0 and 15 right, so they measure margin rather than a risk. They
-are still to run (`signoff/pending`). The figures are what `tools/check_drift.py` wrote in each run's `post.log`; the fixed
+session. The third (fs, 1.32 V, calibrated at 125 C and read at -40 C) was let run from 00:31 and had not
+finished when the session ended, at 01:07. Each of the three reads at a code one above the code that
+calibration chose at its reading end, where that end's own calibration run read rows 0 and 15 right, so
+they measure margin rather than a risk. They are still to run (`signoff/pending`). The figures are what `tools/check_drift.py` wrote in each run's `post.log`; the fixed
 rows' result at the forced code is FAIL at the end of the run's waveform (low: both fixed rows read right
 at that code).
 
