@@ -77,7 +77,7 @@ again on the two-tap code, which reads a tap (0.2 to 0.28 ns at ss) later (signo
 bench also ran whole with no bit error and no simulator stop at five 1.32 V crossings on the one-tap code.
 The drift record on the two-tap code (commit 313a04d) read rows 0 and 15 right wherever it finished. At
 the crossings where the first passing tap moved with temperature, a code chosen at one end read right at
-the other in each of the five cases that finished (three more did not). At ss, -40 C with the code chosen hot, 15 of the 20 mismatch samples
+the other in each of the six cases that finished (two more did not). At ss, -40 C with the code chosen hot, 15 of the 20 mismatch samples
 read right, each with at least one tap to spare. Samples 16 to 20, among them seed 17, which read wrong
 on the one-tap code, had not finished (signoff/pending). The "Mismatch record", "Drift record"
 and "Corner crossings" notes in `doc/` give the runs.

@@ -40,10 +40,10 @@ by hand with the commands that `tools/run_drift.py` prints: the samples as one c
 forced read as its own command with `-j 1`. Three of the forced reads were paused (SIGSTOP) until the
 samples had cores. Two of them (ff, 0.9 V, calibrated at 125 C and read at -40 C; sf, 0.9 V, calibrated at
 -40 C and read at 125 C) were then stopped unfinished at 00:31, because they could not end within the
-session. The third (fs, 1.32 V, calibrated at 125 C and read at -40 C) was let run from 00:31 and had not
-finished when the session ended, at 01:07. Each of the three reads at a code one above the code that
-calibration chose at its reading end, where that end's own calibration run read rows 0 and 15 right, so
-they measure margin rather than a risk. They are still to run (`signoff/pending`). The figures are what `tools/check_drift.py` wrote in each run's `post.log`; the fixed
+session. The third (fs, 1.32 V, calibrated at 125 C and read at -40 C) was let run from 00:31 and ended at 01:16.
+Each of the three reads at a code one above the code that calibration chose at its reading end, where that
+end's own calibration run read rows 0 and 15 right, so they measure margin rather than a risk. The two
+stopped ones are still to run (`signoff/pending`). The figures are what `tools/check_drift.py` wrote in each run's `post.log`; the fixed
 rows' result at the forced code is FAIL at the end of the run's waveform (low: both fixed rows read right
 at that code).
 
@@ -80,6 +80,7 @@ the cores to the samples, and are not in the record.
 | ff, 0.9 V, -40 C | 125 C | 3 | pass | 0 | 0, 0, 0, 0 | 2.311, 2.167, 2.079, 2.018 |
 | sf, 0.9 V, 125 C | -40 C | 4 | pass | 0 | 0, 0, 0, 0, 0 | 3.612, 3.429, 3.24, 3.103, 3.063 |
 | fs, 1.32 V, -40 C | 125 C | 3 | pass | 0 | 0, 0, 0, 0 | 1.44, 1.354, 1.299, 1.256 |
+| fs, 1.32 V, 125 C | -40 C | 4 | pass | 0 | 0, 0, 0, 0, 0 | 1.303, 1.239, 1.167, 1.12, 1.084 |
 
 ### Cold reads at the hot code under mismatch
 
