@@ -32,13 +32,13 @@ runs.
 ## Runs on the two-tap code
 
 The record ran on the sources of commit 313a04d (two-tap code, extracted array, the other blocks as
-schematics) on 2026-12-26, at the lowest priority (nice 19) and beside one `.ci/run` for its first two
-hours. `make drift JOBS=8` ran the twelve calibrations from 20:45 to 21:20 and started the first forced
+schematics) on 2026-12-26, at the lowest priority (nice 19) and beside one `.ci/run` from 21:20 to
+23:10. `make drift JOBS=8` ran the twelve calibrations from 20:45 to 21:20 and started the first forced
 reads and the samples. With CI holding the cores, its split would have run the 21 sample runs five at a
 time, so it was stopped at 21:52 after about 200 s of CPU in each run, and the remaining runs were started
 by hand with the commands that `tools/run_drift.py` prints: the samples as one command with `-j 8`, each
-forced read as its own command with `-j 1`. Three of the forced reads were paused (SIGSTOP) until the
-samples had cores. Two of them (ff, 0.9 V, calibrated at 125 C and read at -40 C; sf, 0.9 V, calibrated at
+forced read as its own command with `-j 1`. Seven of the forced reads were paused (SIGSTOP) until the
+samples had cores: the four at ff and sf at 1.32 V, left out below, and three more. Two of those three (ff, 0.9 V, calibrated at 125 C and read at -40 C; sf, 0.9 V, calibrated at
 -40 C and read at 125 C) were then stopped unfinished at 00:31, because they could not end within the
 session. The third (fs, 1.32 V, calibrated at 125 C and read at -40 C) was let run from 00:31 and ended at 01:16.
 Each of the three reads at a code one above the code that calibration chose at its reading end, where that
