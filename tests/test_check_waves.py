@@ -54,11 +54,18 @@ class Pins:
         return path
 
 
-def macro_pins(calibration_edges=4, first_tap=2, fail=False, corrupt=None):
+def first_access(ready_edge):
+    """Edge of the first access when READY rises 0.6 ns after edge ready_edge: the bench starts the
+    inputs on the first rising edge after READY, and the macro takes them on the next one."""
+    return ready_edge + 2
+
+
+def macro_pins(calibration_edges=4, first_tap=2, fail=False, corrupt=None, edges_short=0):
     """An ideal macro: READY after the given clocks, Q 3 ns after each read's edge."""
     ops = stim.macro_ops()
-    pins = Pins(stim.FIRST_OP_EDGE + len(ops) + 2)
     ready_edge = stim.RESET_CLOCKS + calibration_edges - 1
+    first = first_access(ready_edge)
+    pins = Pins(first + len(ops) + 2 - edges_short)
     pins.set_word("tap", 3, edge(ready_edge - 1) + 0.5e-9, first_tap)
     pins.set_word("tap", 3, edge(ready_edge) + 0.5e-9, min(first_tap + 1, 7))
     pins.set("ready", edge(ready_edge) + 0.6e-9, 1)
@@ -66,7 +73,7 @@ def macro_pins(calibration_edges=4, first_tap=2, fail=False, corrupt=None):
         pins.set("fail", edge(ready_edge) + 0.6e-9, 1)
     memory = {}
     for index, (kind, row, word) in enumerate(ops):
-        at = edge(stim.FIRST_OP_EDGE + index)
+        at = edge(first + index)
         if kind == "write":
             memory[row] = word
         else:
@@ -92,23 +99,46 @@ def test_macro_counts_each_wrong_bit(tmp_path, capsys):
     def one_bad_bit(row, memory):
         return memory[row] ^ (1 << 5) if row == 7 else memory[row]
     code, figures = run(tmp_path, capsys, "macro", macro_pins(corrupt=one_bad_bit))
-    # row 7 is read in all three passes
-    assert code == 0 and figures["bit_errors"] == "3"
+    # row 7 is read in both read elements of the march
+    assert code == 0 and figures["bit_errors"] == "2"
+
+
+def decoder_fault_pins(rows_written):
+    """An ideal macro whose decoder writes each address into the rows that rows_written(row) gives."""
+    ops = stim.macro_ops()
+    ready_edge = stim.RESET_CLOCKS + 3
+    first = first_access(ready_edge)
+    pins = Pins(first + len(ops) + 2)
+    pins.set("ready", edge(ready_edge) + 0.6e-9, 1)
+    memory = {}
+    for index, (kind, row, word) in enumerate(ops):
+        if kind == "write":
+            for target in rows_written(row):
+                memory[target] = word
+        else:
+            pins.set_word("q", 16, edge(first + index) + 3e-9, memory[row])
+    return pins
 
 
 def test_macro_sees_a_decoder_that_ignores_a1(tmp_path, capsys):
-    ops = stim.macro_ops()
-    pins = Pins(stim.FIRST_OP_EDGE + len(ops) + 2)
-    pins.set("ready", edge(stim.RESET_CLOCKS + 2), 1)
-    memory = {}
-    for index, (kind, row, word) in enumerate(ops):
-        merged = row & ~0b10
-        if kind == "write":
-            memory[merged] = word
-        else:
-            pins.set_word("q", 16, edge(stim.FIRST_OP_EDGE + index) + 3e-9, memory[merged])
-    code, figures = run(tmp_path, capsys, "macro", pins)
+    # both rows of each pair that differs in A1 hold the word written last to either
+    def merged(row):
+        return [row & ~0b10, row | 0b10]
+    code, figures = run(tmp_path, capsys, "macro", decoder_fault_pins(merged))
     assert code == 0 and int(figures["bit_errors"]) > 0
+
+
+# a write to one row also lands in a row of the same parity, upwards or downwards only
+@pytest.mark.parametrize("source, also", [(4, 6), (6, 4), (0, 14), (14, 0)])
+def test_macro_sees_a_write_that_lands_in_a_second_row(tmp_path, capsys, source, also):
+    code, figures = run(tmp_path, capsys, "macro",
+                        decoder_fault_pins(lambda row: [row, also] if row == source else [row]))
+    assert code == 0 and int(figures["bit_errors"]) > 0
+
+
+def test_macro_ideal_decoder_reads_right(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, "macro", decoder_fault_pins(lambda row: [row]))
+    assert code == 0 and figures["bit_errors"] == "0"
 
 
 def test_macro_fail_hides_calibration_clocks(tmp_path, capsys):
@@ -119,15 +149,19 @@ def test_macro_fail_hides_calibration_clocks(tmp_path, capsys):
 
 def access_pins(delays_by_read, ready_edge=stim.RESET_CLOCKS + 3):
     ops = stim.access_ops()
-    pins = Pins(stim.FIRST_OP_EDGE + len(ops) + 2)
+    first = first_access(ready_edge)
+    pins = Pins(first + len(ops) + 2)
     pins.set("ready", edge(ready_edge) + 0.6e-9, 1)
     read_index = 0
     for index, (kind, _row, word) in enumerate(ops):
         if kind == "read":
-            pins.set_word("q", 16, edge(stim.FIRST_OP_EDGE + index) + 2.0e-9, word,
+            pins.set_word("q", 16, edge(first + index) + 2.0e-9, word,
                           delays=delays_by_read.get(read_index))
             read_index += 1
     return pins
+
+
+ACCESS_FIRST = first_access(stim.RESET_CLOCKS + 3)
 
 
 @pytest.mark.parametrize("slow_read", [0, 3])
@@ -147,7 +181,7 @@ def test_access_counts_from_the_rising_edge(tmp_path, capsys):
 
 def test_access_takes_a_bouncing_pin_at_its_last_crossing(tmp_path, capsys):
     pins = access_pins({})
-    first_read = stim.FIRST_OP_EDGE + 2
+    first_read = ACCESS_FIRST + 2
     pins.set("q1", edge(first_read) + 2.4e-9, 0)
     pins.set("q1", edge(first_read) + 2.9e-9, 1)
     code, figures = run(tmp_path, capsys, "access", pins)
@@ -157,21 +191,41 @@ def test_access_takes_a_bouncing_pin_at_its_last_crossing(tmp_path, capsys):
 
 def test_access_wrong_word_fails(tmp_path, capsys):
     pins = access_pins({})
-    pins.set("q3", edge(stim.FIRST_OP_EDGE + 5) + 2.5e-9, 1)
+    pins.set("q3", edge(ACCESS_FIRST + 5) + 2.5e-9, 1)
     path = pins.write(tmp_path / "access.txt")
     assert check_waves.main(["access", str(path), "--vdd", str(VDD)]) == 1
 
 
-def test_access_fails_when_ready_comes_after_the_first_read(tmp_path, capsys):
-    code, _ = run(tmp_path, capsys, "access", access_pins({}, ready_edge=stim.FIRST_OP_EDGE + 1))
+def test_access_fails_when_ready_never_rises(tmp_path, capsys):
+    pins = access_pins({})
+    pins.steps["ready"] = [(0.0, 0)]
+    path = pins.write(tmp_path / "access.txt")
+    assert check_waves.main(["access", str(path), "--vdd", str(VDD)]) == 1
+    assert "READY never rose" in capsys.readouterr().err
+
+
+def test_access_fails_when_ready_rises_just_before_an_edge(tmp_path, capsys):
+    pins = access_pins({})
+    ready_edge = stim.RESET_CLOCKS + 3
+    pins.steps["ready"] = [(0.0, 0), (edge(ready_edge + 1) - 0.1e-9, 1)]
+    path = pins.write(tmp_path / "access.txt")
+    assert check_waves.main(["access", str(path), "--vdd", str(VDD)]) == 1
+    assert "too close" in capsys.readouterr().err
+
+
+def test_access_ready_already_high_when_the_bench_looks_starts_at_that_time(tmp_path, capsys):
+    # READY high before 40 ns: the bench starts on the first edge after 40 ns (edge 5 at 8 ns clocks)
+    pins = access_pins({}, ready_edge=stim.RESET_CLOCKS + 1)
+    code, figures = run(tmp_path, capsys, "access", pins)
     assert code == 1
+    assert check_waves.first_access_edge(check_waves.read_waves(tmp_path / "access.txt"), VDD) == 6
 
 
 def access_pins_with_sae(widths, peaks=None):
     """access_pins with an SAE pulse 1.5 ns after each read's edge, of the given width and peak (x VDD)."""
     pins = access_pins({})
     pins.steps["xalym.sae"] = [(0.0, 0)]
-    reads = [stim.FIRST_OP_EDGE + index for index, (kind, _, _) in enumerate(stim.access_ops()) if kind == "read"]
+    reads = [ACCESS_FIRST + index for index, (kind, _, _) in enumerate(stim.access_ops()) if kind == "read"]
     for read, at in enumerate(reads):
         peak = (peaks or {}).get(read, 1.0)
         pins.set("xalym.sae", edge(at) + 1.5e-9, peak)
@@ -206,16 +260,19 @@ def test_access_without_sae_prints_no_pulse(tmp_path, capsys):
     assert code == 0 and "sae_width_ns" not in figures
 
 
-def test_macro_fails_when_ready_comes_after_the_first_access(tmp_path, capsys):
-    pins = macro_pins(calibration_edges=stim.CAL_WINDOW + 2)
+def test_macro_fails_when_the_run_ends_before_the_last_access(tmp_path, capsys):
+    pins = macro_pins(edges_short=3)
     path = pins.write(tmp_path / "macro.txt")
     assert check_waves.main(["macro", str(path), "--vdd", str(VDD)]) == 1
-    assert "READY is low" in capsys.readouterr().err
+    assert "clock edges" in capsys.readouterr().err
 
 
 def test_macro_takes_the_slowest_calibration_in_time(tmp_path, capsys):
-    code, figures = run(tmp_path, capsys, "macro", macro_pins(calibration_edges=stim.CAL_WINDOW, first_tap=7))
-    assert code == 0 and figures["calibration_clocks"] == str(stim.CAL_WINDOW)
+    # the bench waits as long as the specification allows calibration to take
+    slowest = stim.CALIBRATION_CLOCKS_MAX
+    code, figures = run(tmp_path, capsys, "macro", macro_pins(calibration_edges=slowest, first_tap=7))
+    assert code == 0 and figures["calibration_clocks"] == str(slowest)
+    assert figures["bit_errors"] == "0"
 
 
 # STANDBY
@@ -315,10 +372,11 @@ def test_standby_without_supply_current_fails(tmp_path, capsys):
 # TIMING
 
 def timing_file(path, period=7e-9, low=3e-9, setup=0.7e-9, hold=0.25e-9, exceptions=(), corrupt_read=None,
-                ready=True):
+                ready=True, swap=None):
     """Ideal pins at the given limits, written at their breakpoints with 20 ps edges.
 
-    exceptions holds (pin, op index, setup, hold) for single intervals.
+    exceptions holds (pin, op index, setup, hold) for single intervals; swap is a pair of data bits
+    that the macro stores in each other's place.
     """
     ops = stim.timing_ops()
     count = stim.FIRST_OP_EDGE + len(ops) + 2
@@ -353,6 +411,8 @@ def timing_file(path, period=7e-9, low=3e-9, setup=0.7e-9, hold=0.25e-9, excepti
             present[pin] = level
         if kind == "write":
             memory[row] = word
+            if swap and (word >> swap[0] & 1) != (word >> swap[1] & 1):
+                memory[row] = word ^ (1 << swap[0]) ^ (1 << swap[1])
         elif kind == "read":
             data = memory[row] ^ (1 << 11) if index == corrupt_read else memory[row]
             for bit in range(16):
@@ -394,9 +454,11 @@ def test_timing_clean_run(tmp_path, capsys):
     assert float(figures["hold_ns"]) == pytest.approx(0.25, abs=0.01)
 
 
+# A pin shows a hold only where it keeps its level from one access to the next, as D0 does from
+# access 3 to access 4 (both words have bit 0 low).
 @pytest.mark.parametrize("early, late, worst_setup, worst_hold", [
     (("a2", 3, 0.4e-9, 0.25e-9), ("d7", 12, 0.7e-9, 0.1e-9), 0.4, 0.1),
-    (("d0", 2, 0.7e-9, 0.1e-9), ("we", 12, 0.4e-9, 0.25e-9), 0.4, 0.1),
+    (("d0", 4, 0.7e-9, 0.1e-9), ("we", 12, 0.4e-9, 0.25e-9), 0.4, 0.1),
     (("ce", 3, 0.5e-9, 0.05e-9), ("a0", 15, 0.3e-9, 0.25e-9), 0.3, 0.05),
     (("a0", 1, 0.3e-9, 0.25e-9), ("ce", 15, 0.5e-9, 0.05e-9), 0.3, 0.05)])
 def test_timing_takes_the_tightest_pin_in_either_order(tmp_path, capsys, early, late, worst_setup, worst_hold):
@@ -411,6 +473,13 @@ def test_timing_counts_a_wrong_bit(tmp_path, capsys):
     read = next(index for index, (kind, _, _) in enumerate(stim.timing_ops()) if kind == "read")
     code, figures = timing_figures(timing_file(tmp_path / "timing.txt", corrupt_read=read), capsys)
     assert code == 0 and figures["bit_errors"] == "1"
+
+
+# (0, 8) and (7, 15) are pairs that no word of the timing bench told apart before its words were chosen
+@pytest.mark.parametrize("swap", [(0, 8), (7, 15), (3, 4), (1, 14)])
+def test_timing_sees_two_swapped_data_bits(tmp_path, capsys, swap):
+    code, figures = timing_figures(timing_file(tmp_path / "timing.txt", swap=swap), capsys)
+    assert code == 0 and int(figures["bit_errors"]) > 0
 
 
 def test_timing_without_ready_fails(tmp_path, capsys):

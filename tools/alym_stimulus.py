@@ -6,8 +6,11 @@ RESET_CLOCKS = 2          # edges 0 and 1 with RST_N low
 # passes it three, so a first pass at tap k ends calibration by edge 7 + 2k, or 7 + 3k when row A
 # passed at every tap below. Every bench allows 20 clocks, which covers tap 7 in the first case and
 # tap 5 in the second, and gives no figure unless READY is high before its first access.
+# The macro and access benches wait for READY instead, and start on the second rising edge after it
+# (benches/gen_benches.py and tools/check_waves.py); their runs allow the specification's 32 clocks.
 CAL_WINDOW = 20
 FIRST_OP_EDGE = RESET_CLOCKS + CAL_WINDOW
+CALIBRATION_CLOCKS_MAX = 32
 INPUT_DELAY_NS = 0.2      # inputs change this long after each rising edge
 IDLE_US = 4               # each stretch of the stopped clock in the standby bench
 WINDOW_US = 1             # standby current is averaged over the end of each stretch
@@ -26,17 +29,19 @@ def checkerboard_word(row):
 
 
 def macro_ops():
-    """Checkerboard, its inverse, then a one-hot word per address.
+    """Checkerboard and its inverse as a march: write, then read and invert upwards, then read and restore downwards.
 
-    The third pass catches a decoder that merges rows of equal parity and a
-    swapped pair of data bits, which the checkerboard alone cannot see.
+    Each row's read comes after every other row has been written in the same element, so a write that
+    also lands in another row (a decoder that merges two rows, one way or both) leaves a wrong word
+    above the written row in the upward element and below it in the downward one, and a read that
+    selects two rows sees the inverse word in one of them. The last write is read by the next run's
+    first element only, so every row is read twice.
     """
-    ops = []
-    for invert in (0, 0xFFFF):
-        ops += [("write", row, checkerboard_word(row) ^ invert) for row in range(WORDS)]
-        ops += [("read", row, checkerboard_word(row) ^ invert) for row in range(WORDS)]
-    ops += [("write", row, 1 << row) for row in range(WORDS)]
-    ops += [("read", row, 1 << row) for row in range(WORDS)]
+    ops = [("write", row, checkerboard_word(row)) for row in range(WORDS)]
+    for row in range(WORDS):
+        ops += [("read", row, checkerboard_word(row)), ("write", row, checkerboard_word(row) ^ 0xFFFF)]
+    for row in reversed(range(WORDS)):
+        ops += [("read", row, checkerboard_word(row) ^ 0xFFFF), ("write", row, checkerboard_word(row))]
     return ops
 
 
@@ -88,10 +93,18 @@ def reset_release_edges():
 # Input timing of the timing bench in ns, at 0.9 V and at 1.2 V and above
 INPUT_TIMING_NS = {"period": (12.0, 5.0), "low": (5.0, 2.0), "setup": (1.5, 0.8), "hold": (0.2, 0.2)}
 TIMING_ROWS = [0, 15, 5, 10, 3, 12]
+# Rows whose words the timing bench reads, each with the bit of a data bit's signature that it holds:
+# bit i of these words is bit k of (7 i + 3) mod 16, so the four words give the 16 data bits 16
+# different signatures and any two data bits swapped between D and Q read wrong.
+TIMING_SIGNATURE_BIT = {0: 0, 5: 1, 3: 2, 2: 3}
 
 
 def timing_word(row):
-    return (row * 0x1111) ^ 0x3C5A
+    """Rows at complementary addresses hold complementary words."""
+    if row in TIMING_SIGNATURE_BIT:
+        k = TIMING_SIGNATURE_BIT[row]
+        return sum((((7 * bit + 3) % 16 >> k) & 1) << bit for bit in range(16))
+    return 0xFFFF ^ timing_word(15 - row)
 
 
 def timing_ops():
@@ -118,7 +131,7 @@ def idle_stretches_before(ops, edge):
     return stretches
 
 
-def expected_reads(ops):
-    """(edge index, word) for every read; the data is due before the next edge."""
-    return [(FIRST_OP_EDGE + index, word)
+def expected_reads(ops, first=FIRST_OP_EDGE):
+    """(edge index, word) for every read when the first access is at edge `first`; the data is due before the next edge."""
+    return [(first + index, word)
             for index, (kind, _row, word) in enumerate(ops) if kind == "read"]

@@ -17,6 +17,8 @@ import alym_stimulus as stim  # noqa: E402
 BITS = 16
 SAMPLE_BEFORE_EDGE_NS = 0.05
 WINDOW_GUARD_NS = 1.0     # a standby window ends this long before the clock moves
+READY_SEARCH_NS = 40.0    # the benches that wait for READY look for it from here on
+EDGE_GUARD_NS = 0.2       # READY this close before the CLK pin's edge leaves that edge's source undecided
 SAE = "xalym.sae"          # the sense-enable net that every sense stage shares
 LATCHED_PINS = ["ce", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
 
@@ -113,21 +115,47 @@ def word_at(waves, prefix, bits, at, vdd):
     return word
 
 
-def clock_edges(waves, vdd, ops):
+def clock_edges(waves, vdd, ops, first=stim.FIRST_OP_EDGE):
     """Rising clock edges, enough for the sequence, with READY high at the first access."""
     time = waves["time"]
     edges = crossings(time, column(waves, "clk"), vdd / 2)
-    needed = stim.FIRST_OP_EDGE + len(ops) + 1
+    needed = first + len(ops) + 1
     if len(edges) < needed:
         raise WaveError(f"waveform has {len(edges)} clock edges, the sequence needs {needed}")
-    if value_at(time, column(waves, "ready"), edges[stim.FIRST_OP_EDGE]) < vdd / 2:
-        raise WaveError(f"READY is low at the first access (edge {stim.FIRST_OP_EDGE})")
+    if value_at(time, column(waves, "ready"), edges[first]) < vdd / 2:
+        raise WaveError(f"READY is low at the first access (edge {first})")
     return edges
 
 
-def read_errors(waves, vdd, ops, edges):
+def first_access_edge(waves, vdd):
+    """Edge of the first access in a bench that waits for READY (benches/gen_benches.py, wait_for_ready).
+
+    The bench looks for READY from READY_SEARCH_NS on, and starts the accesses' inputs at the first
+    rising edge after READY rises, so the first access is the edge after that one.
+    """
+    time, half = waves["time"], vdd / 2
+    ready = column(waves, "ready")
+    start = READY_SEARCH_NS * 1e-9
+    if value_at(time, ready, start) > half:
+        seen = start
+    else:
+        rises = crossings(time, ready, half, after=start)
+        if not rises:
+            raise WaveError("READY never rose, so the bench made no access")
+        seen = rises[0]
+    edges = crossings(time, column(waves, "clk"), half)
+    later = [index for index, at in enumerate(edges) if at > seen]
+    if not later:
+        raise WaveError(f"no clock edge after READY rose at {seen * 1e9:.3f} ns")
+    if edges[later[0]] - seen < EDGE_GUARD_NS * 1e-9:
+        raise WaveError(f"READY rose {(edges[later[0]] - seen) * 1e9:.3f} ns before a clock edge, "
+                        "too close to tell on which edge the bench started")
+    return later[0] + 1
+
+
+def read_errors(waves, vdd, ops, edges, first=stim.FIRST_OP_EDGE):
     errors = 0
-    for edge, word in stim.expected_reads(ops):
+    for edge, word in stim.expected_reads(ops, first):
         sampled = word_at(waves, "q", BITS, edges[edge + 1] - SAMPLE_BEFORE_EDGE_NS * 1e-9, vdd)
         errors += bin(sampled ^ word).count("1")
     return errors
@@ -153,8 +181,9 @@ def calibration(waves, vdd, edges):
 
 def check_macro(waves, vdd):
     ops = stim.macro_ops()
-    edges = clock_edges(waves, vdd, ops)
-    figures = {"bit_errors": read_errors(waves, vdd, ops, edges)}
+    first = first_access_edge(waves, vdd)
+    edges = clock_edges(waves, vdd, ops, first)
+    figures = {"bit_errors": read_errors(waves, vdd, ops, edges, first)}
 
     figures.update(calibration(waves, vdd, edges))
     return figures
@@ -204,8 +233,9 @@ def check_access(waves, vdd):
     """Worst delay from the CLK pin to the last Q pin that changes, over every read."""
     time = waves["time"]
     half = vdd / 2
-    edges = clock_edges(waves, vdd, stim.access_ops())
-    reads = stim.expected_reads(stim.access_ops())
+    first = first_access_edge(waves, vdd)
+    edges = clock_edges(waves, vdd, stim.access_ops(), first)
+    reads = stim.expected_reads(stim.access_ops(), first)
 
     worst = None
     for edge, word in reads:

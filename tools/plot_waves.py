@@ -22,10 +22,11 @@ WRITE_PANELS = [("clk", "CLK"), ("xalym.wwl1", "WWL1"), ("xalym.wbl0", "WBL0"), 
                 ("xalym.xarray.xr1c0_q", "cell row 1, bit 0")]
 
 
-def first_op(kind, row):
+def first_op(kind, row, first):
+    """Edge and word of the first access of the given kind to `row`, the accesses starting at edge `first`."""
     for index, (op_kind, op_row, word) in enumerate(stim.macro_ops()):
         if op_kind == kind and op_row == row:
-            return stim.FIRST_OP_EDGE + index, word
+            return first + index, word
     raise ValueError(f"no {kind} of row {row}")
 
 
@@ -54,10 +55,11 @@ def main(source, folder):
     data = waves.read_waves(source)
     edges = waves.crossings(data["time"], waves.column(data, "clk"), VDD / 2)
     folder = pathlib.Path(folder)
-    edge, word = first_op("read", 1)
+    first = waves.first_access_edge(data, VDD)
+    edge, word = first_op("read", 1, first)
     plot(data, edges, edge, READ_PANELS, f"Read of row 1 ({word:04X}), tt, 1.2 V, 27 C, macro bench",
          folder / "read_tt.png")
-    edge, word = first_op("write", 1)
+    edge, word = first_op("write", 1, first)
     plot(data, edges, edge, WRITE_PANELS, f"Write of row 1 ({word:04X}), tt, 1.2 V, 27 C, macro bench",
          folder / "write_tt.png")
 

@@ -73,6 +73,10 @@ leaves one edge with CE low, reads the six back in reverse order, writes a seven
 - The address changes on every edge. The rows go in pairs at complementary addresses holding complementary
   words, so an address latched late or early reaches another row, most often the other row of its pair,
   and gives a wrong word.
+- The words of rows 0, 5 and 3 and the word written last give each data bit its own four-bit signature
+  (bit i of the four words is bit k of (7 i + 3) mod 16), so two data bits swapped anywhere between D and Q
+  read wrong. The macro bench's one-hot pass, which caught such a swap before, gave way to its march
+  (CPU-time note); the words before this change (row x 1111h XOR 3C5Ah) left 8 pairs of bits untold.
 - Between its hold time after one edge and its setup time before the next, each latched input carries the
   inverse of the level due at the next edge, so a latch that closes early or late takes a wrong level.
 - The edge with CE low presents a write of 0 to row 0, which a CE latched late would let through.
