@@ -4,6 +4,10 @@ export PDK_ROOT PDK
 PYTHON ?= python3
 # runs side by side in the long records outside CI, one ngspice thread each
 JOBS ?= $(shell nproc)
+# Runs of the macro's sign-off side by side: a quarter more than the cores, so that the standby bench,
+# which the sign-off command starts only after the access benches and the hold and write samples, starts
+# sooner and does not end the run alone (CPU-time note). Each ngspice run keeps one thread.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 5 / 4 )))
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLIST := build/netlist
 
@@ -49,7 +53,7 @@ test:
 check: netlists $(DECKS) layout test
 	python3 tools/check_rules.py build/layout/alym_array.gds
 	signoff run signoff/alym_array.toml
-	signoff run signoff/alym.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/alym.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -94,7 +94,7 @@ def settle_then(lines):
 
 def deck(title, ops, total_edges, tmax, control, clock=None, saves=(), measures=(),
          first_op=stim.FIRST_OP_EDGE, edge_time=regular_edge, tstop=None, params=(), wait_ready=False,
-         start=None):
+         start=None, tck="{vdd < 1.0 ? 12n : 8n}"):
     """A macro-level deck. With wait_ready, the accesses wait for READY instead of starting at first_op;
     start replaces the control section's plain run."""
     if wait_ready or start:
@@ -109,7 +109,7 @@ def deck(title, ops, total_edges, tmax, control, clock=None, saves=(), measures=
              ".include $ROOT/build/netlist/alym_cal.spice",
              "",
              "* SUPPLIES",
-             ".param tck={vdd < 1.0 ? 12n : 8n}",
+             f".param tck={tck}",
              ".param tramp=2n"] + list(params) + [
              f".param tstop={tstop or edge_time(total_edges)}",
              "* The supplies ramp up from 0 V with every node at 0 V, as at power-up. A DC operating",
@@ -169,7 +169,9 @@ def main(benches=ROOT / "benches"):
     edges = stim.FIRST_OP_EDGE + len(ops) + 1
     (benches / "macro.sp").write_text(deck(
         "ALYM macro: calibration, then the checkerboard and its inverse as a march up and down", ops, edges, "100p",
-        waves_control("macro.txt", PROBES), saves=wave_nodes + [f"v({node})" for node in PROBES], wait_ready=True))
+        waves_control("macro.txt", PROBES), saves=wave_nodes + [f"v({node})" for node in PROBES], wait_ready=True,
+        # the minimum period of the ports' timing table: 12 ns at 0.9 V, 5 ns from 1.2 V up
+        tck="{vdd < 1.0 ? 12n : 5n}"))
 
     ops = stim.access_ops()
     edges = stim.FIRST_OP_EDGE + len(ops) + 1
@@ -293,6 +295,12 @@ def standby_deck(ops, edges):
                       f"{edge_time(edge, high)} {{vdd}} {edge_time(edge, high + '+100p')} 0")
     clock = "Vclk clk_s 0 pwl(" + "\n+ ".join(points) + ")"
 
+    # CLOCK PERIOD
+    # The accesses run at the minimum period of the ports' timing table (12 ns at 0.9 V, 5 ns from 1.2 V
+    # up, with half of it low, above the minimum low and high times), not at the other benches' 8 ns: the
+    # step limiter below holds the step short over the whole period, so a clock costs about in proportion
+    # to its length, and the figures come from the stretches and the read-back, not from the period.
+
     # STEP LIMITER
     # A long maximum step (20 ns) keeps the stretches cheap, but a step of 2 ns across the replica's
     # restore after a read edge already failed Newton's iteration, and ngspice then retried from the
@@ -316,7 +324,7 @@ def standby_deck(ops, edges):
     control = waves_control("standby.txt", currents=["vdd"], probes=["xalym.vddf"])
     return deck("ALYM standby current: all 0s and all 1s stored, clock stopped low and high, every row read back",
                 ops, edges, "20n", control, clock=clock + "\n" + "\n".join(limiter), edge_time=edge_time,
-                params=[f".param tidle={stim.IDLE_US}u"],
+                params=[f".param tidle={stim.IDLE_US}u"], tck="{vdd < 1.0 ? 12n : 5n}",
                 saves=[f"v({node})" for node in ["clk"] + PINS_OUT + ["xalym.vddf"]] + ["i(vdd)"])
 
 
@@ -350,8 +358,11 @@ def reset_deck():
         "let tend = time[length(time) - 1] + 2 * period",
         "stop when time > $&tend",
         "resume"])
+    # The clock runs at the minimum period of the ports' timing table (12 ns at 0.9 V, 5 ns from 1.2 V up),
+    # where a release has the least time to settle before the next edge.
     text = deck("ALYM reset release at every phase of the clock", [], edges, "100p",
                 waves_control("reset.txt", ["rst_n"] + RESET_PROBES), first_op=edges, start=start,
+                tck="{vdd < 1.0 ? 12n : 5n}",
                 saves=[f"v({node})" for node in ["clk", "rst_n"] + PINS_OUT + RESET_PROBES])
     lines = text.split("\n")
     for index, line in enumerate(lines):

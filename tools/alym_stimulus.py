@@ -52,7 +52,7 @@ def access_ops():
     return ops
 
 
-def energy_ops(reads=8):
+def energy_ops(reads=4):
     ops = [("write", 0, CHECKERBOARD), ("write", 1, CHECKERBOARD ^ 0xFFFF)]
     ops += [("read", index % 2, checkerboard_word(index % 2)) for index in range(reads)]
     return ops
@@ -77,10 +77,12 @@ def standby_ops():
 # calibration.
 RESET_PHASES = [(0, 0.05), (0, 0.2), (0, 0.3), (0, 0.45), (0.25, 0), (0.5, -0.05), (0.5, 0.05), (0.75, 0),
                 (1, -0.1)]
-RESET_RELEASE_CLOCKS = 9  # release to release; RST_N falls again half a clock before the next
-# After the last release the bench runs 22 clocks, and calibration must end inside them. That is
-# tighter than the 32 clocks that the specification allows, and holds any first passing tap up to 7
-# when row A fails below it.
+# Release to release; RST_N falls again half a clock before the next. Calibration asks for its first read
+# on the third or fourth edge after a release, so eight clocks leave each release at least three reads.
+RESET_RELEASE_CLOCKS = 8
+# After the last release the bench runs at most 22 clocks, and calibration must end inside them; the run
+# ends two clocks after READY rises. That is tighter than the 32 clocks that the specification allows,
+# and holds any first passing tap up to 7 when row A fails below it.
 RESET_LAST_CLOCKS = 22
 RESET_READS = 3           # requested reads that each release must carry out
 

@@ -39,12 +39,14 @@ cell (the drift record note gives what was measured). The sense timing therefore
 ## Results
 
 The figures below come from `signoff run` on `signoff/alym_array.toml` and `signoff/alym.toml` inside
-`.ci/run` on a clean clone of commit 3610416, on 2026-12-26 (exit 0, wall time 6591 s, with the drift
-record's runs at the lowest priority on the same 8 cores). Corners are the specification's: tt 1.2 V 27 C;
+`.ci/run` on a clean clone of commit 64751bc, on 2026-12-27 (exit 0, wall time 6962 s, the machine to itself
+but for its last 16 minutes). Corners are the specification's: tt 1.2 V 27 C;
 ss 0.9 V -40 C; ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C. Every macro bench ran the extracted array,
 with the other blocks as schematics (the sign-off table calls such a figure "on the schematic"). The hold
 and write benches simulate one cell alone and do not use the array. The drawn array passed (SIGNOFF PASS);
-the macro run ended SIGNOFF OPEN, with every failing row on the pending list.
+the macro run ended SIGNOFF OPEN, with every failing row on the pending list. The commit after it changed
+only the benches' clocks and lengths (below the table); its changed benches were run once each with
+`signoff sim`, and are not in this table.
 
 | Row | Limit | Result | Run | Status |
 |---|---|---|---|---|
@@ -52,8 +54,8 @@ the macro run ended SIGNOFF OPEN, with every failing row on the pending list.
 | checkerboard | 0 bit errors | 0 at each of tt, ss, ff, sf, fs | macro bench, all five corners | met |
 | calibration_clocks | at most 32 | tt 9, ss 9, ff 11, sf 11, fs 7 | macro bench, all five corners | met |
 | calibration_range (project row) | first passing tap 1 to 6 | tt 2, ss 2, ff 3, sf 3, fs 1 (taps chosen 4, 4, 5, 5, 3) | macro bench, all five corners | met |
-| access_time | at most 6 ns | 5.061 ns at -40 C (tap 5), 4.197 ns at 125 C (tap 4); narrowest SAE pulse 0.839 and 0.776 ns | access bench, ss at 0.9 V | met |
-| access_time_typical (stretch) | at most 3 ns | 1.670 ns (tap 4) | access bench, tt | met |
+| access_time | at most 6 ns | 5.060 ns at -40 C (tap 5), 4.204 ns at 125 C (tap 4); narrowest SAE pulse 0.838 and 0.775 ns | access bench, ss at 0.9 V | met |
+| access_time_typical (stretch) | at most 3 ns | 1.679 ns (tap 4) | access bench, tt | met |
 | hold_margin | at least 120 mV | worst 245.1 mV (ff); tt 344.6, ss 387.5, sf 360.8, fs 259.1 | hold bench at 0.9 V, 50 mismatch samples a corner | met |
 | write_margin | at least 150 mV | worst 183.8 mV (ss); tt 499.1, ff 693.5, sf 198.2, fs 383.8 | write bench, both polarities, 50 mismatch samples a corner | met |
 | write_margin of the drawn array | at least 150 mV | 242.4 mV (ss); tt 560.0, ff 863.3, sf 259.8, fs 441.1 | array write bench on the extracted array, far cell, both polarities, bitlines driven from ideal sources at the ports | met |
@@ -61,10 +63,17 @@ the macro run ended SIGNOFF OPEN, with every failing row on the pending list.
 | standby_retention (project row) | 0 bit errors | 0: all 32 rows read back right after the stretches | standby bench, ff | met |
 | timing_limits (project row) | 0 bit errors | 0 at ss and at ff | timing bench at the limits of the ports' timing table | met |
 | reset_release (project row) | 0 hangs | 0 of 9 releases at ss (45 requested reads) and at ff (46) | reset bench, ss and ff | met |
-| read_energy | at most 2 pJ | 1.689 pJ | energy bench, tt | met |
+| read_energy | at most 2 pJ | 1.696 pJ (eight reads) | energy bench, tt | met |
 | model_agreement | at most 15% | not built | - | pending |
 | logic_bench, logic_reset | 0 | not built | - | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | - | pending |
+
+The commit after 64751bc runs the standby bench's accesses, the macro bench at tt and ff and the reset bench
+at ff at 5 ns, releases RST_N every 8 clocks, averages the read energy over four reads and runs the macro
+sign-off 10 runs at a time. Its changed benches, each run once with `signoff sim` on 2026-12-27 (CPU-time
+note): standby 2.541 uA with every row read back; macro 0 bit errors at tt and ff (taps 4 and 5);
+reset 0 hangs at ss and ff (37 and 38 requested reads); read energy 1.700 pJ. Its whole `.ci/run` was not
+run.
 
 The leakage bench at ff (`signoff sim signoff/alym.toml leakage --corner ff` on the sources of commit
 53975da, extracted array) puts the blocks' worst states at 2.47 uA, of which the reset synchroniser draws
@@ -77,9 +86,10 @@ again on the two-tap code, which reads a tap (0.2 to 0.28 ns at ss) later (signo
 bench also ran whole with no bit error and no simulator stop at five 1.32 V crossings on the one-tap code.
 The drift record on the two-tap code (commit 313a04d) read rows 0 and 15 right wherever it finished. At
 the crossings where the first passing tap moved with temperature, a code chosen at one end read right at
-the other in each of the six cases that finished (two more did not). At ss, -40 C with the code chosen hot, 15 of the 20 mismatch samples
-read right, each with at least one tap to spare. Samples 16 to 20, among them seed 17, which read wrong
-on the one-tap code, had not finished (signoff/pending). The "Mismatch record", "Drift record"
+the other in each of the six cases that finished (two more did not). At ss, -40 C with the code chosen
+hot, mismatch samples 1 to 18 read right. Seed 17, which read wrong on the one-tap code, reads right at
+the hot code with no tap to spare; each of the others keeps at least one. Samples 19 and 20 have not
+finished (signoff/pending). The "Mismatch record", "Drift record"
 and "Corner crossings" notes in `doc/` give the runs.
 
 The read and write plots below are older: they come from the macro bench at tt in the run of commit 466a8df,
@@ -127,6 +137,31 @@ bit errors at ss (tap 5) and ff (tap 5) in the CI run above; the searches have n
 | input hold after the rising edge | 0.2 ns | 0.2 ns | A: passes at 0 ns, fails at -0.03 ns (ff, run 2); passes at -0.03 ns (ss, run 1) |
 | RST_N low time | 1.5 ns | 0.6 ns | a pulse at the pin from 0.60 ns at ss and from 0.25 ns at ff cleared the synchroniser; shorter ones left a runt on its output or a release off the falling edge (review decks of the synchroniser, 2026-12-26; design review, finding 29) |
 
+## Benches
+
+The macro-level benches (`benches/`, written by `benches/gen_benches.py` from the pin sequences in
+`tools/alym_stimulus.py`) ramp the supply from 0 V with every node at 0 V and RST_N low, release RST_N
+after the second clock edge, and read the pins' waveforms with `tools/check_waves.py`. The macro, standby,
+reset and timing benches clock at the minimum period of the ports' table (12 ns at 0.9 V, 5 ns from
+1.2 V up); the access and energy benches at 12 ns and 8 ns.
+
+- The macro, access and energy benches wait for the macro's READY: their control section finds READY's
+  rise while the run goes, starts the inputs of the first access on the next rising edge, and ends the run
+  two clocks after the last access. They allow the 32 clocks of calibration that the specification gives.
+- The macro bench writes the checkerboard to every row, then reads each row and writes its inverse going
+  up, then reads each row and writes the checkerboard back going down (80 accesses). A write or a read that
+  also reaches a second row shows as a wrong word in one direction or the other.
+- The timing bench keeps fixed times (first access at edge 22), because its inputs move at their setup and
+  hold limits and need the sources' corners as the simulator's breakpoints, which a source moved while the
+  run goes loses. Its words give each data bit its own signature, so two swapped data bits read wrong.
+- The standby bench also keeps fixed times, since its stretches of stopped clock are part of the clock
+  source. An RC on nodes of its own, driven by a gated 2 GHz sine, keeps the simulator's step near 100 ps
+  while the clock runs and lets it grow to 20 ns in the stretches.
+- The reset bench releases RST_N at nine phases of the clock, eight clocks apart, each release carrying out
+  at least three of the reads that calibration requests, and ends two clocks after READY rises after the
+  last release.
+- The energy bench averages the supply charge over four reads of alternating checkerboard words.
+
 ## Building and testing
 
 The flow needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Magic, Yosys with
@@ -158,7 +193,7 @@ is on the pending list.
 | `rtl/alym_cal.sv` | the calibration state machine |
 | `rtl/alym_rstsync.sv` | behavioural view of the reset synchroniser `alym_rstsync`, for the Icarus test of the release |
 | `syn/` | Yosys script and make rules that map it to the kit's cells; `tools/verilog_to_spice.py` turns the result into SPICE |
-| `benches/` | sign-off decks; `macro`, `access`, `energy`, `standby`, `leakage` and `timing` are written by `benches/gen_benches.py` |
+| `benches/` | sign-off decks; `macro`, `access`, `energy`, `standby`, `leakage`, `timing` and `reset` are written by `benches/gen_benches.py` |
 | `signoff/` | the macro's configuration (kind models), the drawn array's (kind analog), their locked limits and the pending list |
 | `mismatch/` | the configuration of `make mismatch`, 20 samples of the access and macro benches at ss, -40 C |
 | `tools/` | the waveform checks, the butterfly measurement, the latch-up and wide-metal rule measurement and the plot script |

@@ -1,5 +1,121 @@
 # CPU time of the sign-off benches
 
+## Cuts of 2026-12-27 (commit 64751bc)
+
+The CI service's run of commit 0cfa65d did not end within its 7200 s (design failures note). The runs
+below split where the time goes and chose the cuts; each was one ngspice process on one thread, in a
+scratch folder or through `signoff sim ... -j 1 --out`, with seven or eight such processes sharing the 8
+cores, so their CPU seconds are higher than on an idle machine.
+
+**The `.ci/run` of commit 64751bc** (clean clone, empty HOME, CI=true, 2026-12-27, 04:44 to 06:41, nothing
+else on the machine until its last 16 minutes, when five to seven scratch runs joined it) exited 0 after
+6962 s of wall time (`ci: wall time`), with every row met as in the run of 3610416 (figures in the
+README). CPU seconds of each ngspice process, read every 20 s from `ps -o times`, so each is low by at
+most 20 s; start and end are seconds after the macro configuration's first run started, 275 s after the
+drawn array's:
+
+| Bench | Corner | CPU time | Start | End |
+|---|---|---|---|---|
+| standby | ff | 5201 s | 1203 s | 6507 s |
+| macro | ff | 3921 s | 0 s | 4024 s |
+| macro | tt | 3916 s | 0 s | 4004 s |
+| macro | sf | 3682 s | 0 s | 3763 s |
+| macro | ss | 3568 s | 0 s | 3663 s |
+| reset | ff | 3461 s | 1203 s | 4745 s |
+| macro | fs | 3343 s | 0 s | 3422 s |
+| reset | ss | 3113 s | 2307 s | 5486 s |
+| timing | ss | 1522 s | 3426 s | 4965 s |
+| timing | ff | 1383 s | 3679 s | 5065 s |
+| access | ss, -40 C | 1172 s | 0 s | 1177 s |
+| energy | tt | 1076 s | 1203 s | 2300 s |
+| access | ss, 125 C | 1012 s | 0 s | 1016 s |
+| access | tt | 813 s | 0 s | 816 s |
+| array write (drawn array) | each corner | 228 to 248 s | 0 s | 249 s |
+
+They add up to 38,363 s. Every bench cost about 1.4 times its clocks' worth in the run of 3610416 (the
+timing bench, unchanged but for its words, 1383 s at ff against 986 s), so the machine was slower that
+day, and the cuts show in the clocks, not in these seconds. The standby bench, at the 8 ns clock of the
+other benches with its step held near 100 ps over the whole clock, started when the access bench at ss,
+-40 C and the hold and write samples had freed cores (1203 s) and ended alone, 1021 s after the next run.
+So commit 64751bc's CI was still over 60 minutes and, on a day like this one, close to the 7200 s limit.
+
+**Then (the next commit):** the standby bench runs its accesses at the minimum period of the ports'
+timing table (5 ns from 1.2 V up, 12 ns at 0.9 V), since with the step limiter a clock costs about in
+proportion to its length; the macro bench at tt and ff and the reset bench at ff do too (they were at
+8 ns), where a quiet clock costs fewer steps and the function is checked at the shortest clock; the
+energy bench averages four reads instead of eight; and the reset bench releases RST_N every 8 clocks
+instead of 9, which still leaves each release the three requested reads that its check counts (the first
+request comes 3 or 4 edges after a release, read from the reset waveforms of the `.ci/run` of 3610416).
+Each changed bench was then run once (`signoff sim signoff/alym.toml BENCH --corner C -j 1 --out ...`,
+2026-12-27 from 06:25 to 07:40, seven to nine runs sharing the 8 cores, the first 16 minutes of them
+beside the end of that `.ci/run`), wall time from its deck's to its log's last write, which is about its CPU time
+there:
+
+| Bench | Corner | Result | Time | In the `.ci/run` of 64751bc |
+|---|---|---|---|---|
+| standby (5 ns) | ff | 2.541 uA worst (all 0s, clock high), every row read back right | 4213 s | 5201 s |
+| macro (5 ns) | tt | 0 bit errors, tap 4, calibration 9 clocks, first passing tap 2 | 3121 s | 3916 s |
+| macro (5 ns) | ff | 0 bit errors, tap 5, calibration 11 clocks, first passing tap 3 | 3356 s | 3921 s |
+| reset (8 clocks a release; 5 ns at ff) | ff | 0 hangs of 9 releases, 38 requested reads | 2591 s | 3461 s |
+| reset (8 clocks a release) | ss | 0 hangs of 9 releases, 37 requested reads | 2742 s | 3113 s |
+| energy (four reads) | tt | 1.700 pJ | 850 s | 1076 s |
+
+The macro's sign-off now also runs a quarter more runs than cores side by side (`make check`,
+`SIGNOFF_JOBS`), so that the standby bench starts with the hold and write samples instead of after them.
+A model of the run (each run at its time above, the other runs as in the table of 64751bc, the cores
+shared evenly, the sign-off command's order) puts the macro configuration at about 5550 s with 8 runs at
+a time and 5280 s with 10, against 6507 s measured for 64751bc; with the 370 s before it and the faults
+after it, about 97 minutes on a day like this one. That is a model, not a run: the whole `.ci/run` of
+this commit was not run, since it takes longer than the session had left.
+
+**Where a macro bench's time goes.** The first 60 ns of the macro bench at tt (the deck of the `.ci/run` of
+commit 3610416, with `rusage all`) took 254.8 s: 4174 Newton iterations over 966 time points (863
+accepted, 103 rejected), 219 s of it loading the devices (86%), 25.6 s factoring and 2.5 s solving. That
+is 61 ms an iteration, about 10 us for each of the 5214 MOS devices (2732 of them in the array). So the
+cost is set by the number of iterations, that is by the clocks simulated and the steps in each.
+
+**Settings tried and not taken** (the same deck for its first 40 clocks, four copies started together and
+stopped at about 309 s of CPU each): gear with KLU reached 64.0 ns, trapezoidal integration 72.2 ns (about
+10% faster; not taken, since it stopped the standby bench in the supply ramp before, design failures
+note), the Sparse solver 41.5 ns, and `abstol=1e-10` 64.2 ns. `.option bypass=1` left the first 20 ns
+unchanged (1015 iterations and 61.3 s against 61.7 s): the kit's devices come through OSDI, which has no
+bypass.
+
+**Clocks cut.** The macro bench's march has 80 accesses where its three passes had 96. The macro, access
+and energy benches start on the second rising edge after READY instead of at edge 22, and end two clocks
+after their last access; the reset bench ends two clocks after READY rises after its last release instead
+of 22 clocks after that release. At the sign-off corners calibration takes 7 to 11 clocks, so each of
+these runs skips about ten idle clocks; a run that has to wait longer now may, up to the 32 clocks that
+the specification allows. The runs that checked the new benches (`signoff sim signoff/alym.toml BENCH
+--corner C -j 1`, sources of commit 64751bc less its step limiter):
+
+| Bench | Corner | Result | Clocks | CPU time |
+|---|---|---|---|---|
+| macro | tt | 0 bit errors, tap 4, calibration 9 clocks, first passing tap 2; the run ended at 748 ns | 93.5 (119.5 before) | about 3900 s |
+| access | tt, 27 C | 1.679 ns, tap 4 (1.670 ns in the CI run of 3610416) | 19.5 (29.5 before) | not read |
+| access | tt, -40 C and 125 C | 1.534 ns and 1.770 ns | 19.5 | about 730 and 810 s |
+| timing | ss and ff | 0 bit errors with the new words; setup 1.496 and 0.8007 ns, hold 0.198 and 0.1939 ns at the pins | 39.5 (unchanged) | about 1600 and 1480 s |
+
+The timing bench at ff cost 986 s in the CI run of commit 3610416 and about 1480 s here with only its words
+changed, so these runs' seconds are not comparable with the tables below; the clocks are.
+
+**The standby bench's step.** Copies of the standby deck of the `.ci/run` of commit 3610416 (ff), changed
+only in the way the step is held short after each edge, ran together; the progress of each was read every
+30 s from its simulated time and `ps`:
+
+| Step regime | Writes before the first stretch | A 4 us stretch | Read-back |
+|---|---|---|---|
+| a corner every 100 ps from 1.5 to 4 ns after each edge, 2 ns maximum step | 45 s a clock | about 270 s | not reached |
+| a corner every 50 ps, only after the edges of calibration and of reads | slower than the row above in calibration (62 against 78 ns at 480 s) | not reached | not reached |
+| an RC driven by a 2 GHz sine, gated off over the stretches, 2 ns maximum step | like the first row in calibration | not reached | not reached |
+| the same with a 20 ns maximum step (the bench now) | 52 s a clock | about 120 s | about 60 s a clock, through the first read-back to 8.38 us |
+
+None of these ran to its end: the second was stopped to free a core, the first and third by a kill that
+was meant for the third alone, and the last to free the cores for CI. A fifth copy, corners every 100 ps
+after the edges of calibration and reads only, ran like the first row until it was stopped. The sine costs about 15% more a clock than corners every 100 ps and saves about 150 s a stretch.
+The bench's original window (a corner every 50 ps after every edge) was not run again; it costs more
+than the second row.
+
 ## Run of commit 3610416
 
 CPU seconds of each ngspice process in the `.ci/run` of a clean clone of commit 3610416 (2026-12-26, 21:20

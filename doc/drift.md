@@ -106,9 +106,9 @@ same devices in this deck and in the access deck was not checked):
 | 13 | pass | 2 | 0, 0, 0, 6, 16 | 4.84 | 4.411 |
 | 14 | pass | 3 | 0, 0, 2, 4, 12 | 4.938 | 4.677 |
 | 15 | pass | 2 | 0, 0, 0, 6, 16 | 4.956 | 4.497 |
-| 16 | - | not finished | | | |
+| 16 | pass | 2 | 0, 0, 0, 6, 12 | 5.022 | 4.117 |
 | 17 | pass | 4 | 0, 2, 2, 2, 10 | 4.922 | 4.293 |
-| 18 | - | not finished | | | |
+| 18 | pass | 2 | 0, 0, 0, 2, 14 | 4.927 | 4.126 |
 | 19 | - | not finished | | | |
 | 20 | - | not finished | | | |
 
@@ -131,8 +131,11 @@ ngspice directly in a scratch folder at nice 5 beside other scratch runs (about 
 access, read from the same waveform. Seed 17 reads right at the hot code 4 and wrong at every code below
 it (2 bits at codes 3 to 1, 10 at code 0), and its fixed rows read right at code 4. So the two-tap code
 holds at seed 17, the draw that read wrong on the one-tap code, with no tap to spare: its lowest right
-code is the hot code itself, as the one-tap record below had already shown. Samples 16, 18, 19 and 20 are
-still not run, and `signoff/pending` keeps drift_record for them and for the two forced reads.
+code is the hot code itself, as the one-tap record below had already shown. Samples 16 and 18 ran the same
+way on 2026-12-27 (each from its own run folder's deck, at nice 19 beside the sign-off runs of that day):
+both read right down to code 2, with their fixed rows right at code 4. Samples 19 and 20 were started and
+stopped unfinished to free cores for CI, so `signoff/pending` keeps drift_record for them and for the two
+forced reads.
 
 ## One mismatch draw on the one-tap code
 

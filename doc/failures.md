@@ -198,9 +198,35 @@ their bench.
   macro-level bench that would put CI well over an hour, and the run without either did not stop, so the
   configuration keeps its options (reltol 1e-3, gear, KLU) and the macro-level benches their 100 ps or
   50 ps step. The standby bench's 2 ns step spans the restore, so it alone carries the window, and it now runs at
-  the default tolerances and reads every row back. The macro bench at the 1.32 V crossings is the evidence
+  the default tolerances and reads every row back. (Since commit 64751bc a gated sine on an RC of its own
+  holds its step near 100 ps while the clock runs, in place of the window; next items.) The macro bench at the 1.32 V crossings is the evidence
   that the default carries beyond the sign-off corners (the "Corner crossings" note). Neither change
   removes the mechanism: each only makes a long step across the detector's switching unlikely.
+- **CI ran past its 7200 s, and a submission did not land.** The CI service's run of commit 0cfa65d (the
+  two-tap code; its commits after 3610416 changed only documents) did not end within 7200 s, against
+  6591 s for the local `.ci/run` of 3610416, which shared the cores with the drift record at the lowest
+  priority. The simulations cost about 34,000 s of CPU on 8 cores, the standby bench (4820 s) started
+  1582 s in and ended alone, and the same bench deck costs up to 1.5 times as much from one day to the
+  next on this kind of machine (the timing bench at ff: 986 s in that run, 1476 s on 2026-12-27, with the
+  same deck but its words). Cut by construction, not by easing a row (CPU-time note, commit 64751bc): the
+  macro bench's three passes became one march of five writes and reads a row (80 accesses in place of 96);
+  the macro, access and energy benches start on the second rising edge after READY instead of after a
+  fixed window of 20 clocks, and allow the specification's 32; the reset bench ends two clocks after READY
+  after its last release; the standby bench's window of breakpoints became a gated sine; and the reset
+  bench runs before the timing bench. The `.ci/run` of 64751bc still took 6962 s on a slow day: the
+  standby bench, now about as dear a clock as before but with its step short over the whole 8 ns clock,
+  ended alone 1021 s after every other run. The next commit runs the standby bench's accesses, the macro
+  bench at tt and ff and the reset bench at ff at the minimum period of the ports' table (5 ns from
+  1.2 V up), releases RST_N every 8 clocks instead of 9, averages the read energy over four reads, and
+  runs the macro's sign-off 10 runs at a time on 8 cores, so that the standby bench starts sooner. Its
+  whole `.ci/run` was not run (CPU-time note).
+- **A bench that waited for READY lost its inputs' breakpoints.** The accesses of the macro, access and
+  energy benches now start at a time that the control section finds (READY), by moving each input source's
+  delay with `alter @vX[td]`. ngspice sets a PWL source's breakpoints one corner ahead as it passes each
+  one, so after the move none of the moved corners is a breakpoint (a deck of one RC: a corner 0.5 ns off
+  at a 1 ns maximum step). The inputs change 0.2 ns after a clock edge, which stays a breakpoint, so the
+  step there is already short and an input's ramp is off by tens of ps at most, which no figure of those
+  benches reads. The timing bench, whose inputs move at their setup and hold limits, keeps fixed times.
 - **The drawn array's write bench let the bitline under test float.** It ramped WBL and WBLB through a
   kit buffer whose ground pin carried the ramp, so until the ramp had fallen a threshold below VDD the
   buffer's output NMOS was off and the bitline floated inside it. The bitlines of the far cell are now ideal
