@@ -66,7 +66,11 @@ A model of the run (each run at its time above, the other runs as in the table o
 shared evenly, the sign-off command's order) puts the macro configuration at about 5550 s with 8 runs at
 a time and 5280 s with 10, against 6507 s measured for 64751bc; with the 370 s before it and the faults
 after it, about 97 minutes on a day like this one. That is a model, not a run: the whole `.ci/run` of
-this commit was not run, since it takes longer than the session had left.
+this commit was not run, since it takes longer than the session had left. Its start was: a clean clone of
+commit a8fe8f4 ran `.ci/run` (env -i, empty HOME, CI=true) through the tests and the drawn array's sign-off
+(SIGNOFF PASS) into the macro's, which started 10 runs (five macro, three access, two hold samples); the
+standby and energy benches started about 430 s into the macro configuration instead of 1203 s. It was then
+stopped by hand, 13 minutes in.
 
 **Where a macro bench's time goes.** The first 60 ns of the macro bench at tt (the deck of the `.ci/run` of
 commit 3610416, with `rusage all`) took 254.8 s: 4174 Newton iterations over 966 time points (863
