@@ -84,7 +84,7 @@ def wait_for_ready(pins, ops):
 
 def settle_then(lines):
     """Control lines that run past the supply ramp and reset, then read VDD/2 and the clock period."""
-    return (["stop when time > 40n",
+    return ([f"stop when time > {stim.READY_SEARCH_NS}n",
              "run",
              "delete all",
              "let last = length(time) - 1",

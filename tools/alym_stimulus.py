@@ -6,11 +6,12 @@ RESET_CLOCKS = 2          # edges 0 and 1 with RST_N low
 # passes it three, so a first pass at tap k ends calibration by edge 7 + 2k, or 7 + 3k when row A
 # passed at every tap below. Every bench allows 20 clocks, which covers tap 7 in the first case and
 # tap 5 in the second, and gives no figure unless READY is high before its first access.
-# The macro and access benches wait for READY instead, and start on the second rising edge after it
-# (benches/gen_benches.py and tools/check_waves.py); their runs allow the specification's 32 clocks.
+# The macro, access and energy benches wait for READY instead, and start on the second rising edge after
+# it (benches/gen_benches.py and tools/check_waves.py); their runs allow the specification's 32 clocks.
 CAL_WINDOW = 20
 FIRST_OP_EDGE = RESET_CLOCKS + CAL_WINDOW
 CALIBRATION_CLOCKS_MAX = 32
+READY_SEARCH_NS = 40      # the benches that wait for READY look for it from here on
 INPUT_DELAY_NS = 0.2      # inputs change this long after each rising edge
 IDLE_US = 4               # each stretch of the stopped clock in the standby bench
 WINDOW_US = 1             # standby current is averaged over the end of each stretch

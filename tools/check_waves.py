@@ -17,7 +17,6 @@ import alym_stimulus as stim  # noqa: E402
 BITS = 16
 SAMPLE_BEFORE_EDGE_NS = 0.05
 WINDOW_GUARD_NS = 1.0     # a standby window ends this long before the clock moves
-READY_SEARCH_NS = 40.0    # the benches that wait for READY look for it from here on
 EDGE_GUARD_NS = 0.2       # READY this close before the CLK pin's edge leaves that edge's source undecided
 SAE = "xalym.sae"          # the sense-enable net that every sense stage shares
 LATCHED_PINS = ["ce", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
@@ -130,12 +129,12 @@ def clock_edges(waves, vdd, ops, first=stim.FIRST_OP_EDGE):
 def first_access_edge(waves, vdd):
     """Edge of the first access in a bench that waits for READY (benches/gen_benches.py, wait_for_ready).
 
-    The bench looks for READY from READY_SEARCH_NS on, and starts the accesses' inputs at the first
+    The bench looks for READY from stim.READY_SEARCH_NS on, and starts the accesses' inputs at the first
     rising edge after READY rises, so the first access is the edge after that one.
     """
     time, half = waves["time"], vdd / 2
     ready = column(waves, "ready")
-    start = READY_SEARCH_NS * 1e-9
+    start = stim.READY_SEARCH_NS * 1e-9
     if value_at(time, ready, start) > half:
         seen = start
     else:
