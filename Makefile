@@ -15,12 +15,18 @@ LEAF_CELLS := alym_cell alym_cell_fixed0 alym_cell_fixed1 alym_cell_replica alym
 	alym_precharge alym_wdrv alym_sense alym_sae_timer alym_ctrl alym_inlatch alym_calpower
 LEAF_NETLISTS := $(LEAF_CELLS:%=$(NETLIST)/%.spice)
 ARRAY := spice/alym_array_drawn.spice
-DECKS := benches/macro.sp benches/access.sp benches/energy.sp benches/standby.sp benches/leakage.sp benches/timing.sp benches/reset.sp
+DECKS := benches/macro.sp benches/access.sp benches/energy.sp benches/standby.sp benches/leakage.sp benches/reset.sp
 
-.PHONY: all netlists check test clean plots mismatch drift
+.PHONY: all build netlists check test clean plots mismatch drift macro
 
 # MAIN JOB
-all: netlists $(NETLIST)/alym_cal.spice $(DECKS) layout
+# A read after calibration at tt, about 20 clocks; `make macro` runs the whole march.
+all: build
+	signoff sim signoff/alym.toml access --corner tt --at temp=27
+
+build: netlists $(NETLIST)/alym_cal.spice $(DECKS) layout
+
+macro: build
 	signoff sim signoff/alym.toml macro --corner tt
 
 netlists: $(LEAF_NETLISTS) $(NETLIST)/alym_cal.spice $(ARRAY)
@@ -72,5 +78,5 @@ clean:
 include layout/layout.mk
 
 # DATASHEET PLOTS
-plots: all
+plots: macro
 	$(PYTHON) tools/plot_waves.py build/signoff/alym.sim.macro/spec/macro/tt/macro.txt doc

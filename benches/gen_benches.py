@@ -17,7 +17,11 @@ MACRO_PORTS = (["clk", "rst_n", "ce", "we"] + [f"a{i}" for i in range(4)] + [f"d
 
 
 def regular_edge(edge, offset="0"):
-    return f"{{tck*{edge + 0.5}+{offset}}}"
+    return f"{{tck*{edge + 0.5}{signed(offset)}}}"
+
+
+def signed(offset):
+    return offset if offset.startswith("-") else "+" + offset
 
 
 def pin_levels(ops, total_edges, first_op):
@@ -33,13 +37,13 @@ def pin_levels(ops, total_edges, first_op):
         if index >= len(ops):
             continue
         kind, row, word = ops[index]
-        if kind == "stop":
+        if kind == "stop" and row is None:
             continue
-        levels["ce"][edge] = 1
-        levels["we"][edge] = 1 if kind == "write" else 0
+        levels["ce"][edge] = 0 if kind == "stop" else 1
+        levels["we"][edge] = 1 if kind in ("write", "stop") else 0
         for bit in range(4):
             levels[f"a{bit}"][edge] = (row >> bit) & 1
-        if kind == "write":
+        if kind in ("write", "stop"):
             for bit in range(16):
                 levels[f"d{bit}"][edge] = (word >> bit) & 1
     return levels
@@ -56,16 +60,51 @@ def pwl(values, edge_time=regular_edge):
     return "pwl(" + " ".join(points) + ")"
 
 
+def moving_pwl(values, accesses, edge_time):
+    """Input at its setup and hold limits: from the hold limit after each access edge it carries the
+    inverse of its next level, and from the setup limit before the next edge that level.
+
+    values[k] is the level sampled at edge k of edge_time; edges 1 to `accesses` are accesses, and
+    after them the input moves once, at the hold limit.
+    """
+    points = [f"0 {{vdd*{values[0]}}}"]
+    for edge in range(1, len(values)):
+        previous, value = values[edge - 1], values[edge]
+        if edge <= accesses:
+            points.append(f"{edge_time(edge - 1, 'thold+tskew')} {{vdd*{previous}}} "
+                          f"{edge_time(edge - 1, 'thold+tskew+100p')} {{vdd*{1 - value}}}")
+            points.append(f"{edge_time(edge, '-tsetup+tskew')} {{vdd*{1 - value}}} "
+                          f"{edge_time(edge, '-tsetup+tskew+100p')} {{vdd*{value}}}")
+        elif value != previous:
+            points.append(f"{edge_time(edge - 1, 'thold+tskew')} {{vdd*{previous}}} "
+                          f"{edge_time(edge - 1, 'thold+tskew+100p')} {{vdd*{value}}}")
+    return "pwl(" + "\n+ ".join(points) + ")"
+
+
+def limit_breakpoints(edges):
+    """An unloaded source with a corner at every setup and hold instant of the first `edges` clocks."""
+    points = ["0 0"]
+    for edge in range(edges):
+        points.append(f"{regular_edge(edge, '-tsetup+tskew')} 0 {regular_edge(edge, '-tsetup+tskew+100p')} 1 "
+                      f"{regular_edge(edge, 'thold+tskew')} 1 {regular_edge(edge, 'thold+tskew+100p')} 0")
+    return "Vlimits limits 0 pwl(" + "\n+ ".join(points) + ")"
+
+
 def relative_edge(edge, offset="0"):
     """Time after the rising edge that comes first after READY rises, which the bench finds at run time."""
-    return f"{{tck*{edge}+{offset}}}"
+    return f"{{tck*{edge}{signed(offset)}}}"
+
+
+# The run ends this long after the edge at which the last read's data is due.
+END_AFTER_EDGE_NS = 0.5
 
 
 def wait_for_ready(pins, ops):
     """Control lines that hold the inputs until READY rises, then start the accesses on the next edges.
 
     The inputs' waveforms start at the first rising edge after READY (time 0 of relative_edge), and are
-    held at their first level by a delay of 1 s until then. RST_N is released at edge 1 and calibration
+    held at their first level by a delay of 1 s until then. The run ends just after the edge that
+    follows the last access, when the last read's data is due. RST_N is released at edge 1 and calibration
     takes at least four clocks after it, so READY is looked for only from 40 ns on, when the supply has
     settled and reset has cleared any level that READY powered up with.
     """
@@ -76,7 +115,7 @@ def wait_for_ready(pins, ops):
             "let last = length(time) - 1",
             "let tfirst = period * (floor(time[last] / period - 0.5) + 1.5)"]
             + [f"alter @v{pin}[td] = tfirst" for pin in pins]
-            + [f"let tend = tfirst + period * {len(ops) + 2}",
+            + [f"let tend = tfirst + period * {len(ops) + 1} + {END_AFTER_EDGE_NS}n",
                "stop when time > $&tend",
                "resume",
                "echo first rising edge after READY at $&tfirst s"]))
@@ -92,11 +131,33 @@ def settle_then(lines):
              "let period = v(tck_v)[last]"] + lines)
 
 
+# The faster column of the ports' table holds from 1.2 V up.
+FAST_FROM_VDD = 1.199
+
+
+def limit_params():
+    """Clock period, low time, setup and hold of the ports' table, and the clock buffer's lag."""
+    timing = stim.INPUT_TIMING_NS
+    params = [f".param t{name}={{vdd < {FAST_FROM_VDD} ? {slow}n : {fast}n}}" for name, (slow, fast) in
+              [("low", timing["low"]), ("setup", timing["setup"]), ("hold", timing["hold"])]]
+    # The clock pin's buffer drives the whole clock load and lags the input pins' buffers, by 86 ps at
+    # ss and 32 ps at ff in the search runs. The inputs move that much later, so the limits hold at
+    # the macro's pins.
+    params.append(f".param tskew={{vdd < {FAST_FROM_VDD} ? 86p : 32p}}")
+    return params
+
+
+def min_period():
+    slow, fast = stim.INPUT_TIMING_NS["period"]
+    return f"{{vdd < {FAST_FROM_VDD} ? {slow:g}n : {fast:g}n}}"
+
+
 def deck(title, ops, total_edges, tmax, control, clock=None, saves=(), measures=(),
          first_op=stim.FIRST_OP_EDGE, edge_time=regular_edge, tstop=None, params=(), wait_ready=False,
-         start=None, tck="{vdd < 1.0 ? 12n : 8n}"):
+         start=None, tck="{vdd < 1.199 ? 12n : 8n}", at_limits=False):
     """A macro-level deck. With wait_ready, the accesses wait for READY instead of starting at first_op;
-    start replaces the control section's plain run."""
+    start replaces the control section's plain run. With at_limits, the clock runs at the minimum
+    period and low time of the ports' table and the inputs move at their setup and hold limits."""
     if wait_ready or start:
         saves = list(saves) + [f"v({node})" for node in ("vdd", "tck_v", "ready") if f"v({node})" not in saves]
     if wait_ready:
@@ -110,7 +171,7 @@ def deck(title, ops, total_edges, tmax, control, clock=None, saves=(), measures=
              "",
              "* SUPPLIES",
              f".param tck={tck}",
-             ".param tramp=2n"] + list(params) + [
+             ".param tramp=2n"] + list(params) + (limit_params() if at_limits else []) + [
              f".param tstop={tstop or edge_time(total_edges)}",
              "* The supplies ramp up from 0 V with every node at 0 V, as at power-up. A DC operating",
              "* point of the latches was slow to find and could start the macro idle by luck.",
@@ -118,14 +179,17 @@ def deck(title, ops, total_edges, tmax, control, clock=None, saves=(), measures=
              "Vbench vddb 0 pwl(0 0 {tramp} {vdd})",
              "",
              "* CLOCK",
-             clock or "Vclk clk_s 0 pulse(0 {vdd} {tck/2} 100p 100p {tck/2-100p} {tck})",
+             clock or ("Vclk clk_s 0 pulse(0 {vdd} {tck/2} 100p 100p {tck-tlow-100p} {tck})" if at_limits else
+                       "Vclk clk_s 0 pulse(0 {vdd} {tck/2} 100p 100p {tck/2-100p} {tck})"),
              "Xbclk clk clk_s vddb 0 sg13g2_buf_4",
              "",
              "* INPUTS"]
     levels = pin_levels(ops, total_edges, first_op)
     waiting = [pin for pin in PINS_IN if pin != "rst_n"] if wait_ready else []
     for pin in PINS_IN:
-        if pin in waiting:
+        if pin in waiting and at_limits:
+            wave = f"{moving_pwl(levels[pin][first_op - 1:], len(ops), relative_edge)} td=1"
+        elif pin in waiting:
             # from the interval before the first access on, in time after the edge that opens it
             wave = f"{pwl(levels[pin][first_op - 1:], relative_edge)} td=1"
         else:
@@ -134,6 +198,11 @@ def deck(title, ops, total_edges, tmax, control, clock=None, saves=(), measures=
         lines.append(f"Xb{pin} {pin} {pin}_s vddb 0 sg13g2_buf_1")
     if wait_ready or start:
         lines += ["* the clock period as a voltage, for the control section", "Vtck tck_v 0 {tck}"]
+    if at_limits:
+        lines += ["", "* BREAKPOINTS",
+                  "* The inputs move by whole clocks once READY is seen, and a source moved while the run goes",
+                  "* loses its corners as breakpoints, so this source keeps one at every setup and hold instant.",
+                  limit_breakpoints(total_edges + 1)]
     lines += ["", "* MACRO", "Xalym " + " ".join(MACRO_PORTS) + " alym", "", "* OUTPUT LOADS"]
     for pin in PINS_OUT:
         lines.append(f"Xl{pin} {pin}_load {pin} vddb 0 sg13g2_inv_1")
@@ -147,6 +216,8 @@ def deck(title, ops, total_edges, tmax, control, clock=None, saves=(), measures=
         lines += ["", ".control"] + start + control + [".endc"]
     elif control:
         lines += ["", ".control", "run"] + control + [".endc"]
+    if wait_ready or start or control:
+        lines.insert(len(lines) - 1, "rusage tranpoints traniter accept rejected")
     lines += [".end", ""]
     return "\n".join(lines)
 
@@ -168,10 +239,11 @@ def main(benches=ROOT / "benches"):
     ops = stim.macro_ops()
     edges = stim.FIRST_OP_EDGE + len(ops) + 1
     (benches / "macro.sp").write_text(deck(
-        "ALYM macro: calibration, then the checkerboard and its inverse as a march up and down", ops, edges, "100p",
-        waves_control("macro.txt", PROBES), saves=wave_nodes + [f"v({node})" for node in PROBES], wait_ready=True,
-        # the minimum period of the ports' timing table: 12 ns at 0.9 V, 5 ns from 1.2 V up
-        tck="{vdd < 1.0 ? 12n : 5n}"))
+        "ALYM macro: calibration, then the checkerboard and its inverse as a march at the input timing limits",
+        ops, edges, "100p",
+        waves_control("macro.txt", PINS_IN[1:] + PROBES),
+        saves=wave_nodes + [f"v({node})" for node in PINS_IN[1:] + PROBES], wait_ready=True,
+        tck=min_period(), at_limits=True))
 
     ops = stim.access_ops()
     edges = stim.FIRST_OP_EDGE + len(ops) + 1
@@ -195,16 +267,13 @@ def main(benches=ROOT / "benches"):
                 "end",
                 "print read_pj"]
     (benches / "energy.sp").write_text(deck(
-        "ALYM read energy: alternating checkerboard words", ops, 0, "50p", measures,
+        "ALYM read energy: alternating checkerboard words", ops, 0, "100p", measures,
         saves=["v(vdd)", "i(vdd)", "v(clk)", "v(ready)"], wait_ready=True))
 
     ops = stim.standby_ops()
     edges = stim.FIRST_OP_EDGE + len(ops) + 1
     (benches / "standby.sp").write_text(standby_deck(ops, edges))
     (benches / "leakage.sp").write_text(leakage_deck())
-
-    ops = stim.timing_ops()
-    (benches / "timing.sp").write_text(timing_deck(ops, stim.FIRST_OP_EDGE + len(ops) + 1))
 
     (benches / "reset.sp").write_text(reset_deck())
 
@@ -368,56 +437,6 @@ def reset_deck():
     for index, line in enumerate(lines):
         if line.startswith("Vrst_n rst_n_s 0 "):
             lines[index] = "Vrst_n rst_n_s 0 pwl(" + "\n+ ".join(points) + ")"
-    return "\n".join(lines)
-
-
-def timing_deck(ops, edges):
-    """Every latched input moves at its hold and setup limits around each access edge."""
-    def edge_time(edge, offset="0"):
-        sign = "" if offset.startswith("-") else "+"
-        return f"{{tper*{edge + 0.5}{sign}{offset}}}"
-
-    def moving(pin, values):
-        # The source ramps take 100 ps and are centred, like the clock's, on the limit.
-        points = [f"0 {{vdd*{values[0]}}}"]
-        for edge in range(1, len(values)):
-            previous, value = values[edge - 1], values[edge]
-            if pin != "rst_n" and first <= edge < first + len(ops):
-                points.append(f"{edge_time(edge - 1, 'thold+tskew')} {{vdd*{previous}}} "
-                              f"{edge_time(edge - 1, 'thold+tskew+100p')} {{vdd*{1 - value}}}")
-                points.append(f"{edge_time(edge, '-tsetup+tskew')} {{vdd*{1 - value}}} "
-                              f"{edge_time(edge, '-tsetup+tskew+100p')} {{vdd*{value}}}")
-            elif value != previous:
-                points.append(f"{edge_time(edge - 1, 'thold+tskew')} {{vdd*{previous}}} "
-                              f"{edge_time(edge - 1, 'thold+tskew+100p')} {{vdd*{value}}}")
-        return "pwl(" + " ".join(points) + ")"
-
-    first = stim.FIRST_OP_EDGE
-    timing = stim.INPUT_TIMING_NS
-    params = [f".param t{name}={{vdd < 1.0 ? {low}n : {high}n}}" for name, (low, high) in
-              [("per", timing["period"]), ("low", timing["low"]), ("setup", timing["setup"]),
-               ("hold", timing["hold"])]]
-    # The clock pin's buffer drives the whole clock load and lags the input pins' buffers, by
-    # 86 ps at ss and 32 ps at ff in the search runs. The inputs move that much later, so the
-    # limits hold at the macro's pins.
-    params.append(".param tskew={vdd < 1.0 ? 86p : 32p}")
-    clock = "Vclk clk_s 0 pulse(0 {vdd} {tper/2} 100p 100p {tper-tlow-100p} {tper})"
-    saves = [f"v({node})" for node in ["clk"] + PINS_OUT + PINS_IN]
-    text = deck("ALYM input timing: reads and writes at the minimum period, low time, setup and hold",
-                ops, edges, "100p", waves_control("timing.txt", PINS_IN), clock=clock, edge_time=edge_time,
-                params=params, saves=saves)
-
-    # Between the hold and the setup limit each input carries the inverse of its next level.
-    # The stop edge presents a write of 0 to row 0 with CE low, so a CE latched late writes it.
-    levels = pin_levels(ops, edges, first)
-    for index, (kind, _row, _word) in enumerate(ops):
-        if kind == "stop":
-            levels["we"][first + index] = 1
-    lines = text.split("\n")
-    for index, line in enumerate(lines):
-        for pin in PINS_IN:
-            if line.startswith(f"V{pin} {pin}_s 0 "):
-                lines[index] = f"V{pin} {pin}_s 0 {moving(pin, levels[pin])}"
     return "\n".join(lines)
 
 

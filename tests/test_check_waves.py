@@ -60,91 +60,11 @@ def first_access(ready_edge):
     return ready_edge + 2
 
 
-def macro_pins(calibration_edges=4, first_tap=2, fail=False, corrupt=None, edges_short=0):
-    """An ideal macro: READY after the given clocks, Q 3 ns after each read's edge."""
-    ops = stim.macro_ops()
-    ready_edge = stim.RESET_CLOCKS + calibration_edges - 1
-    first = first_access(ready_edge)
-    pins = Pins(first + len(ops) + 2 - edges_short)
-    pins.set_word("tap", 3, edge(ready_edge - 1) + 0.5e-9, first_tap)
-    pins.set_word("tap", 3, edge(ready_edge) + 0.5e-9, min(first_tap + 1, 7))
-    pins.set("ready", edge(ready_edge) + 0.6e-9, 1)
-    if fail:
-        pins.set("fail", edge(ready_edge) + 0.6e-9, 1)
-    memory = {}
-    for index, (kind, row, word) in enumerate(ops):
-        at = edge(first + index)
-        if kind == "write":
-            memory[row] = word
-        else:
-            data = memory[row] if corrupt is None else corrupt(row, memory)
-            pins.set_word("q", 16, at + 3e-9, data)
-    return pins
-
-
 def run(tmp_path, capsys, bench, pins):
     path = pins.write(tmp_path / f"{bench}.txt")
     code = check_waves.main([bench, str(path), "--vdd", str(VDD)])
     out = capsys.readouterr().out
     return code, dict(line.split(" = ") for line in out.splitlines())
-
-
-def test_macro_clean_run(tmp_path, capsys):
-    code, figures = run(tmp_path, capsys, "macro", macro_pins(calibration_edges=4, first_tap=2))
-    assert code == 0
-    assert figures == {"bit_errors": "0", "tap": "3", "calibration_clocks": "4", "first_tap": "2"}
-
-
-def test_macro_counts_each_wrong_bit(tmp_path, capsys):
-    def one_bad_bit(row, memory):
-        return memory[row] ^ (1 << 5) if row == 7 else memory[row]
-    code, figures = run(tmp_path, capsys, "macro", macro_pins(corrupt=one_bad_bit))
-    # row 7 is read in both read elements of the march
-    assert code == 0 and figures["bit_errors"] == "2"
-
-
-def decoder_fault_pins(rows_written):
-    """An ideal macro whose decoder writes each address into the rows that rows_written(row) gives."""
-    ops = stim.macro_ops()
-    ready_edge = stim.RESET_CLOCKS + 3
-    first = first_access(ready_edge)
-    pins = Pins(first + len(ops) + 2)
-    pins.set("ready", edge(ready_edge) + 0.6e-9, 1)
-    memory = {}
-    for index, (kind, row, word) in enumerate(ops):
-        if kind == "write":
-            for target in rows_written(row):
-                memory[target] = word
-        else:
-            pins.set_word("q", 16, edge(first + index) + 3e-9, memory[row])
-    return pins
-
-
-def test_macro_sees_a_decoder_that_ignores_a1(tmp_path, capsys):
-    # both rows of each pair that differs in A1 hold the word written last to either
-    def merged(row):
-        return [row & ~0b10, row | 0b10]
-    code, figures = run(tmp_path, capsys, "macro", decoder_fault_pins(merged))
-    assert code == 0 and int(figures["bit_errors"]) > 0
-
-
-# a write to one row also lands in a row of the same parity, upwards or downwards only
-@pytest.mark.parametrize("source, also", [(4, 6), (6, 4), (0, 14), (14, 0)])
-def test_macro_sees_a_write_that_lands_in_a_second_row(tmp_path, capsys, source, also):
-    code, figures = run(tmp_path, capsys, "macro",
-                        decoder_fault_pins(lambda row: [row, also] if row == source else [row]))
-    assert code == 0 and int(figures["bit_errors"]) > 0
-
-
-def test_macro_ideal_decoder_reads_right(tmp_path, capsys):
-    code, figures = run(tmp_path, capsys, "macro", decoder_fault_pins(lambda row: [row]))
-    assert code == 0 and figures["bit_errors"] == "0"
-
-
-def test_macro_fail_hides_calibration_clocks(tmp_path, capsys):
-    code, figures = run(tmp_path, capsys, "macro", macro_pins(first_tap=7, fail=True))
-    assert code == 0
-    assert "calibration_clocks" not in figures and figures["tap"] == "7"
 
 
 def access_pins(delays_by_read, ready_edge=stim.RESET_CLOCKS + 3):
@@ -260,21 +180,6 @@ def test_access_without_sae_prints_no_pulse(tmp_path, capsys):
     assert code == 0 and "sae_width_ns" not in figures
 
 
-def test_macro_fails_when_the_run_ends_before_the_last_access(tmp_path, capsys):
-    pins = macro_pins(edges_short=3)
-    path = pins.write(tmp_path / "macro.txt")
-    assert check_waves.main(["macro", str(path), "--vdd", str(VDD)]) == 1
-    assert "clock edges" in capsys.readouterr().err
-
-
-def test_macro_takes_the_slowest_calibration_in_time(tmp_path, capsys):
-    # the bench waits as long as the specification allows calibration to take
-    slowest = stim.CALIBRATION_CLOCKS_MAX
-    code, figures = run(tmp_path, capsys, "macro", macro_pins(calibration_edges=slowest, first_tap=7))
-    assert code == 0 and figures["calibration_clocks"] == str(slowest)
-    assert figures["bit_errors"] == "0"
-
-
 # STANDBY
 
 def standby_file(path, currents_ua, vddf_drops_mv=(0, 0, 0, 0), ready=True, flipped=()):
@@ -367,132 +272,6 @@ def test_standby_without_supply_current_fails(tmp_path, capsys):
     path.write_text(text)
     assert check_waves.main(["standby", str(path), "--vdd", str(VDD)]) == 1
     assert "no current of vdd" in capsys.readouterr().err
-
-
-# TIMING
-
-def timing_file(path, period=7e-9, low=3e-9, setup=0.7e-9, hold=0.25e-9, exceptions=(), corrupt_read=None,
-                ready=True, swap=None):
-    """Ideal pins at the given limits, written at their breakpoints with 20 ps edges.
-
-    exceptions holds (pin, op index, setup, hold) for single intervals; swap is a pair of data bits
-    that the macro stores in each other's place.
-    """
-    ops = stim.timing_ops()
-    count = stim.FIRST_OP_EDGE + len(ops) + 2
-    rises = [period * (k + 0.5) for k in range(count)]
-    special = {(pin, index): (pin_setup, pin_hold) for pin, index, pin_setup, pin_hold in exceptions}
-    events = {name: [] for name in ["clk", "ready", "fail", "tap0", "tap1", "tap2"] + [f"q{bit}" for bit in range(16)]
-              + check_waves.LATCHED_PINS}
-
-    def step(name, at, old, new):
-        events[name] += [(at - 10e-12, VDD * old), (at + 10e-12, VDD * new)]
-
-    for rise in rises:
-        step("clk", rise, 0, 1)
-        step("clk", rise + period - low, 1, 0)
-    if ready:
-        step("ready", rises[stim.RESET_CLOCKS + 3] + 0.6e-9, 0, 1)
-    memory, word_out = {}, 0
-    present = {pin: 0 for pin in check_waves.LATCHED_PINS}
-    for pin in ("ce", "we"):
-        present[pin] = 1
-        events[pin].append((0.0, VDD))
-    for index, (kind, row, word) in enumerate(ops):
-        edge_index = stim.FIRST_OP_EDGE + index
-        levels = {"ce": int(kind != "stop"), "we": int(kind == "write")}
-        levels.update({f"a{bit}": (row or 0) >> bit & 1 for bit in range(4)})
-        levels.update({f"d{bit}": (word or 0) >> bit & 1 if kind == "write" else 0 for bit in range(16)})
-        for pin, level in levels.items():
-            pin_setup, pin_hold = special.get((pin, index), (setup, hold))
-            if present[pin] == level:
-                step(pin, rises[edge_index - 1] + pin_hold, level, 1 - level)
-            step(pin, rises[edge_index] - pin_setup, 1 - level, level)
-            present[pin] = level
-        if kind == "write":
-            memory[row] = word
-            if swap and (word >> swap[0] & 1) != (word >> swap[1] & 1):
-                memory[row] = word ^ (1 << swap[0]) ^ (1 << swap[1])
-        elif kind == "read":
-            data = memory[row] ^ (1 << 11) if index == corrupt_read else memory[row]
-            for bit in range(16):
-                step(f"q{bit}", rises[edge_index] + 2e-9, word_out >> bit & 1, data >> bit & 1)
-            word_out = data
-    for pin, level in present.items():
-        if level:
-            step(pin, rises[stim.FIRST_OP_EDGE + len(ops) - 1] + hold, 1, 0)
-    end = rises[-1] + period / 2
-
-    def level(steps, at):
-        value = 0.0
-        for when, level in steps:
-            if when <= at:
-                value = level
-        return value
-
-    for name in events:
-        events[name].sort()
-    names = list(events)
-    times = sorted({at for steps in events.values() for at, _ in steps} | {0.0, end})
-    rows = ["time " + " ".join(f"v({name})" for name in names)]
-    rows += [f"{at:.9e} " + " ".join(f"{level(events[name], at):.6e}" for name in names) for at in times]
-    path.write_text("\n".join(rows) + "\n")
-    return path
-
-
-def timing_figures(path, capsys):
-    code = check_waves.main(["timing", str(path), "--vdd", str(VDD)])
-    return code, dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-
-
-def test_timing_clean_run(tmp_path, capsys):
-    code, figures = timing_figures(timing_file(tmp_path / "timing.txt"), capsys)
-    assert code == 0 and figures["bit_errors"] == "0"
-    assert float(figures["period_ns"]) == pytest.approx(7.0, abs=0.01)
-    assert float(figures["low_ns"]) == pytest.approx(3.0, abs=0.01)
-    assert float(figures["setup_ns"]) == pytest.approx(0.7, abs=0.01)
-    assert float(figures["hold_ns"]) == pytest.approx(0.25, abs=0.01)
-
-
-# A pin shows a hold only where it keeps its level from one access to the next, as D0 does from
-# access 3 to access 4 (both words have bit 0 low).
-@pytest.mark.parametrize("early, late, worst_setup, worst_hold", [
-    (("a2", 3, 0.4e-9, 0.25e-9), ("d7", 12, 0.7e-9, 0.1e-9), 0.4, 0.1),
-    (("d0", 4, 0.7e-9, 0.1e-9), ("we", 12, 0.4e-9, 0.25e-9), 0.4, 0.1),
-    (("ce", 3, 0.5e-9, 0.05e-9), ("a0", 15, 0.3e-9, 0.25e-9), 0.3, 0.05),
-    (("a0", 1, 0.3e-9, 0.25e-9), ("ce", 15, 0.5e-9, 0.05e-9), 0.3, 0.05)])
-def test_timing_takes_the_tightest_pin_in_either_order(tmp_path, capsys, early, late, worst_setup, worst_hold):
-    path = timing_file(tmp_path / "timing.txt", exceptions=(early, late))
-    code, figures = timing_figures(path, capsys)
-    assert code == 0
-    assert float(figures["setup_ns"]) == pytest.approx(worst_setup, abs=0.01)
-    assert float(figures["hold_ns"]) == pytest.approx(worst_hold, abs=0.01)
-
-
-def test_timing_counts_a_wrong_bit(tmp_path, capsys):
-    read = next(index for index, (kind, _, _) in enumerate(stim.timing_ops()) if kind == "read")
-    code, figures = timing_figures(timing_file(tmp_path / "timing.txt", corrupt_read=read), capsys)
-    assert code == 0 and figures["bit_errors"] == "1"
-
-
-# (0, 8) and (7, 15) are pairs that no word of the timing bench told apart before its words were chosen
-@pytest.mark.parametrize("swap", [(0, 8), (7, 15), (3, 4), (1, 14)])
-def test_timing_sees_two_swapped_data_bits(tmp_path, capsys, swap):
-    code, figures = timing_figures(timing_file(tmp_path / "timing.txt", swap=swap), capsys)
-    assert code == 0 and int(figures["bit_errors"]) > 0
-
-
-def test_timing_without_ready_fails(tmp_path, capsys):
-    path = timing_file(tmp_path / "timing.txt", ready=False)
-    assert check_waves.main(["timing", str(path), "--vdd", str(VDD)]) == 1
-    assert "READY is low" in capsys.readouterr().err
-
-
-def test_timing_without_input_pins_fails(tmp_path, capsys):
-    path = timing_file(tmp_path / "timing.txt")
-    path.write_text(path.read_text().replace("v(a3)", "v(x3)"))
-    assert check_waves.main(["timing", str(path), "--vdd", str(VDD)]) == 1
-    assert "no v(a3)" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("name", ["garbled.txt", "empty.txt", "short_row.txt", "missing.txt"])

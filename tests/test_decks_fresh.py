@@ -3,7 +3,7 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-DECKS = ["macro.sp", "access.sp", "energy.sp", "standby.sp", "leakage.sp", "timing.sp", "reset.sp"]
+DECKS = ["macro.sp", "access.sp", "energy.sp", "standby.sp", "leakage.sp", "reset.sp"]
 
 
 def test_committed_decks_match_their_generator(tmp_path):

@@ -20,29 +20,30 @@ BITS = 16
 CHECKERBOARD = 0x5555
 
 
-def clock_period_ns(vdd):
-    """Bench clock: 12 ns at 0.9 V, 8 ns at 1.2 V and above."""
-    return 12.0 if vdd < 1.0 else 8.0
-
-
 def checkerboard_word(row):
     return CHECKERBOARD if row % 2 == 0 else CHECKERBOARD ^ 0xFFFF
 
 
-def macro_ops():
-    """Checkerboard and its inverse as a march: write, then read and invert upwards, then read and restore downwards.
+# Row before whose downward read the march idles one clock with CE low (a stop)
+STOP_ROW = 8
 
-    Each row's read comes after every other row has been written in the same element, so a write that
-    also lands in another row (a decoder that merges two rows, one way or both) leaves a wrong word
-    above the written row in the upward element and below it in the downward one, and a read that
-    selects two rows sees the inverse word in one of them. The last write is read by the next run's
-    first element only, so every row is read twice.
+
+def macro_ops():
+    """Checkerboard and its inverse as a march: write upwards, read and invert upwards, read downwards.
+
+    Each row's read in the upward element comes after every row below it was inverted, so a write
+    that also lands in a higher row of the same parity, or a read that selects two rows, reads wrong.
+    Before row STOP_ROW's downward read the march idles one clock with CE low while WE, the address
+    and the data present a write of the checkerboard word into that row, so a CE that is latched
+    late overwrites the inverse word that the read expects.
     """
     ops = [("write", row, checkerboard_word(row)) for row in range(WORDS)]
     for row in range(WORDS):
         ops += [("read", row, checkerboard_word(row)), ("write", row, checkerboard_word(row) ^ 0xFFFF)]
     for row in reversed(range(WORDS)):
-        ops += [("read", row, checkerboard_word(row) ^ 0xFFFF), ("write", row, checkerboard_word(row))]
+        if row == STOP_ROW:
+            ops.append(("stop", row, checkerboard_word(row)))
+        ops.append(("read", row, checkerboard_word(row) ^ 0xFFFF))
     return ops
 
 
@@ -93,9 +94,8 @@ def reset_release_edges():
     return [1 + RESET_RELEASE_CLOCKS * index for index in range(len(RESET_PHASES))]
 
 
-# Input timing of the timing bench in ns, at 0.9 V and at 1.2 V and above
+# Input timing of the ports' table in ns, below 1.2 V and from 1.2 V up; the macro bench applies it
 INPUT_TIMING_NS = {"period": (12.0, 5.0), "low": (5.0, 2.0), "setup": (1.5, 0.8), "hold": (0.2, 0.2)}
-TIMING_ROWS = [0, 15, 5, 10, 3, 12]
 # Rows whose words the timing bench reads, each with the bit of a data bit's signature that it holds:
 # bit i of these words is bit k of (7 i + 3) mod 16, so the four words give the 16 data bits 16
 # different signatures and any two data bits swapped between D and Q read wrong.
@@ -108,18 +108,6 @@ def timing_word(row):
         k = TIMING_SIGNATURE_BIT[row]
         return sum((((7 * bit + 3) % 16 >> k) & 1) << bit for bit in range(16))
     return 0xFFFF ^ timing_word(15 - row)
-
-
-def timing_ops():
-    """Writes of six rows, a stop, the six read back in reverse order, then a write and two reads.
-
-    The address changes on every edge, and rows at complementary addresses hold complementary words.
-    """
-    ops = [("write", row, timing_word(row)) for row in TIMING_ROWS]
-    ops.append(("stop", None, None))
-    ops += [("read", row, timing_word(row)) for row in reversed(TIMING_ROWS)]
-    ops += [("write", 2, 0xFFFF ^ timing_word(2)), ("read", 15, timing_word(15)), ("read", 2, 0xFFFF ^ timing_word(2))]
-    return ops
 
 
 def idle_stretches_before(ops, edge):

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Reads the pin waveforms of the macro-level benches and prints their figures.
 
-    python3 tools/check_waves.py macro|access|standby|timing|reset [FILE] [--vdd V]
+    python3 tools/check_waves.py macro|access|standby|reset [FILE] [--vdd V]
 
 FILE defaults to BENCH.txt in $SIGNOFF_DIR; the supply defaults to
 $SIGNOFF_VDD. Any missing, short or garbled input is an error (exit 1).
@@ -183,17 +183,16 @@ def check_macro(waves, vdd):
     first = first_access_edge(waves, vdd)
     edges = clock_edges(waves, vdd, ops, first)
     figures = {"bit_errors": read_errors(waves, vdd, ops, edges, first)}
-
+    figures.update(applied_timing(waves, vdd, ops, edges, first))
     figures.update(calibration(waves, vdd, edges))
     return figures
 
 
-def applied_timing(waves, vdd, ops, edges):
+def applied_timing(waves, vdd, ops, edges, first):
     """Shortest period, low time, setup and hold seen at the macro pins over the accesses."""
     time = waves["time"]
     half = vdd / 2
     clock = column(waves, "clk")
-    first = stim.FIRST_OP_EDGE
     accesses = range(first, first + len(ops))
     setups, holds = [], []
     for pin in LATCHED_PINS:
@@ -217,15 +216,6 @@ def applied_timing(waves, vdd, ops, edges):
     periods = [edges[edge + 1] - edges[edge] for edge in accesses]
     return {"period_ns": min(periods) * 1e9, "low_ns": min(lows) * 1e9,
             "setup_ns": min(setups) * 1e9, "hold_ns": min(holds) * 1e9}
-
-
-def check_timing(waves, vdd):
-    ops = stim.timing_ops()
-    edges = clock_edges(waves, vdd, ops)
-    figures = {"bit_errors": read_errors(waves, vdd, ops, edges)}
-    figures.update(applied_timing(waves, vdd, ops, edges))
-    figures.update(calibration(waves, vdd, edges))
-    return figures
 
 
 def check_access(waves, vdd):
@@ -357,7 +347,7 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["macro", "access", "standby", "timing", "reset"])
+    parser.add_argument("bench", choices=["macro", "access", "standby", "reset"])
     parser.add_argument("file", nargs="?")
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
@@ -369,8 +359,7 @@ def main(argv=None):
     path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
     try:
         waves = read_waves(path)
-        checks = {"macro": check_macro, "access": check_access, "standby": check_standby, "timing": check_timing,
-                  "reset": check_reset}
+        checks = {"macro": check_macro, "access": check_access, "standby": check_standby, "reset": check_reset}
         figures = checks[args.bench](waves, vdd)
     except WaveError as error:
         print(f"check_waves: {error}", file=sys.stderr)

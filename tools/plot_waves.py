@@ -22,12 +22,13 @@ WRITE_PANELS = [("clk", "CLK"), ("xalym.wwl1", "WWL1"), ("xalym.wbl0", "WBL0"), 
                 ("xalym.xarray.xr1c0_q", "cell row 1, bit 0")]
 
 
-def first_op(kind, row, first):
-    """Edge and word of the first access of the given kind to `row`, the accesses starting at edge `first`."""
-    for index, (op_kind, op_row, word) in enumerate(stim.macro_ops()):
-        if op_kind == kind and op_row == row:
-            return first + index, word
-    raise ValueError(f"no {kind} of row {row}")
+def find_op(kind, row, first, last=False):
+    """Edge and word of the first (or last) access of the given kind to `row`, the accesses starting at edge `first`."""
+    found = [(first + index, word) for index, (op_kind, op_row, word) in enumerate(stim.macro_ops())
+             if op_kind == kind and op_row == row]
+    if not found:
+        raise ValueError(f"no {kind} of row {row}")
+    return found[-1] if last else found[0]
 
 
 def plot(data, edges, edge, panels, title, path):
@@ -56,10 +57,11 @@ def main(source, folder):
     edges = waves.crossings(data["time"], waves.column(data, "clk"), VDD / 2)
     folder = pathlib.Path(folder)
     first = waves.first_access_edge(data, VDD)
-    edge, word = first_op("read", 1, first)
+    edge, word = find_op("read", 1, first)
     plot(data, edges, edge, READ_PANELS, f"Read of row 1 ({word:04X}), tt, 1.2 V, 27 C, macro bench",
          folder / "read_tt.png")
-    edge, word = first_op("write", 1, first)
+    # the inverse word, which flips the cell
+    edge, word = find_op("write", 1, first, last=True)
     plot(data, edges, edge, WRITE_PANELS, f"Write of row 1 ({word:04X}), tt, 1.2 V, 27 C, macro bench",
          folder / "write_tt.png")
 

@@ -141,19 +141,23 @@ bit errors at ss (tap 5) and ff (tap 5) in the CI run above; the searches have n
 
 The macro-level benches (`benches/`, written by `benches/gen_benches.py` from the pin sequences in
 `tools/alym_stimulus.py`) ramp the supply from 0 V with every node at 0 V and RST_N low, release RST_N
-after the second clock edge, and read the pins' waveforms with `tools/check_waves.py`. The macro, standby,
-reset and timing benches clock at the minimum period of the ports' table (12 ns at 0.9 V, 5 ns from
-1.2 V up); the access and energy benches at 12 ns and 8 ns.
+after the second clock edge, and read the pins' waveforms with `tools/check_waves.py`. The macro, standby
+and reset benches clock at the minimum period of the ports' table (12 ns below 1.2 V, 5 ns from 1.2 V up);
+the access and energy benches at 12 ns and 8 ns. The macro-level benches step at 100 ps at most.
 
 - The macro, access and energy benches wait for the macro's READY: their control section finds READY's
   rise while the run goes, starts the inputs of the first access on the next rising edge, and ends the run
-  two clocks after the last access. They allow the 32 clocks of calibration that the specification gives.
-- The macro bench writes the checkerboard to every row, then reads each row and writes its inverse going
-  up, then reads each row and writes the checkerboard back going down (80 accesses). A write or a read that
-  also reaches a second row shows as a wrong word in one direction or the other.
-- The timing bench keeps fixed times (first access at edge 22), because its inputs move at their setup and
-  hold limits and need the sources' corners as the simulator's breakpoints, which a source moved while the
-  run goes loses. Its words give each data bit its own signature, so two swapped data bits read wrong.
+  just after the edge at which the last read's data is due. They allow the 32 clocks of calibration that
+  the specification gives.
+- The macro bench writes the checkerboard to every row going up, then reads each row and writes its
+  inverse going up, then reads each row going down (64 accesses), with one idle clock (CE low) before
+  the downward read of row 8. It runs at the limits of the ports' table: the clock at its minimum period
+  and low time, and every latched input moved to its next level at the setup limit and to the inverse of
+  that level at the hold limit, so a late CE at the idle clock writes row 8 and a read that takes the
+  address late reads the complementary row. An unloaded source keeps a corner at every setup and hold
+  instant, because a source moved while the run goes loses its corners as the simulator's breakpoints.
+  A write or a read that also reaches a higher row, or two shorted word lines, read wrong; a write that
+  lands one way only in a lower row of the same parity does not (a listed miss in its tests).
 - The standby bench also keeps fixed times, since its stretches of stopped clock are part of the clock
   source. An RC on nodes of its own, driven by a gated 2 GHz sine, keeps the simulator's step near 100 ps
   while the clock runs and lets it grow to 20 ns in the stretches.
