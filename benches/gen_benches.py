@@ -321,11 +321,33 @@ def standby_deck(ops, edges):
                "Blim lim 0 V = v(lgate) * (1 + 0.5*sin(2*3.14159265*2g*time))",
                "Rlim lim limc 1",
                "Clim limc 0 1p"]
+    # STORED NODES
+    # Q - QB of every data cell at the end of each current window, taken from the saved nodes after the run
+    # and written as one row an instant to standby_cells.txt; standby.txt keeps the pins only.
+    cells = [f"r{row}c{column}" for row in range(stim.WORDS) for column in range(stim.BITS)]
+    instants = []
+    for stop in stops:
+        instants += [edge_time(stop, f"-{stim.WINDOW_GUARD_NS}n"),
+                     edge_time(stop, f"tck/2+tidle-{stim.WINDOW_GUARD_NS}n")]
+    params = [f".param tidle={stim.IDLE_US}u"] + [f".csparam tcell{index}={at}" for index, at in enumerate(instants)]
     control = waves_control("standby.txt", currents=["vdd"], probes=["xalym.vddf"])
-    return deck("ALYM standby current: all 0s and all 1s stored, clock stopped low and high, every row read back",
+    control += ["set tranplot = $curplot", "let points = length(time)"]
+    # first time point at or after each instant; the limiter keeps the step there near 100 ps
+    control += [f"let index{index} = points - nint(mean(time ge tcell{index}) * points)"
+                for index in range(len(instants))]
+    control += ["setplot new", f"let sampled = vector({len(instants)})"]
+    control += [f"let {cell} = vector({len(instants)})" for cell in cells]
+    for index in range(len(instants)):
+        at = f"{{$tranplot}}.index{index}"
+        control.append(f"let sampled[{index}] = {{$tranplot}}.time[{at}]")
+        control += [f"let {cell}[{index}] = {{$tranplot}}.v(xalym.xarray.x{cell}_q)[{at}]"
+                    f" - {{$tranplot}}.v(xalym.xarray.x{cell}_qb)[{at}]" for cell in cells]
+    control += ["option numdgt=9", "wrdata standby_cells.txt " + " ".join(cells)]
+    nodes = [f"v(xalym.xarray.x{cell}_{node})" for cell in cells for node in ("q", "qb")]
+    return deck("ALYM standby current and retention: all 0s and all 1s stored, clock stopped low and high",
                 ops, edges, "20n", control, clock=clock + "\n" + "\n".join(limiter), edge_time=edge_time,
-                params=[f".param tidle={stim.IDLE_US}u"], tck="{vdd < 1.0 ? 12n : 5n}",
-                saves=[f"v({node})" for node in ["clk"] + PINS_OUT + ["xalym.vddf"]] + ["i(vdd)"])
+                params=params, tck="{vdd < 1.0 ? 12n : 5n}",
+                saves=[f"v({node})" for node in ["clk"] + PINS_OUT + ["xalym.vddf"]] + ["i(vdd)"] + nodes)
 
 
 # inner nets of the reset bench: the logic's read request, the fixed rows' read word lines, the synchronised reset

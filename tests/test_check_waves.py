@@ -277,12 +277,12 @@ def test_macro_takes_the_slowest_calibration_in_time(tmp_path, capsys):
 
 # STANDBY
 
-def standby_file(path, currents_ua, vddf_drops_mv=(0, 0, 0, 0), ready=True, flipped=()):
+def standby_file(path, currents_ua, vddf_drops_mv=(0, 0, 0, 0), ready=True, flipped=(), cells=()):
     """Ideal standby waveform written at its breakpoints only, with the given current in each window.
 
     currents_ua are in the order zeros/low, zeros/high, ones/low, ones/high. Each read puts its word
     on Q 3 ns after its edge, with bit 0 inverted in the reads whose row is in `flipped` (as
-    (word, row) pairs).
+    (word, row) pairs). standby_cells.txt is written beside it (cells_file), with the changes in `cells`.
     """
     ops = stim.standby_ops()
     idle = stim.IDLE_US * 1e-6
@@ -325,27 +325,112 @@ def standby_file(path, currents_ua, vddf_drops_mv=(0, 0, 0, 0), ready=True, flip
     header = "time " + " ".join(name if name.startswith("i(") else f"v({name})" for name in names)
     rows = [header] + [f"{at:.9e} " + " ".join(f"{level(events[name], at):.6e}" for name in names) for at in times]
     path.write_text("\n".join(rows) + "\n")
+    cells_file(path.with_name("standby_cells.txt"), [end - WINDOW_GUARD for _, end in stretches], cells)
     return path
+
+
+def cells_file(path, instants, changes=()):
+    """Q - QB of every cell at each window's end as the bench writes it: all 0s held at -VDD at the first two
+    instants, all 1s at +VDD at the last two, except the (instant, row, column, volts) in changes."""
+    held = [[-VDD] * 256, [-VDD] * 256, [VDD] * 256, [VDD] * 256]
+    for instant, row, column, volts in changes:
+        held[instant][16 * row + column] = volts
+    rows = ["sampled " + " ".join(f"r{row}c{column}" for row in range(16) for column in range(16))]
+    # the bench samples at the first time point after the end it computes, a little before the CLK pin's
+    rows += [f"{at - 60e-12:.9e} " + " ".join(f"{value:.6e}" for value in values) for at, values in zip(instants, held)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def standby_figures(path, capsys):
+    code = check_waves.main(["standby", str(path), "--vdd", str(VDD)])
+    return code, dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
 @pytest.mark.parametrize("currents, worst", [((1.0, 2.0, 3.0, 2.5), 3.0), ((3.0, 2.5, 2.0, 1.0), 3.0),
                                              ((0.5, 0.7, 0.6, 2.9), 2.9)])
 def test_standby_takes_the_worst_window(tmp_path, capsys, currents, worst):
-    path = standby_file(tmp_path / "standby.txt", currents)
-    assert check_waves.main(["standby", str(path), "--vdd", str(VDD)]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    code, figures = standby_figures(standby_file(tmp_path / "standby.txt", currents), capsys)
+    assert code == 0
     assert float(figures["idd_ua"]) == pytest.approx(worst, rel=1e-3)
     assert float(figures["idd_ua_zeros_low"]) == pytest.approx(currents[0], rel=1e-3)
     assert float(figures["idd_ua_ones_high"]) == pytest.approx(currents[3], rel=1e-3)
-    assert figures["readback_errors"] == "0"
 
 
-@pytest.mark.parametrize("flipped", [[(0, 3)], [(0xFFFF, 12)], [(0, 0), (0xFFFF, 15)]])
-def test_standby_counts_each_wrong_read_back(tmp_path, capsys, flipped):
-    path = standby_file(tmp_path / "standby.txt", (1, 1, 1, 1), flipped=flipped)
-    assert check_waves.main(["standby", str(path), "--vdd", str(VDD)]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert figures["readback_errors"] == str(len(flipped))
+def test_standby_clean_run(tmp_path, capsys):
+    code, figures = standby_figures(standby_file(tmp_path / "standby.txt", (1, 1, 1, 1)), capsys)
+    assert code == 0
+    assert figures["readback_errors"] == "0" and figures["retention_errors"] == "0"
+    assert float(figures["retention_mv"]) == pytest.approx(1e3 * VDD, abs=0.5)
+
+
+def test_standby_reads_two_rows_after_each_stop():
+    ops = stim.standby_ops()
+    stops = [index for index, (kind, _, _) in enumerate(ops) if kind == "stop"]
+    assert [ops[stop + 1:stop + 3] for stop in stops] == [[("read", 0, 0), ("read", 15, 0)],
+                                                           [("read", 0, 0xFFFF), ("read", 15, 0xFFFF)]]
+    # 22 clocks before the first access, 38 accesses and stop edges, one to end, four stretches at 6 each
+    edges = stim.FIRST_OP_EDGE + len(ops) + 1
+    assert edges + 6 * stim.idle_stretches_before(ops, edges) == 85
+
+
+@pytest.mark.parametrize("flipped", [[(0, 0)], [(0xFFFF, 15)], [(0, 15), (0xFFFF, 0)]])
+def test_standby_counts_each_wrong_read_after_a_stop(tmp_path, capsys, flipped):
+    code, figures = standby_figures(standby_file(tmp_path / "standby.txt", (1, 1, 1, 1), flipped=flipped), capsys)
+    assert code == 0
+    assert figures["readback_errors"] == str(len(flipped)) and figures["retention_errors"] == "0"
+
+
+# one wrong cell at each of two instants, the smaller |Q - QB| first and then second
+@pytest.mark.parametrize("cells, weakest", [
+    (((0, 3, 7, 0.2), (3, 12, 2, -0.5)), 200.0),
+    (((0, 3, 7, 0.5), (3, 12, 2, -0.2)), 200.0),
+    (((1, 0, 0, 0.45), (2, 15, 15, -0.3)), 300.0),
+])
+def test_standby_counts_a_wrong_cell_at_each_instant(tmp_path, capsys, cells, weakest):
+    code, figures = standby_figures(standby_file(tmp_path / "standby.txt", (1, 1, 1, 1), cells=cells), capsys)
+    assert code == 0
+    assert figures["retention_errors"] == "2" and figures["readback_errors"] == "0"
+    assert float(figures["retention_mv"]) == pytest.approx(weakest, abs=0.5)
+
+
+def test_standby_counts_a_cell_lost_at_two_instants_twice(tmp_path, capsys):
+    cells = ((0, 5, 9, 0.6), (1, 5, 9, 0.6))
+    code, figures = standby_figures(standby_file(tmp_path / "standby.txt", (1, 1, 1, 1), cells=cells), capsys)
+    assert code == 0 and figures["retention_errors"] == "2"
+
+
+# right side, but under VDD/4 (0.3 V at 1.2 V) or just above it
+@pytest.mark.parametrize("volts, errors", [(0.25, 1), (0.35, 0)])
+def test_standby_counts_a_cell_under_a_quarter_of_the_supply(tmp_path, capsys, volts, errors):
+    code, figures = standby_figures(standby_file(tmp_path / "standby.txt", (1, 1, 1, 1), cells=((2, 8, 4, volts),)),
+                                    capsys)
+    assert code == 0
+    assert figures["retention_errors"] == str(errors)
+    assert float(figures["retention_mv"]) == pytest.approx(1e3 * volts, abs=0.5)
+
+
+@pytest.mark.parametrize("case", ["standby_cells_garbled.txt", "standby_cells_short.txt",
+                                  "standby_cells_renamed.txt", "missing"])
+def test_standby_bad_cells_file_fails(tmp_path, capsys, case):
+    path = standby_file(tmp_path / "standby.txt", (1, 1, 1, 1))
+    cells = tmp_path / "standby_cells.txt"
+    cells.unlink()
+    if case != "missing":
+        cells.write_text((CASES / case).read_text())
+    assert check_waves.main(["standby", str(path), "--vdd", str(VDD)]) == 1
+    assert "standby_cells.txt" in capsys.readouterr().err
+
+
+def test_standby_cells_sampled_away_from_the_window_end_fail(tmp_path, capsys):
+    path = standby_file(tmp_path / "standby.txt", (1, 1, 1, 1))
+    cells = tmp_path / "standby_cells.txt"
+    lines = cells.read_text().splitlines()
+    sampled, rest = lines[2].split(" ", 1)
+    lines[2] = f"{float(sampled) + 2e-9:.9e} {rest}"
+    cells.write_text("\n".join(lines) + "\n")
+    assert check_waves.main(["standby", str(path), "--vdd", str(VDD)]) == 1
+    assert "cells sampled at" in capsys.readouterr().err
 
 
 def test_standby_reports_a_gated_supply_still_falling(tmp_path, capsys):

@@ -15,6 +15,8 @@ READY_SEARCH_NS = 40      # the benches that wait for READY look for it from her
 INPUT_DELAY_NS = 0.2      # inputs change this long after each rising edge
 IDLE_US = 4               # each stretch of the stopped clock in the standby bench
 WINDOW_US = 1             # standby current is averaged over the end of each stretch
+WINDOW_GUARD_NS = 1.0     # a standby window ends this long before the clock moves
+STANDBY_READ_ROWS = (0, 15)  # read at the pins after each stop; every address bit changes between them
 WORDS = 16
 BITS = 16
 CHECKERBOARD = 0x5555
@@ -60,15 +62,16 @@ def energy_ops(reads=4):
 
 
 def standby_ops():
-    """All 0s, clock stopped low then high, every row read back; then the same with all 1s.
+    """All 0s, clock stopped low then high, rows 0 and 15 read back; then the same with all 1s.
 
     A stop is one clock edge with CE low, with the clock held low for IDLE_US before it and
-    held high for IDLE_US after it.
+    held high for IDLE_US after it. Retention of every cell is judged from its stored nodes at the
+    end of each stretch, so the pins read back only the first accesses after each stop.
     """
     ops = []
     for word in (0, 0xFFFF):
         ops += [("write", row, word) for row in range(WORDS)] + [("stop", None, None)]
-        ops += [("read", row, word) for row in range(WORDS)]
+        ops += [("read", row, word) for row in STANDBY_READ_ROWS]
     return ops
 
 

@@ -4,7 +4,8 @@
     python3 tools/check_waves.py macro|access|standby|timing|reset [FILE] [--vdd V]
 
 FILE defaults to BENCH.txt in $SIGNOFF_DIR; the supply defaults to
-$SIGNOFF_VDD. Any missing, short or garbled input is an error (exit 1).
+$SIGNOFF_VDD. The standby bench also reads standby_cells.txt beside FILE.
+Any missing, short or garbled input is an error (exit 1).
 """
 import argparse
 import os
@@ -16,7 +17,8 @@ import alym_stimulus as stim  # noqa: E402
 
 BITS = 16
 SAMPLE_BEFORE_EDGE_NS = 0.05
-WINDOW_GUARD_NS = 1.0     # a standby window ends this long before the clock moves
+WINDOW_GUARD_NS = stim.WINDOW_GUARD_NS
+CELL_SAMPLE_NS = 0.5      # the stored nodes must be sampled this close to a window's end
 EDGE_GUARD_NS = 0.2       # READY this close before the CLK pin's edge leaves that edge's source undecided
 SAE = "xalym.sae"          # the sense-enable net that every sense stage shares
 LATCHED_PINS = ["ce", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
@@ -24,6 +26,19 @@ LATCHED_PINS = ["ce", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for b
 
 class WaveError(Exception):
     pass
+
+
+def number_rows(path, lines, width):
+    """Split lines after a header as numbers, each `width` long."""
+    rows = []
+    for number, row in enumerate(lines, start=2):
+        if len(row) != width:
+            raise WaveError(f"{path}:{number}: {len(row)} values for {width} columns")
+        try:
+            rows.append([float(value) for value in row])
+        except ValueError:
+            raise WaveError(f"{path}:{number}: not a number in {' '.join(row)!r}") from None
+    return rows
 
 
 def read_waves(path):
@@ -38,19 +53,28 @@ def read_waves(path):
     if header[0] != "time":
         raise WaveError(f"{path}: first column is {header[0]!r}, not time")
     columns = {name: [] for name in header}
-    for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(header):
-            raise WaveError(f"{path}:{number}: {len(row)} values for {len(header)} columns")
-        try:
-            values = [float(value) for value in row]
-        except ValueError:
-            raise WaveError(f"{path}:{number}: not a number in {' '.join(row)!r}") from None
+    for values in number_rows(path, lines[1:], len(header)):
         for name, value in zip(header, values):
             columns[name].append(value)
     time = columns["time"]
     if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise WaveError(f"{path}: time runs backwards")
     return columns
+
+
+def read_cells(path, instants):
+    """The standby bench's Q - QB of every data cell, one row an instant: [(time sampled, {(row, column): volts})]."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    cells = [(row, column) for row in range(stim.WORDS) for column in range(stim.BITS)]
+    expected = ["sampled"] + [f"r{row}c{column}" for row, column in cells]
+    if not lines or [name.lower() for name in lines[0]] != expected:
+        raise WaveError(f"{path}: header is not sampled and the {len(cells)} cells r0c0 to r15c15 in order")
+    if len(lines) - 1 != instants:
+        raise WaveError(f"{path}: {len(lines) - 1} rows, the bench samples the cells at {instants} instants")
+    return [(values[0], dict(zip(cells, values[1:]))) for values in number_rows(path, lines[1:], len(expected))]
 
 
 def column(waves, node):
@@ -277,18 +301,20 @@ def sense_pulse(waves, vdd, cycles):
     return {"sae_width_ns": min(widths) * 1e9, "sae_peak_v": min(peaks)}
 
 
-def check_standby(waves, vdd):
-    """Supply current at the end of each stretch of stopped clock, and the data read back if any is."""
+def check_standby(waves, vdd, cells_path):
+    """Supply current and every cell's Q - QB at the end of each stretch of stopped clock, and the reads after each stop."""
     time = waves["time"]
     ops = stim.standby_ops()
     edges = clock_edges(waves, vdd, ops)
     falls = crossings(time, column(waves, "clk"), vdd / 2, rising=False)
     supply, gated = current(waves, "vdd"), column(waves, "xalym.vddf")
     stops = [stim.FIRST_OP_EDGE + index for index, (kind, _, _) in enumerate(ops) if kind == "stop"]
+    held = [next(word for kind, _, word in reversed(ops[:edge - stim.FIRST_OP_EDGE]) if kind == "write")
+            for edge in stops]
     window, guard = stim.WINDOW_US * 1e-6, WINDOW_GUARD_NS * 1e-9
 
-    figures = {}
-    for stored, edge in zip(("zeros", "ones"), stops):
+    figures, instants = {}, []
+    for stored, edge, word in zip(("zeros", "ones"), stops, held):
         fall = next(at for at in falls if at > edges[edge])
         quiet_from = next(at for at in reversed(falls) if at < edges[edge])
         for level, end, begins in (("low", edges[edge] - guard, quiet_from), ("high", fall - guard, edges[edge])):
@@ -298,10 +324,28 @@ def check_standby(waves, vdd):
             name = f"{stored}_{level}"
             figures[f"idd_ua_{name}"] = -1e6 * average(time, supply, start, end)
             figures[f"vddf_drop_mv_{name}"] = 1e3 * (value_at(time, gated, start) - value_at(time, gated, end))
+            instants.append((end, word))
     figures["idd_ua"] = max(value for name, value in figures.items() if name.startswith("idd_ua_"))
-    if stim.expected_reads(ops):
-        figures["readback_errors"] = read_errors(waves, vdd, ops, edges)
+    figures.update(retention(read_cells(cells_path, len(instants)), instants, vdd))
+    figures["readback_errors"] = read_errors(waves, vdd, ops, edges)
     return figures
+
+
+def retention(samples, instants, vdd):
+    """Cells whose Q - QB is on the wrong side or under VDD/4, counted once per instant, and the smallest |Q - QB|.
+
+    The bench takes each row at the first time point after its window's end, as it knows it from the
+    clock source; the end found here, at the CLK pin, is a buffer's delay later.
+    """
+    errors, weakest = 0, None
+    for (sampled, cells), (end, word) in zip(samples, instants):
+        if abs(sampled - end) > CELL_SAMPLE_NS * 1e-9:
+            raise WaveError(f"cells sampled at {sampled * 1e9:.3f} ns, the window ends at {end * 1e9:.3f} ns")
+        for (_row, bit), difference in cells.items():
+            held = difference if word >> bit & 1 else -difference
+            errors += held < vdd / 4
+            weakest = abs(difference) if weakest is None else min(weakest, abs(difference))
+    return {"retention_errors": errors, "retention_mv": 1e3 * weakest}
 
 
 def read_pulse(time, lines, vdd, start, end):
@@ -369,8 +413,9 @@ def main(argv=None):
     path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
     try:
         waves = read_waves(path)
-        checks = {"macro": check_macro, "access": check_access, "standby": check_standby, "timing": check_timing,
-                  "reset": check_reset}
+        cells = pathlib.Path(path).with_name("standby_cells.txt")
+        checks = {"macro": check_macro, "access": check_access, "timing": check_timing, "reset": check_reset,
+                  "standby": lambda waves, vdd: check_standby(waves, vdd, cells)}
         figures = checks[args.bench](waves, vdd)
     except WaveError as error:
         print(f"check_waves: {error}", file=sys.stderr)

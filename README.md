@@ -154,9 +154,15 @@ reset and timing benches clock at the minimum period of the ports' table (12 ns 
 - The timing bench keeps fixed times (first access at edge 22), because its inputs move at their setup and
   hold limits and need the sources' corners as the simulator's breakpoints, which a source moved while the
   run goes loses. Its words give each data bit its own signature, so two swapped data bits read wrong.
-- The standby bench also keeps fixed times, since its stretches of stopped clock are part of the clock
-  source. An RC on nodes of its own, driven by a gated 2 GHz sine, keeps the simulator's step near 100 ps
-  while the clock runs and lets it grow to 20 ns in the stretches.
+- The standby bench writes all 0s to the 16 rows, stops the clock (held low 4 us, one edge with CE low,
+  held high 4 us) and reads rows 0 and 15 back, then does the same with all 1s, 85 clocks in all when a
+  stretch counts as 6. Standby current is averaged over the last 1 us of each stretch. At the end of each
+  of those windows the control section takes Q - QB of all 256 data cells of the extracted array into
+  `standby_cells.txt`, and a cell fails retention when it is on the wrong side or under VDD/4. The reads
+  check the first accesses after a stopped clock at the pins. The bench keeps fixed times (first access at
+  edge 22), since its stretches are part of the clock source, and an RC on nodes of its own, driven by a
+  gated 2 GHz sine, keeps the simulator's step near 100 ps while the clock runs and lets it grow to 20 ns
+  in the stretches.
 - The reset bench releases RST_N at nine phases of the clock, eight clocks apart, each release carrying out
   at least three of the reads that calibration requests, and ends two clocks after READY rises after the
   last release.
