@@ -328,46 +328,83 @@ def standby_deck(ops, edges):
                 saves=[f"v({node})" for node in ["clk"] + PINS_OUT + ["xalym.vddf"]] + ["i(vdd)"])
 
 
-# inner nets of the reset bench: the logic's read request, the fixed rows' read word lines, the synchronised reset
-RESET_PROBES = ["xalym.ce_cal", "xalym.rwl16", "xalym.rwl17", "xalym.rsts_n"]
+# inner nets of the reset bench: the logic's read request, the fixed rows' read word lines, the synchronised
+# reset, the logic's supply and its header's gate
+RESET_PROBES = ["xalym.ce_cal", "xalym.rwl16", "xalym.rwl17", "xalym.rsts_n", "xalym.vddf", "xalym.xcalpower.hdr"]
 
 
 def reset_deck():
-    """RST_N released at each phase of stim.RESET_PHASES, then asserted again in mid-cycle."""
+    """RST_N released at each phase of stim.RESET_PHASES: cut after the first read, then a whole calibration,
+    then a warm reset after READY, then accesses through the pins."""
     releases = stim.reset_release_edges()
-    edges = releases[-1] + stim.RESET_LAST_CLOCKS + 1
+    ops = stim.reset_ops()
+    phases = stim.RESET_PHASES
     points = ["0 0"]
-    for (share, offset), edge in zip(stim.RESET_PHASES, releases):
-        release = f"tck*{edge + 0.5 + share}{offset:+}n"
+    for offset, edge in zip(phases, releases):
+        release = f"tck*{edge + 1}{offset:+}n"
         points.append(f"{{{release}}} 0 {{{release}+100p}} {{vdd}}")
         if edge != releases[-1]:
-            again = f"tck*{edge + stim.RESET_RELEASE_CLOCKS}"
+            again = f"tck*{edge + stim.RESET_RELEASE_CLOCKS + 0.5 + stim.RESET_ASSERT_SHARE}"
             points.append(f"{{{again}}} {{vdd}} {{{again}+100p}} 0")
-    # CE and WE stay high at the pins, which the macro must ignore until READY.
-    # The run ends two clocks after READY rises after the last release, or at most RESET_LAST_CLOCKS
-    # after that release when calibration does not end.
-    share, offset = stim.RESET_PHASES[-1]
-    start = ["* RUN UNTIL CALIBRATION ENDS AFTER THE LAST RELEASE"] + settle_then([
-        f"let trelease = period * {releases[-1] + 0.5 + share} + {offset}n",
+
+    # WARM RESET
+    # A second source in series pulls RST_N low from the time that the control section gives it.
+    warm_low = f"tck*{0.5 - stim.RESET_ASSERT_SHARE}{phases[-1]:+}n"
+    warm = f"Vrst_warm rst_n_w 0 pwl(0 0 100p {{-vdd}} {{{warm_low}}} {{-vdd}} {{{warm_low}+100p}} 0) td=1"
+
+    # RUN CONTROL
+    # Each wait ends at a level of the circuit's own, so READY and the header decide when RST_N falls and
+    # when the accesses start. The header's gate is waited for as well, because the warm reset is meant to
+    # meet the logic with its supply switched off.
+    cold = f"period * {releases[-1] + 1} {'-' if phases[-2] < 0 else '+'} {abs(phases[-2])}n"
+    start = ["* RUN CONTROL"] + settle_then([
+        f"let trelease = {cold} + period",
         "stop when time > $&trelease",
         "resume",
         "delete all",
         "stop when v(ready) > half",
         "resume",
         "delete all",
-        "let tend = time[length(time) - 1] + 2 * period",
-        "stop when time > $&tend",
-        "resume"])
+        "stop when v(xalym.xcalpower.hdr) > half",
+        "resume",
+        "delete all",
+        "let last = length(time) - 1",
+        f"let tassert = period * (floor(time[last] / period - 0.5) + {1.5 + stim.RESET_ASSERT_SHARE})",
+        "alter @vrst_warm[td] = tassert",
+        "echo warm reset at $&tassert s",
+        f"let trelease = tassert + period * {1.5 - stim.RESET_ASSERT_SHARE}",
+        "stop when time > $&trelease",
+        "resume",
+        "delete all",
+        "stop when v(ready) > half",
+        "resume",
+        "delete all",
+        "let last = length(time) - 1",
+        "let tfirst = period * (floor(time[last] / period - 0.5) + 1.5)"]
+        + [f"alter @v{pin}[td] = tfirst" for pin in PINS_IN if pin != "rst_n"]
+        + ["echo first rising edge after READY at $&tfirst s",
+           # One clock after the last access. The CLK pin lags its source by 0.29 ns at ss, so the run
+           # ends 0.5 ns after the source's edge to let the check see the edge at which the data is due.
+           f"let tend = tfirst + period * {len(ops) + 1} + {stim.RESET_END_NS}n",
+           "stop when time > $&tend",
+           "resume"])
+
     # The clock runs at the minimum period of the ports' timing table (12 ns at 0.9 V, 5 ns from 1.2 V up),
-    # where a release has the least time to settle before the next edge.
-    text = deck("ALYM reset release at every phase of the clock", [], edges, "100p",
-                waves_control("reset.txt", ["rst_n"] + RESET_PROBES), first_op=edges, start=start,
-                tck="{vdd < 1.0 ? 12n : 5n}",
+    # where a release has the least time to settle before the next edge. CE and WE stay high at the pins
+    # through every calibration, which the macro must ignore until READY.
+    edges = stim.RESET_BOUND_CLOCKS
+    text = deck("ALYM reset release near the synchroniser's sampling edge, reset in mid-access and warm reset",
+                ops, edges, "100p", waves_control("reset.txt", ["rst_n"] + RESET_PROBES), first_op=1,
+                start=start, tck="{vdd < 1.0 ? 12n : 5n}",
                 saves=[f"v({node})" for node in ["clk", "rst_n"] + PINS_OUT + RESET_PROBES])
+    levels = pin_levels(ops, len(ops) + 2, 1)
     lines = text.split("\n")
     for index, line in enumerate(lines):
         if line.startswith("Vrst_n rst_n_s 0 "):
-            lines[index] = "Vrst_n rst_n_s 0 pwl(" + "\n+ ".join(points) + ")"
+            lines[index] = "Vrst_n rst_n_s rst_n_w pwl(" + "\n+ ".join(points) + ")\n" + warm
+        for pin in PINS_IN:
+            if pin != "rst_n" and line.startswith(f"V{pin} {pin}_s 0 "):
+                lines[index] = f"V{pin} {pin}_s 0 {pwl(levels[pin], relative_edge)} td=1"
     return "\n".join(lines)
 
 

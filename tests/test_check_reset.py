@@ -1,4 +1,5 @@
 import bisect
+import math
 import pathlib
 import sys
 
@@ -10,73 +11,159 @@ import alym_stimulus as stim  # noqa: E402
 import check_waves  # noqa: E402
 
 VDD = 1.2
-TCK = 8e-9
+TCK = 5e-9
 STEP = 20e-12
-COLUMNS = ["clk", "rst_n", "ready", "fail", "xalym.ce_cal", "xalym.rwl16", "xalym.rwl17"]
+SWITCH = 0.12e-9          # a release this long after a falling edge is still taken at that edge
+VDDF_OFF = 1.164          # the logic's supply at the warm assertion, a little below VDD
+COLUMNS = (["clk", "rst_n", "ready", "fail", "tap0", "tap1", "tap2"] + [f"q{bit}" for bit in range(16)]
+           + ["xalym.ce_cal", "xalym.rwl16", "xalym.rwl17", "xalym.vddf", "xalym.xcalpower.hdr"])
+ROW_A, ROW_B = "xalym.rwl16", "xalym.rwl17"
 
 
-def edge(index):
+def rising(index):
     return TCK * (index + 0.5)
 
 
-def reset_waves(path, hang=(), no_pulse=(), silent=(), ready_clocks=9, fail=False, releases=None):
+def next_rising(at):
+    return rising(math.floor(at / TCK - 0.5) + 1)
+
+
+def first_read(release):
+    """Edge of calibration's first read: the synchroniser lets go on the second falling edge it takes."""
+    falling = TCK * math.floor(release / TCK)
+    taken = falling if release - falling <= SWITCH else falling + TCK
+    return taken + TCK + 1.5 * TCK
+
+
+class Waves:
+    def __init__(self):
+        self.steps = {name: [(0.0, 0.0)] for name in COLUMNS}
+        self.steps["xalym.vddf"] = [(0.0, VDD)]
+
+    def set(self, name, at, level):
+        self.steps[name].append((at, level))
+
+    def word(self, prefix, bits, at, value):
+        for bit in range(bits):
+            self.set(f"{prefix}{bit}", at, VDD * (value >> bit & 1))
+
+    def pulse(self, line, at, end):
+        self.set(line, at + 1e-9, VDD)
+        self.set(line, min(at + 2.5e-9, end), 0.0)
+
+    def calibrate(self, release, reads, ready=True, fail=False, tap=0, missing=None, silent=False):
+        """Requests on `reads` edges in a row, alternating rows A and B, then READY; returns READY's rise."""
+        edge = first_read(release)
+        if silent:
+            reads = 0
+        else:
+            self.set("xalym.ce_cal", edge - TCK + 0.3e-9, VDD)
+        for index in range(reads):
+            if index != missing:
+                self.pulse(ROW_A if index % 2 == 0 else ROW_B, edge + index * TCK, math.inf)
+        last = edge + (reads - 1) * TCK
+        if not ready:
+            return None
+        self.set("xalym.ce_cal", last + 0.3e-9, 0.0)
+        rise = last + TCK + 0.6e-9
+        self.set("ready", rise, VDD)
+        self.word("tap", 3, rise, tap)
+        if fail:
+            self.set("fail", rise, VDD)
+        return rise
+
+    def write(self, path, end, drop=None):
+        for name in self.steps:
+            self.steps[name].sort(key=lambda step: step[0])
+        columns = [name for name in COLUMNS if name != drop]
+        times = {name: [at for at, _ in self.steps[name]] for name in columns}
+        rows = ["time " + " ".join(f"v({name})" for name in columns)]
+        for index in range(int(end / STEP) + 1):
+            at = index * STEP
+            values = []
+            for name in columns:
+                if name == "clk":
+                    phase = (at - TCK / 2) % TCK
+                    values.append(VDD if at >= TCK / 2 and phase < TCK / 2 else 0.0)
+                else:
+                    values.append(self.steps[name][bisect.bisect_right(times[name], at) - 1][1])
+            rows.append(f"{at:.6e} " + " ".join(f"{value:g}" for value in values))
+        path.write_text("\n".join(rows) + "\n")
+        return path
+
+
+def reset_waves(path, stuck=(), no_pulse=(), wrong_row=(), both_rows=(), silent=(), cold_reads=7, warm_reads=9,
+                cold_fail=False, cold_endless=False, warm_fail=False, warm_endless=False, cold_missing=None, header_on=False,
+                taps=(4, 5), flips=None, drop=None):
     """An ideal macro under the reset bench's schedule.
 
-    After each release the synchronised reset rises at the second falling edge, the logic requests a
-    read from the next rising edge on, and each request raises a fixed row's word line from 1 to 2.5 ns
-    after its edge. A release in `hang` leaves the first word line up; one in `no_pulse` never raises
-    it; one in `silent` requests nothing. READY rises `ready_clocks` clocks after the last release.
+    Each of the first releases requests reads on every edge from its first read on, and RST_N cuts the
+    third; `stuck` leaves the first word line up until then, `no_pulse` never raises it, `wrong_row`
+    raises row B's instead and `both_rows` both. The cold and the warm release calibrate whole. The header
+    turns off 3 ns after READY, and the warm assertion falls a quarter clock after the next rising edge.
+    `flips` maps a read of the accesses to the Q bits it returns inverted.
     """
-    schedule = stim.reset_release_edges()
-    edges_total = schedule[-1] + stim.RESET_LAST_CLOCKS + 1
-    steps = {name: [(0.0, 0)] for name in COLUMNS}
-    chosen = list(zip(stim.RESET_PHASES, schedule))[:releases]
-    for number, ((share, offset), start) in enumerate(chosen):
-        release = edge(start) + share * TCK + offset * 1e-9
-        last = number == len(chosen) - 1
-        steps["rst_n"].append((release, 1))
-        again = TCK * (start + stim.RESET_RELEASE_CLOCKS)
-        if not last:
-            steps["rst_n"].append((again, 0))
-        falls = [TCK * (index + 1) for index in range(edges_total) if TCK * (index + 1) > release]
-        synced = falls[1]
-        rises = [edge(index) for index in range(edges_total) if edge(index) > synced]
-        stop = edges_total * TCK if last else again
-        line = "xalym.rwl16"
-        if number not in silent:
-            steps["xalym.ce_cal"] += [(rises[0] + 0.3e-9, 1), (stop, 0)]
-            for count, at in enumerate(rises[1:]):
-                if at + TCK > stop:
-                    break
-                line = "xalym.rwl17" if line == "xalym.rwl16" else "xalym.rwl16"
+    waves = Waves()
+    phases, edges = stim.RESET_PHASES, stim.reset_release_edges()
+
+    # CUT RELEASES
+    for number in range(stim.RESET_CUT):
+        release = TCK * (edges[number] + 1) + phases[number] * 1e-9
+        cut = rising(edges[number] + stim.RESET_RELEASE_CLOCKS) + stim.RESET_ASSERT_SHARE * TCK
+        waves.set("rst_n", release, VDD)
+        waves.set("rst_n", cut, 0.0)
+        if number in silent:
+            continue
+        edge = first_read(release)
+        waves.set("xalym.ce_cal", edge - TCK + 0.3e-9, VDD)
+        waves.set("xalym.ce_cal", cut, 0.0)
+        for index in range(math.ceil((cut - edge) / TCK)):
+            at = edge + index * TCK
+            line = ROW_A if index % 2 == 0 else ROW_B
+            if index == 0:
                 if number in no_pulse:
                     continue
-                steps[line].append((at + 1e-9, 1))
-                if not (number in hang and count == 0):
-                    steps[line].append((at + 2.5e-9, 0))
-                elif number in hang:
-                    steps[line].append((stop, 0))
+                if number in stuck:
+                    waves.set(line, at + 1e-9, VDD)
+                    waves.set(line, cut, 0.0)
                     break
-        if last:
-            ready = release + ready_clocks * TCK
-            steps["ready"].append((ready, 1))
-            if fail:
-                steps["fail"].append((ready, 1))
+                if number in wrong_row:
+                    line = ROW_B
+                if number in both_rows:
+                    waves.pulse(ROW_B, at, cut)
+            waves.pulse(line, at, cut)
 
-    for name in steps:
-        steps[name].sort()
-    times = {name: [at for at, _ in steps[name]] for name in COLUMNS}
-    rows = ["time " + " ".join(f"v({name})" for name in COLUMNS)]
-    for index in range(int(edges_total * TCK / STEP)):
-        at = index * STEP
-        phase = (at - TCK / 2) % TCK
-        values = [VDD if at >= TCK / 2 and phase < TCK / 2 else 0.0]
-        for name in COLUMNS[1:]:
-            position = bisect.bisect_right(times[name], at) - 1
-            values.append(VDD * steps[name][position][1])
-        rows.append(f"{at:.6e} " + " ".join(f"{value:g}" for value in values))
-    path.write_text("\n".join(rows) + "\n")
-    return path
+    # COLD CALIBRATION
+    release = TCK * (edges[-1] + 1) + phases[-2] * 1e-9
+    waves.set("rst_n", release, VDD)
+    ready = waves.calibrate(release, cold_reads, ready=not cold_endless, fail=cold_fail, tap=taps[0],
+                            missing=cold_missing, silent=stim.RESET_CUT in silent)
+    if ready is None:
+        return waves.write(path, release + 40 * TCK, drop)
+
+    # WARM RESET
+    off = ready + 3e-9
+    if not header_on:
+        waves.set("xalym.xcalpower.hdr", off, VDD)
+        waves.set("xalym.vddf", off + 1e-9, VDDF_OFF)
+    warm = next_rising(off) + stim.RESET_ASSERT_SHARE * TCK
+    waves.set("rst_n", warm, 0.0)
+    for name in ("ready", "fail", "xalym.xcalpower.hdr"):
+        waves.set(name, warm + 0.5e-9, 0.0)
+    waves.set("xalym.vddf", warm + 1e-9, VDD)
+    release = warm + (0.5 - stim.RESET_ASSERT_SHARE) * TCK + phases[-1] * 1e-9
+    waves.set("rst_n", release, VDD)
+    ready = waves.calibrate(release, warm_reads, ready=not warm_endless, fail=warm_fail, tap=taps[1])
+    if ready is None:
+        return waves.write(path, release + 40 * TCK, drop)
+
+    # ACCESSES
+    ops = stim.reset_ops()
+    start = next_rising(ready)
+    for index, (kind, _row, word) in enumerate(ops):
+        if kind == "read":
+            waves.word("q", 16, start + (index + 1) * TCK + 1.5e-9, word ^ (flips or {}).get(index, 0))
+    return waves.write(path, start + (len(ops) + 1) * TCK + 0.2e-9, drop)
 
 
 def figures(path, capsys):
@@ -86,54 +173,108 @@ def figures(path, capsys):
     return dict(line.split(" = ") for line in output.out.splitlines())
 
 
+def fails(path, capsys, message):
+    assert check_waves.main(["reset", str(path), "--vdd", str(VDD)]) == 1
+    assert message in capsys.readouterr().err
+
+
 @pytest.fixture(scope="module")
 def clean(tmp_path_factory):
     return reset_waves(tmp_path_factory.mktemp("reset") / "reset.txt")
 
 
-def test_clean_run_has_no_hang(clean, capsys):
+def test_clean_run(clean, capsys):
     found = figures(clean, capsys)
     assert found["hangs"] == "0"
     assert found["releases"] == str(len(stim.RESET_PHASES))
-    assert int(found["reads"]) >= stim.RESET_READS * len(stim.RESET_PHASES)
+    assert found["reads"] == str(stim.RESET_CUT + 7 + 9)
+    assert (found["tap_cold"], found["tap_warm"]) == ("4", "5")
+    assert float(found["vddf_v"]) == pytest.approx(VDDF_OFF, abs=1e-3)
+    assert found["bit_errors"] == "0"
 
 
-@pytest.mark.parametrize("which", [[0], [4], [8], [1, 5]])
-def test_a_word_line_left_up_counts_once_per_release(tmp_path, capsys, which):
-    found = figures(reset_waves(tmp_path / "reset.txt", hang=which), capsys)
-    assert found["hangs"] == str(len(which))
+@pytest.mark.parametrize("taps", [(2, 6), (6, 2)])
+def test_taps_of_both_calibrations(tmp_path, capsys, taps):
+    found = figures(reset_waves(tmp_path / "reset.txt", taps=taps), capsys)
+    assert (found["tap_cold"], found["tap_warm"]) == tuple(str(tap) for tap in taps)
 
 
-def test_requests_without_reads_count(tmp_path, capsys):
-    found = figures(reset_waves(tmp_path / "reset.txt", no_pulse=[2]), capsys)
+@pytest.mark.parametrize("which", [[0], [stim.RESET_CUT - 1], [1, 2]])
+def test_first_word_line_left_up(tmp_path, capsys, which):
+    assert figures(reset_waves(tmp_path / "reset.txt", stuck=which), capsys)["hangs"] == str(len(which))
+
+
+@pytest.mark.parametrize("which", [[0], [stim.RESET_CUT - 1]])
+def test_first_word_line_never_rises(tmp_path, capsys, which):
+    assert figures(reset_waves(tmp_path / "reset.txt", no_pulse=which), capsys)["hangs"] == "1"
+
+
+@pytest.mark.parametrize("which", [[0], [stim.RESET_CUT - 1]])
+def test_first_read_pulses_the_wrong_row(tmp_path, capsys, which):
+    assert figures(reset_waves(tmp_path / "reset.txt", wrong_row=which), capsys)["hangs"] == "1"
+
+
+def test_first_read_pulses_both_rows(tmp_path, capsys):
+    assert figures(reset_waves(tmp_path / "reset.txt", both_rows=[2]), capsys)["hangs"] == "1"
+
+
+@pytest.mark.parametrize("which", [[1], [stim.RESET_CUT]])
+def test_a_release_that_requests_nothing(tmp_path, capsys, which):
+    assert figures(reset_waves(tmp_path / "reset.txt", silent=which), capsys)["hangs"] == "1"
+
+
+def test_a_cold_read_that_does_not_run(tmp_path, capsys):
+    assert figures(reset_waves(tmp_path / "reset.txt", cold_missing=3), capsys)["hangs"] == "1"
+
+
+def test_cold_calibration_ending_in_fail(tmp_path, capsys):
+    assert figures(reset_waves(tmp_path / "reset.txt", cold_fail=True), capsys)["hangs"] == "1"
+
+
+def test_warm_calibration_ending_in_fail(tmp_path, capsys):
+    found = figures(reset_waves(tmp_path / "reset.txt", warm_fail=True), capsys)
     assert found["hangs"] == "1"
+    assert found["bit_errors"] == "0"
 
 
-def test_a_release_that_requests_nothing_counts(tmp_path, capsys):
-    found = figures(reset_waves(tmp_path / "reset.txt", silent=[3, 6]), capsys)
-    assert found["hangs"] == "2"
+def test_warm_calibration_that_does_not_end(tmp_path, capsys):
+    fails(reset_waves(tmp_path / "reset.txt", warm_endless=True), capsys, "READY never rose after the warm release")
 
 
-def test_last_calibration_must_end_inside_the_bench(tmp_path, capsys):
-    assert figures(reset_waves(tmp_path / "a.txt", ready_clocks=stim.RESET_LAST_CLOCKS - 2), capsys)["hangs"] == "0"
-    assert figures(reset_waves(tmp_path / "b.txt", ready_clocks=stim.RESET_LAST_CLOCKS + 2), capsys)["hangs"] == "1"
+def test_logic_supply_still_on_at_the_warm_assertion(tmp_path, capsys):
+    found = figures(reset_waves(tmp_path / "reset.txt", header_on=True), capsys)
+    assert found["hangs"] == "1"
+    assert float(found["vddf_v"]) == pytest.approx(VDD, abs=1e-3)
 
 
-def test_last_calibration_ending_in_fail_counts(tmp_path, capsys):
-    assert figures(reset_waves(tmp_path / "reset.txt", fail=True), capsys)["hangs"] == "1"
+@pytest.mark.parametrize("flips", [{4: 1 << 3}, {7: 1 << 15}, {5: 1 << 0, 7: 0b11 << 8}])
+def test_wrong_bits_in_the_accesses(tmp_path, capsys, flips):
+    found = figures(reset_waves(tmp_path / "reset.txt", flips=flips), capsys)
+    assert found["bit_errors"] == str(sum(bin(mask).count("1") for mask in flips.values()))
+    assert found["hangs"] == "0"
 
 
-def test_missing_release_fails(tmp_path, capsys):
-    path = reset_waves(tmp_path / "reset.txt", releases=len(stim.RESET_PHASES) - 1)
-    assert check_waves.main(["reset", str(path), "--vdd", str(VDD)]) == 1
-    assert "RST_N rose" in capsys.readouterr().err
+def test_two_swapped_data_bits_read_wrong(tmp_path, capsys):
+    ops = stim.reset_ops()
+    flips = {index: word ^ (word & ~0b11 | (word & 1) << 1 | (word >> 1) & 1)
+             for index, (kind, _row, word) in enumerate(ops) if kind == "read"}
+    expected = sum(bin(mask).count("1") for mask in flips.values())
+    assert expected > 0
+    assert figures(reset_waves(tmp_path / "reset.txt", flips=flips), capsys)["bit_errors"] == str(expected)
 
 
-def test_missing_word_line_fails(clean, tmp_path, capsys):
+@pytest.mark.parametrize("name", [ROW_B, "xalym.xcalpower.hdr", "xalym.vddf", "xalym.ce_cal"])
+def test_missing_column_fails(tmp_path, capsys, name):
+    fails(reset_waves(tmp_path / "reset.txt", drop=name), capsys, name)
+
+
+def test_short_file_fails(clean, tmp_path, capsys):
     lines = clean.read_text().splitlines()
-    header = lines[0].split()
-    keep = [index for index, name in enumerate(header) if name != "v(xalym.rwl17)"]
     cut = tmp_path / "reset.txt"
-    cut.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
-    assert check_waves.main(["reset", str(cut), "--vdd", str(VDD)]) == 1
-    assert "rwl17" in capsys.readouterr().err
+    cut.write_text("\n".join(lines[:len(lines) - 400]) + "\n")
+    fails(cut, capsys, "clock edges")
+
+
+def test_cold_calibration_that_does_not_end(tmp_path, capsys):
+    # the bench waits for READY before the warm reset, so that reset never comes
+    fails(reset_waves(tmp_path / "reset.txt", cold_endless=True), capsys, "RST_N rose")

@@ -72,25 +72,31 @@ def standby_ops():
     return ops
 
 
-# Releases of RST_N in the reset bench, each as (share of the clock period, ns) after a rising edge:
-# four just after the edge, where a release once raced the first read, both sides of the falling edge
-# on which the synchroniser samples, and the rest of the period. The last release runs a whole
-# calibration.
-RESET_PHASES = [(0, 0.05), (0, 0.2), (0, 0.3), (0, 0.45), (0.25, 0), (0.5, -0.05), (0.5, 0.05), (0.75, 0),
-                (1, -0.1)]
-# Release to release; RST_N falls again half a clock before the next. Calibration asks for its first read
-# on the third or fourth edge after a release, so eight clocks leave each release at least three reads.
-RESET_RELEASE_CLOCKS = 8
-# After the last release the bench runs at most 22 clocks, and calibration must end inside them; the run
-# ends two clocks after READY rises. That is tighter than the 32 clocks that the specification allows,
-# and holds any first passing tap up to 7 when row A fails below it.
-RESET_LAST_CLOCKS = 22
-RESET_READS = 3           # requested reads that each release must carry out
+# Releases of RST_N in the reset bench, in ns after a falling edge of the clock source. The first flop of
+# alym_rstsync takes a release at the falling edge it lies next to only up to a point just after that edge,
+# and a clock later beyond it. At the pins that point lies between 0.13 and 0.21 ns at ss and between -0.01
+# and 0.07 ns at ff (the pins see a release 0.04 ns and 0.01 ns earlier than the sources). After the first
+# flop every phase gives the same sequence, so the releases are packed on both sides of that point at both
+# corners instead of spread over the period.
+RESET_PHASES = [0.0, 0.17, 0.08, 0.25, -0.1, 0.35]
+# The first releases are cut after calibration's first read. RST_N falls again a quarter clock after the
+# fifth rising edge after each release, in the second or third read, and rises at the next phase.
+RESET_RELEASE_CLOCKS = 5
+RESET_CUT = 4             # releases cut short; the next runs a whole calibration, the last a warm one
+RESET_ASSERT_SHARE = 0.25  # RST_N falls this share of a clock after a rising edge
+RESET_BOUND_CLOCKS = 100  # the run ends here at the latest, when calibration does not end
+RESET_END_NS = 0.5        # the run ends this long after the clock source's last edge
 
 
 def reset_release_edges():
-    """Rising edge after which each release of the reset bench falls."""
-    return [1 + RESET_RELEASE_CLOCKS * index for index in range(len(RESET_PHASES))]
+    """Rising edge after which each fixed release of the reset bench falls (all but the warm one)."""
+    return [RESET_CLOCKS - 1 + RESET_RELEASE_CLOCKS * index for index in range(RESET_CUT + 1)]
+
+
+def reset_ops():
+    """Accesses after the warm calibration: four words that give each data bit its own signature, read back."""
+    rows = sorted(TIMING_SIGNATURE_BIT, key=TIMING_SIGNATURE_BIT.get)
+    return [("write", row, timing_word(row)) for row in rows] + [("read", row, timing_word(row)) for row in rows]
 
 
 # Input timing of the timing bench in ns, at 0.9 V and at 1.2 V and above

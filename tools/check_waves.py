@@ -314,39 +314,81 @@ def read_pulse(time, lines, vdd, start, end):
 
 
 def check_reset(waves, vdd):
-    """Releases of RST_N after which a requested read did not run, or too few ran.
+    """Releases after which calibration's reads did not run, the taps chosen, and the accesses after a warm reset.
 
-    Each release must carry out stim.RESET_READS reads that the logic requests, each raising and
-    dropping a fixed row's read word line inside its own clock; the last must carry out every read
-    it requests and end calibration with READY high and FAIL low before the waveform ends. Edges
-    whose clock RST_N cuts short are not judged.
+    After each of the first stim.RESET_CUT releases, calibration's first read must raise row A's read word
+    line and drop it inside its own clock while row B's stays low. Its data is not judged, since that read
+    tests tap 0. The next release must run every read the logic requests and end with READY high and FAIL
+    low. The last, warm, release must find the logic's header off when RST_N falls before it, and then
+    calibrate whole in the same way. The reads of the accesses after it give the bit errors.
+
+    The header's gate is judged, not VDDF: with the header off, VDDF sags only through the logic on its
+    MIM capacitor, a few percent in the clocks that the bench waits. vddf_v gives its level.
     """
     time, half = waves["time"], vdd / 2
     edges = crossings(time, column(waves, "clk"), half)
-    releases = crossings(time, column(waves, "rst_n"), half)
-    asserts = crossings(time, column(waves, "rst_n"), half, rising=False)
+    rst = column(waves, "rst_n")
+    releases = crossings(time, rst, half)
+    asserts = crossings(time, rst, half, rising=False)
     if len(releases) != len(stim.RESET_PHASES):
         raise WaveError(f"RST_N rose {len(releases)} times, the bench releases it {len(stim.RESET_PHASES)} times")
     request, ready, fail = column(waves, "xalym.ce_cal"), column(waves, "ready"), column(waves, "fail")
-    lines = [column(waves, "xalym.rwl16"), column(waves, "xalym.rwl17")]
+    row_a, row_b = column(waves, "xalym.rwl16"), column(waves, "xalym.rwl17")
+    gate, supply = column(waves, "xalym.xcalpower.hdr"), column(waves, "xalym.vddf")
+    before = SAMPLE_BEFORE_EDGE_NS * 1e-9
+
+    # WARM ASSERTION
+    warm = [at for at in asserts if releases[-2] < at < releases[-1]]
+    if not warm:
+        raise WaveError("RST_N did not fall between the last two releases")
+    warm_at = warm[0] - before
+    header_off = value_at(time, gate, warm_at) > half
 
     hangs = reads = 0
+    taps = []
     for number, release in enumerate(releases):
         end = next((at for at in asserts if at > release), time[-1])
-        last = number == len(releases) - 1
         cycles = [(start, stop) for start, stop in zip(edges, edges[1:]) if release < start and stop < end]
-        requested = [(start, stop) for start, stop in cycles
-                     if value_at(time, request, start - SAMPLE_BEFORE_EDGE_NS * 1e-9) > half]
-        done = sum(read_pulse(time, lines, vdd, start, stop) for start, stop in requested)
+        requested = [(start, stop) for start, stop in cycles if value_at(time, request, start - before) > half]
+        if number < stim.RESET_CUT:
+            if not requested:
+                hangs += 1
+                continue
+            start, stop = requested[0]
+            reads += 1
+            row_b_quiet = max([value for at, value in zip(time, row_b) if start <= at <= stop], default=0.0) < half
+            hangs += not (read_pulse(time, [row_a], vdd, start, stop) and row_b_quiet)
+            continue
+
         reads += len(requested)
-        ready_rises = crossings(time, ready, half, after=release, before=end)
-        ended = bool(ready_rises) and value_at(time, fail, end) < half
-        if last:
-            good = done == len(requested) and ended
-        else:
-            good = done == len(requested) and (len(requested) >= stim.RESET_READS or ended)
+        done = all(read_pulse(time, [row_a, row_b], vdd, start, stop) for start, stop in requested)
+        rises = crossings(time, ready, half, after=release, before=end)
+        ended = bool(rises) and max(value for at, value in zip(time, fail) if rises[0] <= at <= end - before) < half
+        good = bool(requested) and done and ended
+        if number == len(releases) - 1:
+            good = good and header_off
         hangs += not good
-    return {"hangs": hangs, "releases": len(releases), "reads": reads}
+        taps.append(word_at(waves, "tap", 3, end - before, vdd))
+
+    figures = {"hangs": hangs, "releases": len(releases), "reads": reads, "tap_cold": taps[0], "tap_warm": taps[1],
+               "vddf_v": value_at(time, supply, warm_at)}
+
+    # ACCESSES AFTER THE WARM RESET
+    rises = crossings(time, ready, half, after=releases[-1])
+    if not rises:
+        raise WaveError("READY never rose after the warm release, so the bench made no access")
+    later = [index for index, at in enumerate(edges) if at > rises[0]]
+    if not later:
+        raise WaveError(f"no clock edge after READY rose at {rises[0] * 1e9:.3f} ns")
+    if edges[later[0]] - rises[0] < EDGE_GUARD_NS * 1e-9:
+        raise WaveError(f"READY rose {(edges[later[0]] - rises[0]) * 1e9:.3f} ns before a clock edge, "
+                        "too close to tell on which edge the bench started")
+    ops = stim.reset_ops()
+    first = later[0] + 1
+    if len(edges) < first + len(ops) + 1:
+        raise WaveError(f"waveform has {len(edges)} clock edges, the accesses need {first + len(ops) + 1}")
+    figures["bit_errors"] = read_errors(waves, vdd, ops, edges, first)
+    return figures
 
 
 def print_figures(figures):

@@ -157,9 +157,15 @@ reset and timing benches clock at the minimum period of the ports' table (12 ns 
 - The standby bench also keeps fixed times, since its stretches of stopped clock are part of the clock
   source. An RC on nodes of its own, driven by a gated 2 GHz sine, keeps the simulator's step near 100 ps
   while the clock runs and lets it grow to 20 ns in the stretches.
-- The reset bench releases RST_N at nine phases of the clock, eight clocks apart, each release carrying out
-  at least three of the reads that calibration requests, and ends two clocks after READY rises after the
-  last release.
+- The reset bench releases RST_N six times, from 0.1 ns before to 0.35 ns after a falling edge of the clock
+  source, on both sides of the point where the synchroniser's first flop moves from that edge to the next
+  one at ss and at ff. After each of the first four releases the check asks only that calibration's first
+  read pulse row A's read word line inside its clock and leave row B's low, and RST_N falls again a quarter
+  clock after the fifth rising edge, in the middle of a read. The fifth release runs a whole calibration.
+  Once READY is high and the logic's header has switched off, RST_N is asserted again, and the last release
+  must calibrate whole once more. VDDF is then still within a few percent of VDD on its MIM capacitor, so
+  the check judges the header's gate and prints VDDF's level. Four words that give each data bit its own
+  signature are then written and read back, and the run ends one clock after the last read.
 - The energy bench averages the supply charge over four reads of alternating checkerboard words.
 
 ## Building and testing
