@@ -415,7 +415,7 @@ def standby_deck(ops, edges):
     nodes = [f"v(xalym.xarray.x{cell}_{node})" for cell in cells for node in ("q", "qb")]
     return deck("ALYM standby current and retention: all 0s and all 1s stored, clock stopped low and high",
                 ops, edges, "20n", control, clock=clock + "\n" + "\n".join(limiter), edge_time=edge_time,
-                params=params, tck="{vdd < 1.0 ? 12n : 5n}",
+                params=params, tck=min_period(),
                 saves=[f"v({node})" for node in ["clk"] + PINS_OUT + ["xalym.vddf"]] + ["i(vdd)"] + nodes)
 
 
@@ -443,6 +443,14 @@ def reset_deck():
     warm_low = f"tck*{0.5 - stim.RESET_ASSERT_SHARE}{phases[-1]:+}n"
     warm = f"Vrst_warm rst_n_w 0 pwl(0 0 100p {{-vdd}} {{{warm_low}}} {{-vdd}} {{{warm_low}+100p}} 0) td=1"
 
+    # LONG STANDBY
+    # With the header off, VDDF sags only through the logic's leakage on its 1.94 pF, a few mV a
+    # microsecond. A bench NMOS drains it in a few clocks instead, so that the warm reset meets the logic
+    # with its supply collapsed and its state lost, as after a long standby.
+    bleed = stim.RESET_BLEED_CLOCKS
+    drain = ["Xbleed xalym.vddf bleed 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1",
+             f"Vbleed bleed 0 pwl(0 0 100p {{vdd}} {{tck*{bleed}}} {{vdd}} {{tck*{bleed}+100p}} 0) td=1"]
+
     # RUN CONTROL
     # Each wait ends at a level of the circuit's own, so READY and the header decide when RST_N falls and
     # when the accesses start. The header's gate is waited for as well, because the warm reset is meant to
@@ -460,7 +468,9 @@ def reset_deck():
         "resume",
         "delete all",
         "let last = length(time) - 1",
-        f"let tassert = period * (floor(time[last] / period - 0.5) + {1.5 + stim.RESET_ASSERT_SHARE})",
+        "let tbleed = period * (floor(time[last] / period - 0.5) + 1.5)",
+        "alter @vbleed[td] = tbleed",
+        f"let tassert = tbleed + period * {stim.RESET_BLEED_CLOCKS + 1 + stim.RESET_ASSERT_SHARE}",
         "alter @vrst_warm[td] = tassert",
         "echo warm reset at $&tassert s",
         f"let trelease = tassert + period * {1.5 - stim.RESET_ASSERT_SHARE}",
@@ -486,13 +496,13 @@ def reset_deck():
     edges = stim.RESET_BOUND_CLOCKS
     text = deck("ALYM reset release near the synchroniser's sampling edge, reset in mid-access and warm reset",
                 ops, edges, "100p", waves_control("reset.txt", ["rst_n"] + RESET_PROBES), first_op=1,
-                start=start, tck="{vdd < 1.0 ? 12n : 5n}",
+                start=start, tck=min_period(),
                 saves=[f"v({node})" for node in ["clk", "rst_n"] + PINS_OUT + RESET_PROBES])
     levels = pin_levels(ops, len(ops) + 2, 1)
     lines = text.split("\n")
     for index, line in enumerate(lines):
         if line.startswith("Vrst_n rst_n_s 0 "):
-            lines[index] = "Vrst_n rst_n_s rst_n_w pwl(" + "\n+ ".join(points) + ")\n" + warm
+            lines[index] = "Vrst_n rst_n_s rst_n_w pwl(" + "\n+ ".join(points) + ")\n" + warm + "\n" + "\n".join(drain)
         for pin in PINS_IN:
             if pin != "rst_n" and line.startswith(f"V{pin} {pin}_s 0 "):
                 lines[index] = f"V{pin} {pin}_s 0 {pwl(levels[pin], relative_edge)} td=1"

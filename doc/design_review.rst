@@ -280,3 +280,61 @@ finding 26. The table keeps what we changed and where the case is exercised in t
      - style
      - Noted here; the behavioural view and its Icarus test are unchanged.
      - the reviewer's release sweeps of the synchroniser near the falling edge at ss
+   * - 32
+     - Review of the sign-off's cost: the sign-off simulated about 900 macro-level clocks (macro 5 x 95,
+       reset 2 x 88, standby 90 and four 4 us stretches, timing 2 x 40, access 3 x 21, energy 21) at about
+       20 s of CPU each on a quiet day and up to 1.7 times that on a busy one. One submission's CI passed
+       7,200 s, and the standby bench, the longest run, ended the sign-off alone.
+     - blocks landing
+     - The sign-off is planned in clocks: at most 700 in all and no run over 90 (rows 33 to 37). The CPU-time
+       note keeps one table of clocks, time points and CPU per run.
+     - the ``.ci/run`` of the commit that closes this row (CPU-time note)
+   * - 33
+     - Review of the sign-off's cost: the timing bench spent 40 clocks at each of ss and ff on reads and
+       writes that the macro bench's march repeats at every corner.
+     - CI time
+     - The macro bench runs its march at the ports' table limits: minimum period and low time, each latched
+       input at the inverse of its next level from the hold limit and at that level from the setup limit,
+       one idle clock with CE low that presents a write. ``timing_limits`` reads the macro bench at ss and
+       ff. An unloaded source keeps a breakpoint at every setup and hold instant, since the inputs are moved
+       by whole clocks once READY is seen. The timing bench's data-bit signatures move to the reset bench.
+     - macro bench at every corner (setup_ns, hold_ns, low_ns and period_ns printed from the pins)
+   * - 34
+     - Review of the sign-off's cost: the march had 80 accesses, 16 of them writes that no read checked.
+     - CI time
+     - A march of 64: write up, read and invert up, read down. What the 80 caught that the 64 does not is a
+       write that lands one way only in a lower row of the same parity (with checkerboard words such rows
+       differ only while the upward element inverts them); it stays a listed miss in the macro tests. Two
+       shorted word lines, a decoder that merges rows, and a write into a higher row still read wrong.
+     - ``tests/test_check_macro.py``
+   * - 35
+     - Review of the sign-off's cost: the reset bench released nine times, eight clocks apart, and demanded
+       three reads each, although after the synchroniser's first flop every release runs the same
+       sequence.
+     - CI time
+     - Releases packed around the first flop's sampling edge, each judged by its first requested read, a
+       whole calibration after the last of them, then the warm reset of row 36.
+     - reset bench at ss and ff
+   * - 36
+     - Review of the sign-off's cost: a warm reset (RST_N after READY, with the calibration logic's supply
+       switched off) was run by no bench, since the reset bench released every 8 clocks and calibration
+       takes 9 to 11.
+     - function unproven
+     - The reset bench waits for READY, asserts RST_N, releases it inside the pack of phases, and must see a
+       whole recalibration with the logic's supply shown off before the assertion; accesses with
+       data-bit signature words follow (row ``warm_reset``).
+     - reset bench at ss and ff
+   * - 37
+     - Review of the sign-off's cost: the standby bench (about 114 clocks with its four stretches) read all
+       32 words back at the pins and ended the sign-off alone.
+     - CI time
+     - Retention is judged from Q - QB of all 256 data cells at the end of each of the four stretches, and
+       rows 0 and 15 are read at the pins after each stop (row ``standby_readback``): 85 clocks.
+     - standby bench at ff
+   * - 38
+     - Review of the sign-off's cost: the ports table's 1.2 V column was measured at tt and ff only, so
+       nothing covered the slow corner between 0.9 and 1.2 V.
+     - datasheet unproven
+     - The macro bench at ss, 1.2 V, -40 C at the 1.2 V column's limits, and a tighter scratch copy. The
+       0.9 V column holds from 0.9 V up to 1.2 V, and the benches take the faster clock only from 1.2 V.
+     - "Input timing" note, section "Search runs"

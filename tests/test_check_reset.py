@@ -14,7 +14,7 @@ VDD = 1.2
 TCK = 5e-9
 STEP = 20e-12
 SWITCH = 0.12e-9          # a release this long after a falling edge is still taken at that edge
-VDDF_OFF = 1.164          # the logic's supply at the warm assertion, a little below VDD
+VDDF_OFF = 0.05           # the logic's supply at the warm assertion, drained by the bench
 COLUMNS = (["clk", "rst_n", "ready", "fail", "tap0", "tap1", "tap2"] + [f"q{bit}" for bit in range(16)]
            + ["xalym.ce_cal", "xalym.rwl16", "xalym.rwl17", "xalym.vddf", "xalym.xcalpower.hdr"])
 ROW_A, ROW_B = "xalym.rwl16", "xalym.rwl17"
@@ -94,6 +94,7 @@ class Waves:
 
 def reset_waves(path, stuck=(), no_pulse=(), wrong_row=(), both_rows=(), silent=(), cold_reads=7, warm_reads=9,
                 cold_fail=False, cold_endless=False, warm_fail=False, warm_endless=False, cold_missing=None, header_on=False,
+                vddf_off=VDDF_OFF,
                 taps=(4, 5), flips=None, drop=None):
     """An ideal macro under the reset bench's schedule.
 
@@ -145,7 +146,7 @@ def reset_waves(path, stuck=(), no_pulse=(), wrong_row=(), both_rows=(), silent=
     off = ready + 3e-9
     if not header_on:
         waves.set("xalym.xcalpower.hdr", off, VDD)
-        waves.set("xalym.vddf", off + 1e-9, VDDF_OFF)
+        waves.set("xalym.vddf", off + 1e-9, vddf_off)
     warm = next_rising(off) + stim.RESET_ASSERT_SHARE * TCK
     waves.set("rst_n", warm, 0.0)
     for name in ("ready", "fail", "xalym.xcalpower.hdr"):
@@ -239,6 +240,17 @@ def test_warm_calibration_ending_in_fail(tmp_path, capsys):
 
 def test_warm_calibration_that_does_not_end(tmp_path, capsys):
     fails(reset_waves(tmp_path / "reset.txt", warm_endless=True), capsys, "READY never rose after the warm release")
+
+
+def test_logic_supply_not_drained_at_the_warm_assertion(tmp_path, capsys):
+    found = figures(reset_waves(tmp_path / "reset.txt", vddf_off=0.35), capsys)
+    assert found["hangs"] == "1"
+    assert float(found["vddf_v"]) == pytest.approx(0.35, abs=1e-3)
+
+
+def test_logic_supply_drained_just_enough(tmp_path, capsys):
+    found = figures(reset_waves(tmp_path / "reset.txt", vddf_off=0.25), capsys)
+    assert found["hangs"] == "0"
 
 
 def test_logic_supply_still_on_at_the_warm_assertion(tmp_path, capsys):

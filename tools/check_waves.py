@@ -353,11 +353,9 @@ def check_reset(waves, vdd):
     After each of the first stim.RESET_CUT releases, calibration's first read must raise row A's read word
     line and drop it inside its own clock while row B's stays low. Its data is not judged, since that read
     tests tap 0. The next release must run every read the logic requests and end with READY high and FAIL
-    low. The last, warm, release must find the logic's header off when RST_N falls before it, and then
-    calibrate whole in the same way. The reads of the accesses after it give the bit errors.
-
-    The header's gate is judged, not VDDF: with the header off, VDDF sags only through the logic on its
-    MIM capacitor, a few percent in the clocks that the bench waits. vddf_v gives its level.
+    low. The last, warm, release must find the logic's header off and its supply VDDF below VDD/4 when
+    RST_N falls before it (the bench drains VDDF as a long standby would), and then calibrate whole in
+    the same way. The reads of the accesses after it give the bit errors.
     """
     time, half = waves["time"], vdd / 2
     edges = crossings(time, column(waves, "clk"), half)
@@ -376,7 +374,7 @@ def check_reset(waves, vdd):
     if not warm:
         raise WaveError("RST_N did not fall between the last two releases")
     warm_at = warm[0] - before
-    header_off = value_at(time, gate, warm_at) > half
+    header_off = value_at(time, gate, warm_at) > half and value_at(time, supply, warm_at) < vdd / 4
 
     hangs = reads = 0
     taps = []
