@@ -24,9 +24,14 @@ def signed(offset):
     return offset if offset.startswith("-") else "+" + offset
 
 
-def pin_levels(ops, total_edges, first_op):
-    """Level of every input pin in the interval sampled at each edge."""
+def pin_levels(ops, total_edges, first_op, data_held=False):
+    """Level of every input pin in the interval sampled at each edge.
+
+    D is 0 on reads, or with data_held the last word written, so that D leaves a written word at the
+    hold limit after the write in both directions when the inputs move at their limits.
+    """
     levels = {pin: [0] * total_edges for pin in PINS_IN}
+    written = 0
     for edge in range(total_edges):
         levels["rst_n"][edge] = 0 if edge < stim.RESET_CLOCKS else 1
         if edge < first_op:
@@ -43,9 +48,11 @@ def pin_levels(ops, total_edges, first_op):
         levels["we"][edge] = 1 if kind in ("write", "stop") else 0
         for bit in range(4):
             levels[f"a{bit}"][edge] = (row >> bit) & 1
-        if kind in ("write", "stop"):
-            for bit in range(16):
-                levels[f"d{bit}"][edge] = (word >> bit) & 1
+        if kind == "write":
+            written = word
+        data = word if kind in ("write", "stop") else written if data_held else 0
+        for bit in range(16):
+            levels[f"d{bit}"][edge] = (data >> bit) & 1
     return levels
 
 
@@ -131,25 +138,21 @@ def settle_then(lines):
              "let period = v(tck_v)[last]"] + lines)
 
 
-# The faster column of the ports' table holds from 1.2 V up.
-FAST_FROM_VDD = 1.199
-
-
 def limit_params():
     """Clock period, low time, setup and hold of the ports' table, and the clock buffer's lag."""
     timing = stim.INPUT_TIMING_NS
-    params = [f".param t{name}={{vdd < {FAST_FROM_VDD} ? {slow}n : {fast}n}}" for name, (slow, fast) in
+    params = [f".param t{name}={{vdd < {stim.FAST_FROM_VDD} ? {slow}n : {fast}n}}" for name, (slow, fast) in
               [("low", timing["low"]), ("setup", timing["setup"]), ("hold", timing["hold"])]]
     # The clock pin's buffer drives the whole clock load and lags the input pins' buffers, by 86 ps at
     # ss and 32 ps at ff in the search runs. The inputs move that much later, so the limits hold at
     # the macro's pins.
-    params.append(f".param tskew={{vdd < {FAST_FROM_VDD} ? 86p : 32p}}")
+    params.append(f".param tskew={{vdd < {stim.FAST_FROM_VDD} ? 86p : 32p}}")
     return params
 
 
 def min_period():
     slow, fast = stim.INPUT_TIMING_NS["period"]
-    return f"{{vdd < {FAST_FROM_VDD} ? {slow:g}n : {fast:g}n}}"
+    return f"{{vdd < {stim.FAST_FROM_VDD} ? {slow:g}n : {fast:g}n}}"
 
 
 def deck(title, ops, total_edges, tmax, control, clock=None, saves=(), measures=(),
@@ -184,7 +187,7 @@ def deck(title, ops, total_edges, tmax, control, clock=None, saves=(), measures=
              "Xbclk clk clk_s vddb 0 sg13g2_buf_4",
              "",
              "* INPUTS"]
-    levels = pin_levels(ops, total_edges, first_op)
+    levels = pin_levels(ops, total_edges, first_op, data_held=at_limits)
     waiting = [pin for pin in PINS_IN if pin != "rst_n"] if wait_ready else []
     for pin in PINS_IN:
         if pin in waiting and at_limits:
@@ -261,11 +264,18 @@ def main(benches=ROOT / "benches"):
                 "meas tran charge integ i(vdd) from=$&tfrom to=$&tto",
                 "meas tran supply avg v(vdd)",
                 "meas tran ready_level find v(ready) at=$&tfrom",
-                "let read_pj = -1",
+                "let tlast = time[length(time) - 1]",
+                "* no figure unless READY was up for the first read and every read lies inside the run",
                 "if ready_level > supply / 2",
-                f"  let read_pj = -charge * supply / {reads} * 1e12",
-                "end",
-                "print read_pj"]
+                "  if tlast >= tto",
+                f"    let read_pj = -charge * supply / {reads} * 1e12",
+                "    print read_pj",
+                "  else",
+                "    echo energy: the run ended before the edge after the last read",
+                "  end",
+                "else",
+                "  echo energy: READY was low at the first read",
+                "end"]
     (benches / "energy.sp").write_text(deck(
         "ALYM read energy: alternating checkerboard words", ops, 0, "100p", measures,
         saves=["v(vdd)", "i(vdd)", "v(clk)", "v(ready)"], wait_ready=True))
@@ -398,8 +408,12 @@ def standby_deck(ops, edges):
     for stop in stops:
         instants += [edge_time(stop, f"-{stim.WINDOW_GUARD_NS}n"),
                      edge_time(stop, f"tck/2+tidle-{stim.WINDOW_GUARD_NS}n")]
+    # and again once the clock has run the reads after each stop
+    after_reads = len(stim.STANDBY_READ_ROWS) + 1
+    instants += [edge_time(stop + after_reads, f"-{stim.READBACK_SAMPLE_NS}n") for stop in stops]
     params = [f".param tidle={stim.IDLE_US}u"] + [f".csparam tcell{index}={at}" for index, at in enumerate(instants)]
-    control = waves_control("standby.txt", currents=["vdd"], probes=["xalym.vddf"])
+    probes = ["xalym.vddf", "xalym.sae"] + [f"xalym.rwl{row}" for row in stim.STANDBY_READ_ROWS]
+    control = waves_control("standby.txt", currents=["vdd"], probes=probes)
     control += ["set tranplot = $curplot", "let points = length(time)"]
     # first time point at or after each instant; the limiter keeps the step there near 100 ps
     control += [f"let index{index} = points - nint(mean(time ge tcell{index}) * points)"
@@ -416,7 +430,7 @@ def standby_deck(ops, edges):
     return deck("ALYM standby current and retention: all 0s and all 1s stored, clock stopped low and high",
                 ops, edges, "20n", control, clock=clock + "\n" + "\n".join(limiter), edge_time=edge_time,
                 params=params, tck=min_period(),
-                saves=[f"v({node})" for node in ["clk"] + PINS_OUT + ["xalym.vddf"]] + ["i(vdd)"] + nodes)
+                saves=[f"v({node})" for node in ["clk"] + PINS_OUT + probes] + ["i(vdd)"] + nodes)
 
 
 # inner nets of the reset bench: the logic's read request, the fixed rows' read word lines, the synchronised

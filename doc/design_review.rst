@@ -12,7 +12,11 @@ first repair in the reset bench. The repaired reset and control then went to a r
 in them, who ran decks of the top level with the array cut to rows 0, 1, 16 and 17 and the whole replica
 column (the other rows as lumped loads taken from the extraction) on the sources before the last change
 of finding 26, and of the synchroniser alone; findings 29 to 31 are theirs, and their first finding is
-finding 26. The table keeps what we changed and where the case is exercised in this project. A case marked
+finding 26. The table keeps what we changed and where the case is exercised in this project. Rows 32 to 38 come from a
+review of the sign-off's cost, which asked for the sign-off to be planned in simulated clocks, and record the
+cuts taken. A reviewer who had no part in the cut then read the restructured benches, the stimulus and the
+checks, and worked failing cases through them with doctored waveforms and the project's test generators;
+rows 39 to 47 are that reviewer's findings. A case marked
 *open* is not covered by any run yet and stands in ``signoff/pending``.
 
 .. list-table::
@@ -103,8 +107,8 @@ finding 26. The table keeps what we changed and where the case is exercised in t
      - The README's timing table gives setup, hold, low time and period found by transistor searches at
        ss and ff (``doc/timing.md``), with margin. A late WE turns a read into a write, so WE sets the setup
        limit.
-     - timing bench at ss and ff (row ``timing_limits``): inputs at exactly those limits, a new address on
-       every edge; the model's checks come with the model
+     - macro bench at every corner (rows ``timing_limits`` at ss and ff, ``timing_applied``): inputs at
+       exactly those limits, a new address on every edge; the model's checks come with the model
    * - 13
      - A fixed cell's latch, never written, started with both nodes equal and hung at 0.42 V, drawing about
        7.7 uA at ff.
@@ -269,7 +273,7 @@ finding 26. The table keeps what we changed and where the case is exercised in t
      - Finding 26: DONE now falls about 4 ns before the next set at the minimum period at ss, so its fall
        meets a set pulse only at periods below the minimum. The latch still resolves either way, and
        resolves to a lost read at worst.
-     - reset bench and timing bench (minimum period) at ss and ff; copies of the reviewer's forced-tap
+     - reset bench and macro bench (minimum period) at ss and ff; copies of the reviewer's forced-tap
        decks with the final control, timer and replica precharge: at tap 7 at ss, -40 C both back-to-back
        calibration reads ran and DONE fell 9.66 ns after its edge, 2.3 ns before the next (12.45 ns, and the
        next read dropped, before the last change); at tap 5 at ss, 125 C it fell at 7.9 ns
@@ -295,17 +299,18 @@ finding 26. The table keeps what we changed and where the case is exercised in t
      - CI time
      - The macro bench runs its march at the ports' table limits: minimum period and low time, each latched
        input at the inverse of its next level from the hold limit and at that level from the setup limit,
-       one idle clock with CE low that presents a write. ``timing_limits`` reads the macro bench at ss and
+       two idle clocks with CE low that present a write. ``timing_limits`` reads the macro bench at ss and
        ff. An unloaded source keeps a breakpoint at every setup and hold instant, since the inputs are moved
        by whole clocks once READY is seen. The timing bench's data-bit signatures move to the reset bench.
      - macro bench at every corner (setup_ns, hold_ns, low_ns and period_ns printed from the pins)
    * - 34
      - Review of the sign-off's cost: the march had 80 accesses, 16 of them writes that no read checked.
      - CI time
-     - A march of 64: write up, read and invert up, read down. What the 80 caught that the 64 does not is a
-       write that lands one way only in a lower row of the same parity (with checkerboard words such rows
-       differ only while the upward element inverts them); it stays a listed miss in the macro tests. Two
-       shorted word lines, a decoder that merges rows, and a write into a higher row still read wrong.
+     - A march of 64: write up, read and invert up, read down. With checkerboard words, rows of the same
+       parity differ only while the upward element inverts them, so a fault of one port alone that reaches
+       one way into another row of the same parity is missed when a write lands in a lower row or a read
+       reaches a higher one (row 39); both stay listed misses in the macro tests. A row-decoder fault, whose
+       select drives both ports, and two shorted word lines read wrong in either direction.
      - ``tests/test_check_macro.py``
    * - 35
      - Review of the sign-off's cost: the reset bench released nine times, eight clocks apart, and demanded
@@ -338,3 +343,71 @@ finding 26. The table keeps what we changed and where the case is exercised in t
      - The macro bench at ss, 1.2 V, -40 C at the 1.2 V column's limits, and a tighter scratch copy. The
        0.9 V column holds from 0.9 V up to 1.2 V, and the benches take the faster clock only from 1.2 V.
      - "Input timing" note, section "Search runs"
+   * - 39
+     - Review of the cut: a read that also reaches a higher row of the same parity passes the 64-access
+       march (0 bit errors with row 0 also reaching row 2), which the 80-access march caught; the README and
+       the march's docstring claimed the opposite.
+     - weakens a check
+     - The claims are corrected. The row decoder's selects drive both ports, so a decoder fault reaches a
+       second row for reads and writes alike, and the upward element sees it one way or the other; the
+       one-way faults of one port alone stay listed misses.
+     - ``tests/test_check_macro.py`` (decoder faults both ways; the two one-port cases as listed misses)
+   * - 40
+     - Review of the cut: with D at 0 on every read, no D pin ever fell at the hold limit (31 or 32 rising D
+       moves within 1 ns of an edge at ss, no falling one), and CE never rose at it.
+     - weakens a check
+     - D carries the last written word through the reads, and the march idles two clocks in a row with CE
+       low, so every latched pin leaves its level at the hold limit in both directions. The check prints
+       ``limits_excess_ns``, the most by which any pin and direction, the period or the low time was looser
+       than the table, and row ``timing_applied`` holds it to 0.05 ns at every corner.
+     - macro bench at every corner; ``tests/test_check_macro.py``
+   * - 41
+     - Review of the cut: the printed setup, hold, low time and period were minima over every pin and no row
+       bounded them, so inputs held far past the hold limit, or only WE at its setup limit, printed the
+       figures of a clean run.
+     - weakens a check
+     - Row 40's ``limits_excess_ns`` and row ``timing_applied``.
+     - macro bench at every corner
+   * - 42
+     - Review of the cut: the energy bench printed ``read_pj = -1`` when READY never rose and ``-0`` when the
+       window fell past the end of the run, and divided by four reads when fewer lay inside it (before the cut
+       too).
+     - breaks a check
+     - ``read_pj`` is printed only when READY is high at the first read and the run reaches the edge after
+       the last; otherwise the bench prints no figure and the row fails.
+     - energy bench at tt
+   * - 43
+     - Review of the cut: in the standby bench every row holds the same word, so the read of row 15 after a
+       stop looks like a dead read or a read of the wrong row, and rows 1 to 14 were not observed after the
+       clock restarted.
+     - weakens a check
+     - Each read after a stop must pulse SAE and its own row's read word line and leave the other's low, or
+       it counts 16 bit errors; every cell's Q - QB is taken again after the reads of each stop.
+     - standby bench at ff; ``tests/test_check_waves.py``
+   * - 44
+     - Review of the cut: a warm calibration of one read passed with any tap, and READY falling or TAP
+       moving while VDDF drained passed.
+     - weakens a check
+     - The warm release must request as many reads as the cold one and choose the same tap, and READY, FAIL
+       and TAP must hold the cold result when RST_N falls.
+     - reset bench at ss and ff; ``tests/test_check_reset.py``
+   * - 45
+     - Review of the cut: after a cut release a read that hung after the first passed, and a switching point
+       moved so that all six releases land on the same edge passed; RSTS_N was saved but not read.
+     - weakens a check
+     - Every read requested before the cut must run; RSTS_N must rise while CLK is low, and the releases
+       must reach it both one and two clocks later, or the check stops with an error.
+     - reset bench at ss and ff; ``tests/test_check_reset.py``
+   * - 46
+     - Review of the cut: two calibrations of the specification's 32 clocks overran the reset bench's bound of
+       100 edges (a false failure).
+     - style
+     - The bound is 110 edges; a normal run ends long before it.
+     - reading
+   * - 47
+     - Review of the cut: READY rising just at a clock edge can make the bench and the check disagree by one
+       clock (512 bit errors instead of the guard's message). In the runs READY rose 2.26 ns (ss) and
+       0.78 ns (tt) after an edge.
+     - style
+     - Left as it is; the check's guard of 0.2 ns stands.
+     - reading

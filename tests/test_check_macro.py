@@ -11,14 +11,17 @@ import check_waves  # noqa: E402
 VDD = 1.2
 
 
-def macro_file(path, period=7e-9, low=3e-9, setup=0.7e-9, hold=0.25e-9, exceptions=(), calibration_edges=4,
+def macro_file(path, period=5e-9, low=2e-9, setup=0.8e-9, hold=0.2e-9, exceptions=(), calibration_edges=9,
                first_tap=2, fail=False, ready=True, rows_written=lambda row: [row], corrupt=None, edges_short=0,
-               stop_writes=False):
+               stop_writes=False, pin_limits=None, rows_read=lambda row: [row]):
     """Ideal macro pins under the march at the given limits, written at their breakpoints with 20 ps edges.
 
-    READY rises 0.6 ns after the edge that ends calibration, the first access comes two edges later,
+    The defaults are the ports' table from 1.2 V up, and READY comes after the bench starts to look for
+    it. READY rises 0.6 ns after the edge that ends calibration, the first access comes two edges later,
     and each read puts its word on Q 2 ns after its edge. exceptions holds (pin, op index, setup, hold)
-    for single intervals. A write lands in every row that rows_written(row) gives, and
+    for single intervals, and pin_limits maps a pin to the (setup, hold) of all its intervals. A write
+    lands in every row that rows_written(row) gives, a read takes the AND of the rows that rows_read(row)
+    gives (a read bitline falls when any selected cell holds 0), and
     corrupt(row, memory) replaces the word that a read returns. With stop_writes, the stop writes.
     """
     ops = stim.macro_ops()
@@ -47,7 +50,7 @@ def macro_file(path, period=7e-9, low=3e-9, setup=0.7e-9, hold=0.25e-9, exceptio
     if fail:
         step("fail", rises[ready_edge] + 0.6e-9, 0, 1)
 
-    memory, word_out = {}, 0
+    memory, word_out, written = {}, 0, 0
     present = {pin: 0 for pin in check_waves.LATCHED_PINS}
     for pin in ("ce", "we"):
         present[pin] = 1
@@ -58,9 +61,11 @@ def macro_file(path, period=7e-9, low=3e-9, setup=0.7e-9, hold=0.25e-9, exceptio
             break
         levels = {"ce": int(kind != "stop"), "we": int(kind in ("write", "stop"))}
         levels.update({f"a{bit}": row >> bit & 1 for bit in range(4)})
-        levels.update({f"d{bit}": data >> bit & 1 if kind != "read" else 0 for bit in range(16)})
+        # D carries the last word written through the reads, as in the bench
+        written = data if kind == "write" else written
+        levels.update({f"d{bit}": (written if kind == "read" else data) >> bit & 1 for bit in range(16)})
         for pin, level in levels.items():
-            pin_setup, pin_hold = special.get((pin, index), (setup, hold))
+            pin_setup, pin_hold = special.get((pin, index), (pin_limits or {}).get(pin, (setup, hold)))
             if present[pin] == level:
                 step(pin, rises[edge_index - 1] + pin_hold, level, 1 - level)
             step(pin, rises[edge_index] - pin_setup, 1 - level, level)
@@ -69,7 +74,10 @@ def macro_file(path, period=7e-9, low=3e-9, setup=0.7e-9, hold=0.25e-9, exceptio
             for target in rows_written(row):
                 memory[target] = data
         elif kind == "read":
-            shown = memory[row] if corrupt is None else corrupt(row, memory)
+            shown = 0xFFFF
+            for source in rows_read(row):
+                shown &= memory[source]
+            shown = shown if corrupt is None else corrupt(row, memory)
             word("q", 16, rises[edge_index] + 2e-9, word_out, shown)
             word_out = shown
     for pin, level in present.items():
@@ -103,11 +111,40 @@ def test_clean_run(tmp_path, capsys):
     code, figures = figures_of(macro_file(tmp_path / "macro.txt"), capsys)
     assert code == 0
     assert figures["bit_errors"] == "0"
-    assert figures["tap"] == "3" and figures["calibration_clocks"] == "4" and figures["first_tap"] == "2"
-    assert float(figures["period_ns"]) == pytest.approx(7.0, abs=0.01)
-    assert float(figures["low_ns"]) == pytest.approx(3.0, abs=0.01)
-    assert float(figures["setup_ns"]) == pytest.approx(0.7, abs=0.01)
-    assert float(figures["hold_ns"]) == pytest.approx(0.25, abs=0.01)
+    assert figures["tap"] == "3" and figures["calibration_clocks"] == "9" and figures["first_tap"] == "2"
+    assert float(figures["period_ns"]) == pytest.approx(5.0, abs=0.01)
+    assert float(figures["low_ns"]) == pytest.approx(2.0, abs=0.01)
+    assert float(figures["setup_ns"]) == pytest.approx(0.8, abs=0.01)
+    assert float(figures["hold_ns"]) == pytest.approx(0.2, abs=0.01)
+    assert abs(float(figures["limits_excess_ns"])) < 0.01
+
+
+@pytest.mark.parametrize("limits, excess", [
+    ({"d3": (0.8e-9, 0.5e-9), "we": (1.0e-9, 0.2e-9)}, 0.3),
+    ({"d3": (0.8e-9, 0.3e-9), "we": (1.2e-9, 0.2e-9)}, 0.4),
+    ({"a0": (1.6e-9, 0.2e-9)}, 0.8)])
+def test_excess_takes_the_loosest_pin_in_either_order(tmp_path, capsys, limits, excess):
+    code, figures = figures_of(macro_file(tmp_path / "macro.txt", pin_limits=limits), capsys)
+    assert code == 0 and float(figures["limits_excess_ns"]) == pytest.approx(excess, abs=0.01)
+
+
+def test_excess_sees_a_long_period(tmp_path, capsys):
+    code, figures = figures_of(macro_file(tmp_path / "macro.txt", period=5.5e-9), capsys)
+    assert code == 0 and float(figures["limits_excess_ns"]) == pytest.approx(0.5, abs=0.01)
+
+
+def test_excess_at_the_slow_column(tmp_path, capsys):
+    path = macro_file(tmp_path / "macro.txt", period=12e-9, low=5e-9, setup=1.5e-9, calibration_edges=4)
+    code = check_waves.main(["macro", str(path), "--vdd", "0.9"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # levels are written at 1.2 V, so the pins cross 0.45 V a few ps from their steps
+    assert code == 0 and abs(float(figures["limits_excess_ns"])) < 0.02
+
+
+def test_excess_sees_a_pin_that_never_leaves_its_level_at_the_hold_limit(tmp_path, capsys):
+    # D5 held to the next setup instant: its first move after each edge is at the setup limit
+    code, figures = figures_of(macro_file(tmp_path / "macro.txt", pin_limits={"d5": (0.8e-9, 4.1e-9)}), capsys)
+    assert code == 0 and float(figures["limits_excess_ns"]) > 3
 
 
 def test_counts_each_wrong_bit(tmp_path, capsys):
@@ -125,22 +162,24 @@ def test_sees_a_decoder_that_ignores_a1(tmp_path, capsys):
     assert code == 0 and int(figures["bit_errors"]) > 0
 
 
-# A write to one row that also lands in a higher row of the same parity reads wrong in the upward element.
-@pytest.mark.parametrize("source, also", [(4, 6), (0, 14)])
-def test_sees_a_write_that_also_lands_in_a_higher_row(tmp_path, capsys, source, also):
-    path = macro_file(tmp_path / "macro.txt", rows_written=lambda row: [row, also] if row == source else [row])
-    code, figures = figures_of(path, capsys)
-    assert code == 0 and int(figures["bit_errors"]) > 0
+# With checkerboard words, rows of the same parity hold the same word except while the upward element
+# inverts them. A write that also lands in a higher row, or a read that also reaches a lower one, reads
+# wrong there. Listed misses: a write that lands one way only in a lower row, or a read that reaches a
+# higher one, leaves no wrong word; the march of 80 accesses caught them in its downward element, which wrote.
+WRITE_INTO_LOWER = pytest.mark.xfail(reason="a one-way write into a lower row of the same parity is not seen by "
+                                     "the 64-access march", strict=True)
+READ_FROM_HIGHER = pytest.mark.xfail(reason="a one-way read into a higher row of the same parity is not seen by "
+                                     "the 64-access march", strict=True)
 
 
-# Listed miss: with checkerboard words, rows of the same parity hold the same word except while the
-# upward element inverts them, so a write that lands only one way, in a lower row of the same parity,
-# leaves no wrong word. The march of 80 accesses caught it in its downward element, which wrote.
-@pytest.mark.xfail(reason="a one-way write into a lower row of the same parity is not seen by the 64-access march",
-                   strict=True)
-@pytest.mark.parametrize("source, also", [(6, 4), (14, 0)])
-def test_sees_a_write_that_also_lands_in_a_lower_row(tmp_path, capsys, source, also):
-    path = macro_file(tmp_path / "macro.txt", rows_written=lambda row: [row, also] if row == source else [row])
+@pytest.mark.parametrize("port, source, also", [
+    ("write", 4, 6), ("write", 0, 14), ("read", 6, 4), ("read", 14, 0),
+    pytest.param("write", 6, 4, marks=WRITE_INTO_LOWER), pytest.param("write", 14, 0, marks=WRITE_INTO_LOWER),
+    pytest.param("read", 0, 2, marks=READ_FROM_HIGHER), pytest.param("read", 4, 6, marks=READ_FROM_HIGHER)])
+def test_sees_one_port_reaching_a_second_row(tmp_path, capsys, port, source, also):
+    def rows(row):
+        return [row, also] if row == source else [row]
+    path = macro_file(tmp_path / "macro.txt", **{f"rows_{'written' if port == 'write' else 'read'}": rows})
     code, figures = figures_of(path, capsys)
     assert code == 0 and int(figures["bit_errors"]) > 0
 
@@ -149,6 +188,17 @@ def test_sees_a_write_that_also_lands_in_a_lower_row(tmp_path, capsys, source, a
 @pytest.mark.parametrize("pair", [(4, 6), (3, 4), (0, 15)])
 def test_sees_two_shorted_write_word_lines(tmp_path, capsys, pair):
     path = macro_file(tmp_path / "macro.txt", rows_written=lambda row: list(pair) if row in pair else [row])
+    code, figures = figures_of(path, capsys)
+    assert code == 0 and int(figures["bit_errors"]) > 0
+
+
+# The row decoder's selects drive both ports, so its faults select a second row for reads and writes
+# alike, one way or both.
+@pytest.mark.parametrize("source, also", [(4, 6), (6, 4), (0, 14), (14, 0), (3, 5)])
+def test_sees_a_decoder_select_that_also_fires_for_another_address(tmp_path, capsys, source, also):
+    def rows(row):
+        return [row, also] if row == source else [row]
+    path = macro_file(tmp_path / "macro.txt", rows_written=rows, rows_read=rows)
     code, figures = figures_of(path, capsys)
     assert code == 0 and int(figures["bit_errors"]) > 0
 
@@ -166,8 +216,8 @@ def test_ideal_macro_reads_right(tmp_path, capsys):
 
 # A pin shows a hold only where it keeps its level from one access to the next.
 @pytest.mark.parametrize("early, late, worst_setup, worst_hold", [
-    (("a2", 3, 0.4e-9, 0.25e-9), ("d7", 19, 0.7e-9, 0.1e-9), 0.4, 0.1),
-    (("d7", 19, 0.7e-9, 0.1e-9), ("a2", 41, 0.4e-9, 0.25e-9), 0.4, 0.1),
+    (("a2", 3, 0.4e-9, 0.2e-9), ("d7", 20, 0.8e-9, 0.1e-9), 0.4, 0.1),
+    (("d7", 20, 0.8e-9, 0.1e-9), ("a2", 41, 0.4e-9, 0.2e-9), 0.4, 0.1),
     (("ce", 3, 0.5e-9, 0.05e-9), ("a0", 60, 0.3e-9, 0.25e-9), 0.3, 0.05),
     (("a0", 1, 0.3e-9, 0.25e-9), ("ce", 60, 0.5e-9, 0.05e-9), 0.3, 0.05)])
 def test_takes_the_tightest_pin_in_either_order(tmp_path, capsys, early, late, worst_setup, worst_hold):

@@ -182,12 +182,15 @@ def test_access_without_sae_prints_no_pulse(tmp_path, capsys):
 
 # STANDBY
 
-def standby_file(path, currents_ua, vddf_drops_mv=(0, 0, 0, 0), ready=True, flipped=(), cells=()):
+def standby_file(path, currents_ua, vddf_drops_mv=(0, 0, 0, 0), ready=True, flipped=(), cells=(), dead=(),
+                 wrong_row=()):
     """Ideal standby waveform written at its breakpoints only, with the given current in each window.
 
-    currents_ua are in the order zeros/low, zeros/high, ones/low, ones/high. Each read puts its word
-    on Q 3 ns after its edge, with bit 0 inverted in the reads whose row is in `flipped` (as
-    (word, row) pairs). standby_cells.txt is written beside it (cells_file), with the changes in `cells`.
+    currents_ua are in the order zeros/low, zeros/high, ones/low, ones/high. Each read pulses SAE and its
+    row's read word line and puts its word on Q 3 ns after its edge, with bit 0 inverted in the reads
+    whose row is in `flipped` (as (word, row) pairs); a read in `dead` pulses neither, one in `wrong_row`
+    pulses the other row's line. standby_cells.txt is written beside it (cells_file), with the changes
+    in `cells`.
     """
     ops = stim.standby_ops()
     idle = stim.IDLE_US * 1e-6
@@ -195,8 +198,9 @@ def standby_file(path, currents_ua, vddf_drops_mv=(0, 0, 0, 0), ready=True, flip
     rises = [edge(k) + idle * stim.idle_stretches_before(ops, k) for k in range(edges)]
     stops = [stim.FIRST_OP_EDGE + index for index, (kind, _, _) in enumerate(ops) if kind == "stop"]
     falls = [rise + TCK / 2 + (idle if k in stops else 0) for k, rise in enumerate(rises)]
-    events = {name: [(0.0, 0.0)] for name in ["clk", "ready", "fail", "tap0", "tap1", "tap2", "xalym.vddf"]
-              + [f"q{bit}" for bit in range(16)]}
+    lines = [f"xalym.rwl{row}" for row in stim.STANDBY_READ_ROWS]
+    events = {name: [(0.0, 0.0)] for name in ["clk", "ready", "fail", "tap0", "tap1", "tap2", "xalym.vddf",
+                                              "xalym.sae"] + lines + [f"q{bit}" for bit in range(16)]}
     events["i(vdd)"] = [(0.0, -50e-6)]
     for rise, fall in zip(rises, falls):
         events["clk"] += [(rise, VDD), (fall, 0.0)]
@@ -208,9 +212,14 @@ def standby_file(path, currents_ua, vddf_drops_mv=(0, 0, 0, 0), ready=True, flip
     events["xalym.vddf"].append((rises[stim.FIRST_OP_EDGE - 1], VDD))
     for index, (kind, row, word) in enumerate(ops):
         if kind == "read":
+            at = rises[stim.FIRST_OP_EDGE + index]
             shown = word ^ 1 if (word, row) in flipped else word
             for bit in range(16):
-                events[f"q{bit}"].append((rises[stim.FIRST_OP_EDGE + index] + 3e-9, VDD * (shown >> bit & 1)))
+                events[f"q{bit}"].append((at + 3e-9, VDD * (shown >> bit & 1)))
+            if (word, row) not in dead:
+                line = 15 - row if (word, row) in wrong_row else row
+                events[f"xalym.rwl{line}"] += [(at + 1e-9, VDD), (at + 2.5e-9, 0.0)]
+                events["xalym.sae"] += [(at + 2e-9, VDD), (at + 2.4e-9, 0.0)]
     middle = WINDOW_GUARD + stim.WINDOW_US * 1e-6 / 2
     for (begin, end), value, drop in zip(stretches, currents_ua, vddf_drops_mv):
         events["i(vdd)"] += [(begin + 10e-9, -value * 1e-6), (end, -50e-6)]
@@ -230,14 +239,16 @@ def standby_file(path, currents_ua, vddf_drops_mv=(0, 0, 0, 0), ready=True, flip
     header = "time " + " ".join(name if name.startswith("i(") else f"v({name})" for name in names)
     rows = [header] + [f"{at:.9e} " + " ".join(f"{level(events[name], at):.6e}" for name in names) for at in times]
     path.write_text("\n".join(rows) + "\n")
-    cells_file(path.with_name("standby_cells.txt"), [end - WINDOW_GUARD for _, end in stretches], cells)
+    after_reads = [rises[stop + len(stim.STANDBY_READ_ROWS) + 1] - stim.READBACK_SAMPLE_NS * 1e-9 for stop in stops]
+    cells_file(path.with_name("standby_cells.txt"), [end - WINDOW_GUARD for _, end in stretches] + after_reads, cells)
     return path
 
 
 def cells_file(path, instants, changes=()):
-    """Q - QB of every cell at each window's end as the bench writes it: all 0s held at -VDD at the first two
-    instants, all 1s at +VDD at the last two, except the (instant, row, column, volts) in changes."""
-    held = [[-VDD] * 256, [-VDD] * 256, [VDD] * 256, [VDD] * 256]
+    """Q - QB of every cell at each window's end and after each stop's reads, as the bench writes it: all 0s
+    held at -VDD at instants 0, 1 and 4, all 1s at +VDD at 2, 3 and 5, except the (instant, row, column,
+    volts) in changes."""
+    held = [[-VDD] * 256, [-VDD] * 256, [VDD] * 256, [VDD] * 256, [-VDD] * 256, [VDD] * 256]
     for instant, row, column, volts in changes:
         held[instant][16 * row + column] = volts
     rows = ["sampled " + " ".join(f"r{row}c{column}" for row in range(16) for column in range(16))]
@@ -297,6 +308,23 @@ def test_standby_counts_a_wrong_cell_at_each_instant(tmp_path, capsys, cells, we
     assert code == 0
     assert figures["retention_errors"] == "2" and figures["readback_errors"] == "0"
     assert float(figures["retention_mv"]) == pytest.approx(weakest, abs=0.5)
+
+
+# a read after a stop that never happened, or read the other row, leaves Q as it was and counts its 16 bits
+@pytest.mark.parametrize("dead, wrong_row, errors", [([(0, 15)], [], 16), ([], [(0xFFFF, 0)], 16),
+                                                     ([(0, 0), (0xFFFF, 15)], [], 32)])
+def test_standby_counts_a_dead_read_after_a_stop(tmp_path, capsys, dead, wrong_row, errors):
+    path = standby_file(tmp_path / "standby.txt", (1, 1, 1, 1), dead=dead, wrong_row=wrong_row)
+    code, figures = standby_figures(path, capsys)
+    assert code == 0 and figures["readback_errors"] == str(errors)
+
+
+# a cell that the clock's restart or the reads after a stop disturb
+@pytest.mark.parametrize("instant", [4, 5])
+def test_standby_counts_a_cell_lost_after_the_reads(tmp_path, capsys, instant):
+    path = standby_file(tmp_path / "standby.txt", (1, 1, 1, 1), cells=((instant, 7, 3, -0.5 if instant == 5 else 0.5),))
+    code, figures = standby_figures(path, capsys)
+    assert code == 0 and figures["retention_errors"] == "1"
 
 
 def test_standby_counts_a_cell_lost_at_two_instants_twice(tmp_path, capsys):

@@ -16,6 +16,7 @@ INPUT_DELAY_NS = 0.2      # inputs change this long after each rising edge
 IDLE_US = 4               # each stretch of the stopped clock in the standby bench
 WINDOW_US = 1             # standby current is averaged over the end of each stretch
 WINDOW_GUARD_NS = 1.0     # a standby window ends this long before the clock moves
+READBACK_SAMPLE_NS = 0.5  # the standby bench samples every cell again this long before the edge after its reads
 STANDBY_READ_ROWS = (0, 15)  # read at the pins after each stop; every address bit changes between them
 WORDS = 16
 BITS = 16
@@ -26,25 +27,26 @@ def checkerboard_word(row):
     return CHECKERBOARD if row % 2 == 0 else CHECKERBOARD ^ 0xFFFF
 
 
-# Row before whose downward read the march idles one clock with CE low (a stop)
+# Row before whose downward read the march idles two clocks with CE low (stops)
 STOP_ROW = 8
 
 
 def macro_ops():
     """Checkerboard and its inverse as a march: write upwards, read and invert upwards, read downwards.
 
-    Each row's read in the upward element comes after every row below it was inverted, so a write
-    that also lands in a higher row of the same parity, or a read that selects two rows, reads wrong.
-    Before row STOP_ROW's downward read the march idles one clock with CE low while WE, the address
-    and the data present a write of the checkerboard word into that row, so a CE that is latched
-    late overwrites the inverse word that the read expects.
+    A write that also lands in a higher row of the same parity reads wrong in the upward element, and
+    a read that also reaches a lower row of the same parity reads a mixed word there, so a fault of the
+    row decoder, whose selects drive both ports, shows in either direction. Before row STOP_ROW's
+    downward read the march idles two clocks with CE low while WE, the address and the data present a
+    write of the checkerboard word into that row. Between the stops CE rises at the hold limit, so a
+    CE whose setup or hold fails at either stop overwrites the inverse word that the read expects.
     """
     ops = [("write", row, checkerboard_word(row)) for row in range(WORDS)]
     for row in range(WORDS):
         ops += [("read", row, checkerboard_word(row)), ("write", row, checkerboard_word(row) ^ 0xFFFF)]
     for row in reversed(range(WORDS)):
         if row == STOP_ROW:
-            ops.append(("stop", row, checkerboard_word(row)))
+            ops += [("stop", row, checkerboard_word(row))] * 2
         ops.append(("read", row, checkerboard_word(row) ^ 0xFFFF))
     return ops
 
@@ -67,7 +69,8 @@ def standby_ops():
 
     A stop is one clock edge with CE low, with the clock held low for IDLE_US before it and
     held high for IDLE_US after it. Retention of every cell is judged from its stored nodes at the
-    end of each stretch, so the pins read back only the first accesses after each stop.
+    end of each stretch and again after the reads that follow it, so the pins read back only the
+    first accesses after each stop.
     """
     ops = []
     for word in (0, 0xFFFF):
@@ -88,7 +91,7 @@ RESET_PHASES = [0.0, 0.17, 0.08, 0.25, -0.1, 0.35]
 RESET_RELEASE_CLOCKS = 5
 RESET_CUT = 4             # releases cut short; the next runs a whole calibration, the last a warm one
 RESET_ASSERT_SHARE = 0.25  # RST_N falls this share of a clock after a rising edge
-RESET_BOUND_CLOCKS = 100  # the run ends here at the latest, when calibration does not end
+RESET_BOUND_CLOCKS = 110  # the run ends here at the latest, when calibration does not end
 RESET_END_NS = 0.5        # the run ends this long after the clock source's last edge
 # Before the warm reset a bench NMOS drains the logic's gated supply for this many clocks, as a long
 # standby would through leakage, and RST_N falls a clock after it lets go.
@@ -107,6 +110,7 @@ def reset_ops():
 
 
 # Input timing of the ports' table in ns, below 1.2 V and from 1.2 V up; the macro bench applies it
+FAST_FROM_VDD = 1.199
 INPUT_TIMING_NS = {"period": (12.0, 5.0), "low": (5.0, 2.0), "setup": (1.5, 0.8), "hold": (0.2, 0.2)}
 # Rows whose words the timing bench reads, each with the bit of a data bit's signature that it holds:
 # bit i of these words is bit k of (7 i + 3) mod 16, so the four words give the 16 data bits 16

@@ -213,24 +213,37 @@ def check_macro(waves, vdd):
 
 
 def applied_timing(waves, vdd, ops, edges, first):
-    """Shortest period, low time, setup and hold seen at the macro pins over the accesses."""
+    """Period, low time, setup and hold seen at the macro pins over the accesses, against the ports' table.
+
+    setup_ns and hold_ns are the tightest over every latched pin. limits_excess_ns is the most by which
+    any of them was looser than the table: the period and the low time, and for each pin and each
+    direction of its move its tightest setup and its tightest hold. A pin that never moves one way
+    within a clock before or after an access edge has no figure there, which is an error.
+    """
     time = waves["time"]
     half = vdd / 2
     clock = column(waves, "clk")
     accesses = range(first, first + len(ops))
-    setups, holds = [], []
+    setups, holds = {}, {}
     for pin in LATCHED_PINS:
         levels = column(waves, pin)
-        moves = sorted(crossings(time, levels, half) + crossings(time, levels, half, rising=False))
+        moves = sorted([(at, True) for at in crossings(time, levels, half)]
+                       + [(at, False) for at in crossings(time, levels, half, rising=False)])
         for edge in accesses:
-            before = [at for at in moves if edges[edge - 1] < at < edges[edge]]
-            after = [at for at in moves if edges[edge] < at < edges[edge + 1]]
+            before = [move for move in moves if edges[edge - 1] < move[0] < edges[edge]]
+            after = [move for move in moves if edges[edge] < move[0] < edges[edge + 1]]
             if before:
-                setups.append(edges[edge] - before[-1])
+                at, rising = before[-1]
+                setups[pin, rising] = min(setups.get((pin, rising), 1.0), edges[edge] - at)
             if after:
-                holds.append(after[0] - edges[edge])
-    if not setups or not holds:
-        raise WaveError("no latched input moved around the accesses")
+                at, rising = after[0]
+                holds[pin, rising] = min(holds.get((pin, rising), 1.0), at - edges[edge])
+    for name, found in (("setup", setups), ("hold", holds)):
+        for pin in LATCHED_PINS:
+            for rising in (True, False):
+                if (pin, rising) not in found:
+                    raise WaveError(f"{pin.upper()} never {'rose' if rising else 'fell'} at its {name} "
+                                    "around an access edge")
     lows = []
     for edge in accesses:
         falls = crossings(time, clock, half, rising=False, after=edges[edge - 1], before=edges[edge])
@@ -238,8 +251,15 @@ def applied_timing(waves, vdd, ops, edges, first):
             raise WaveError(f"the clock did not fall before edge {edge}")
         lows.append(edges[edge] - falls[-1])
     periods = [edges[edge + 1] - edges[edge] for edge in accesses]
+
+    column_index = 0 if vdd < stim.FAST_FROM_VDD else 1
+    table = {name: values[column_index] * 1e-9 for name, values in stim.INPUT_TIMING_NS.items()}
+    excess = [max(periods) - table["period"], max(lows) - table["low"]]
+    excess += [value - table["setup"] for value in setups.values()]
+    excess += [value - table["hold"] for value in holds.values()]
     return {"period_ns": min(periods) * 1e9, "low_ns": min(lows) * 1e9,
-            "setup_ns": min(setups) * 1e9, "hold_ns": min(holds) * 1e9}
+            "setup_ns": min(setups.values()) * 1e9, "hold_ns": min(holds.values()) * 1e9,
+            "limits_excess_ns": max(excess) * 1e9}
 
 
 def check_access(waves, vdd):
@@ -316,16 +336,41 @@ def check_standby(waves, vdd, cells_path):
             figures[f"vddf_drop_mv_{name}"] = 1e3 * (value_at(time, gated, start) - value_at(time, gated, end))
             instants.append((end, word))
     figures["idd_ua"] = max(value for name, value in figures.items() if name.startswith("idd_ua_"))
+    after_reads = len(stim.STANDBY_READ_ROWS) + 1
+    instants += [(edges[edge + after_reads] - stim.READBACK_SAMPLE_NS * 1e-9, word) for edge, word in zip(stops, held)]
     figures.update(retention(read_cells(cells_path, len(instants)), instants, vdd))
-    figures["readback_errors"] = read_errors(waves, vdd, ops, edges)
+    figures["readback_errors"] = read_errors(waves, vdd, ops, edges) + BITS * dead_reads(waves, vdd, ops, edges)
     return figures
+
+
+def dead_reads(waves, vdd, ops, edges):
+    """Reads in which SAE did not pulse, or the addressed row's read word line did not, or another's did.
+
+    Every row holds the same word in the standby bench, so Q alone cannot tell a read that never
+    happened, or one of the wrong row, from a good one.
+    """
+    time, half = waves["time"], vdd / 2
+    sae = column(waves, SAE)
+    lines = {row: column(waves, f"xalym.rwl{row}") for row in stim.STANDBY_READ_ROWS}
+    dead = 0
+    for index, (kind, row, _word) in enumerate(ops):
+        if kind != "read":
+            continue
+        start, end = edges[stim.FIRST_OP_EDGE + index], edges[stim.FIRST_OP_EDGE + index + 1]
+        others = [line for other, line in lines.items() if other != row]
+        fired = read_pulse(time, [sae], vdd, start, end) and read_pulse(time, [lines[row]], vdd, start, end)
+        quiet = all(max([value for at, value in zip(time, line) if start <= at <= end], default=0.0) < half
+                    for line in others)
+        dead += not (fired and quiet)
+    return dead
 
 
 def retention(samples, instants, vdd):
     """Cells whose Q - QB is on the wrong side or under VDD/4, counted once per instant, and the smallest |Q - QB|.
 
-    The bench takes each row at the first time point after its window's end, as it knows it from the
-    clock source; the end found here, at the CLK pin, is a buffer's delay later.
+    The bench takes each row at the first time point after its instant (a window's end, or a moment
+    before the edge after the reads that follow a stop), as it knows it from the clock source; the
+    instant found here, at the CLK pin, is a buffer's delay later.
     """
     errors, weakest = 0, None
     for (sampled, cells), (end, word) in zip(samples, instants):
@@ -350,15 +395,21 @@ def read_pulse(time, lines, vdd, start, end):
 def check_reset(waves, vdd):
     """Releases after which calibration's reads did not run, the taps chosen, and the accesses after a warm reset.
 
-    After each of the first stim.RESET_CUT releases, calibration's first read must raise row A's read word
-    line and drop it inside its own clock while row B's stays low. Its data is not judged, since that read
-    tests tap 0. The next release must run every read the logic requests and end with READY high and FAIL
-    low. The last, warm, release must find the logic's header off and its supply VDDF below VDD/4 when
-    RST_N falls before it (the bench drains VDDF as a long standby would), and then calibrate whole in
-    the same way. The reads of the accesses after it give the bit errors.
+    Every release must reach RSTS_N while CLK is low, that is on a falling edge, and the releases must
+    be taken at both of the falling edges that they lie between, one or two clocks after the release,
+    or the pack of phases no longer straddles the synchroniser's switching point. After each of the
+    first stim.RESET_CUT releases, calibration's first read must raise row A's read word line and drop
+    it inside its own clock while row B's stays low, and each read requested after it before RST_N
+    falls again must run. The first read's data is not judged, since that read tests tap 0. The next
+    release must run every read the logic requests and end with READY high and FAIL low. When RST_N
+    falls before the last, warm, release, READY, FAIL and TAP must still hold the cold calibration's
+    result, and the logic's header must be off with VDDF below VDD/4 (the bench drains VDDF as a long
+    standby would). The warm release must then request as many reads as the cold one and choose the
+    same tap. The reads of the accesses after it give the bit errors.
     """
     time, half = waves["time"], vdd / 2
     edges = crossings(time, column(waves, "clk"), half)
+    clock = column(waves, "clk")
     rst = column(waves, "rst_n")
     releases = crossings(time, rst, half)
     asserts = crossings(time, rst, half, rising=False)
@@ -366,18 +417,33 @@ def check_reset(waves, vdd):
         raise WaveError(f"RST_N rose {len(releases)} times, the bench releases it {len(stim.RESET_PHASES)} times")
     request, ready, fail = column(waves, "xalym.ce_cal"), column(waves, "ready"), column(waves, "fail")
     row_a, row_b = column(waves, "xalym.rwl16"), column(waves, "xalym.rwl17")
-    gate, supply = column(waves, "xalym.xcalpower.hdr"), column(waves, "xalym.vddf")
+    gate, supply, synced = column(waves, "xalym.xcalpower.hdr"), column(waves, "xalym.vddf"), column(waves, "xalym.rsts_n")
     before = SAMPLE_BEFORE_EDGE_NS * 1e-9
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
 
     # WARM ASSERTION
     warm = [at for at in asserts if releases[-2] < at < releases[-1]]
     if not warm:
         raise WaveError("RST_N did not fall between the last two releases")
     warm_at = warm[0] - before
-    header_off = value_at(time, gate, warm_at) > half and value_at(time, supply, warm_at) < vdd / 4
+    drained = value_at(time, gate, warm_at) > half and value_at(time, supply, warm_at) < vdd / 4
 
-    hangs = reads = 0
-    taps = []
+    # SYNCHRONISED RELEASES
+    off_edge, clocks_to_sync = 0, []
+    for number, release in enumerate(releases):
+        end = next((at for at in asserts if at > release), time[-1])
+        rises = crossings(time, synced, half, after=release, before=end)
+        if not rises:
+            off_edge += 1
+            continue
+        off_edge += value_at(time, clock, rises[0]) > half
+        clocks_to_sync.append(round((rises[0] - release) / period))
+    if off_edge == 0 and len(set(clocks_to_sync)) < 2:
+        raise WaveError(f"every release reached RSTS_N {clocks_to_sync[0]} clocks later: the phases no longer "
+                        "straddle the synchroniser's switching point")
+
+    hangs, reads = off_edge, 0
+    taps, counts = [], []
     for number, release in enumerate(releases):
         end = next((at for at in asserts if at > release), time[-1])
         cycles = [(start, stop) for start, stop in zip(edges, edges[1:]) if release < start and stop < end]
@@ -387,9 +453,10 @@ def check_reset(waves, vdd):
                 hangs += 1
                 continue
             start, stop = requested[0]
-            reads += 1
+            reads += len(requested)
             row_b_quiet = max([value for at, value in zip(time, row_b) if start <= at <= stop], default=0.0) < half
-            hangs += not (read_pulse(time, [row_a], vdd, start, stop) and row_b_quiet)
+            later_ran = all(read_pulse(time, [row_a, row_b], vdd, start, stop) for start, stop in requested[1:])
+            hangs += not (read_pulse(time, [row_a], vdd, start, stop) and row_b_quiet and later_ran)
             continue
 
         reads += len(requested)
@@ -397,10 +464,13 @@ def check_reset(waves, vdd):
         rises = crossings(time, ready, half, after=release, before=end)
         ended = bool(rises) and max(value for at, value in zip(time, fail) if rises[0] <= at <= end - before) < half
         good = bool(requested) and done and ended
-        if number == len(releases) - 1:
-            good = good and header_off
-        hangs += not good
         taps.append(word_at(waves, "tap", 3, end - before, vdd))
+        counts.append(len(requested))
+        if number == len(releases) - 1:
+            held = (value_at(time, ready, warm_at) > half and value_at(time, fail, warm_at) < half
+                    and word_at(waves, "tap", 3, warm_at, vdd) == taps[0])
+            good = good and drained and held and counts[1] == counts[0] and taps[1] == taps[0]
+        hangs += not good
 
     figures = {"hangs": hangs, "releases": len(releases), "reads": reads, "tap_cold": taps[0], "tap_warm": taps[1],
                "vddf_v": value_at(time, supply, warm_at)}

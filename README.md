@@ -121,19 +121,18 @@ met, or whose bench is not built yet, are listed with their reason in `signoff/p
 
 Inputs pass through latches that are transparent while CLK is low and the previous access has ended, so the
 address is decoded in the low phase. The limits below are at the macro's pins and come from the search runs
-recorded in the "Input timing" note in `doc/` (section "Search runs"), with the margins stated there. The
-0.9 V column was measured at ss, 0.9 V, -40 C, and the 1.2 V column at tt, 1.2 V, 27 C, except hold, which
-binds at ff, 1.32 V, 125 C. The timing bench runs reads and writes at these limits at ss and ff, and
-gave no bit errors there and, outside CI, at tt, sf, fs and ss at 125 C. The search runs and the runs
-outside CI used the one-tap code. On the two-tap code, which fires SAE a tap later, the timing bench gave no
-bit errors at ss (tap 5) and ff (tap 5) in the CI run above; the searches have not been repeated.
+recorded in the "Input timing" note in `doc/` (sections "Search runs" and "The 1.2 V column at ss, -40 C"),
+with the margins stated there. The 0.9 V column holds from 0.9 V up to 1.2 V and was measured at ss, 0.9 V,
+-40 C. The 1.2 V column holds from 1.2 V up and was measured at ss, 1.2 V, -40 C (a copy of the macro bench
+passed with the period, low time and setup 0.5, 0.3 and 0.2 ns tighter) and at tt, except hold, which binds
+at ff, 1.32 V, 125 C. The macro bench runs its march at these limits at every sign-off corner.
 
-| Parameter | 0.9 V | 1.2 V and above | Set by |
+| Parameter | 0.9 V to 1.2 V | 1.2 V and above | Set by |
 |---|---|---|---|
-| minimum clock period | 12 ns | 5 ns | passes at 10.5 ns, fails at 9.5 ns (ss, run 3); passes at 3.5 ns (tt, run 4) |
-| minimum low time | 5 ns | 2 ns | passes at 4.0 ns, fails at 3.2 ns (ss, run 3); passes at 1.4 ns, fails at 1.1 ns (tt, run 4) |
+| minimum clock period | 12 ns | 5 ns | passes at 10.5 ns, fails at 9.5 ns (ss, run 3); passes at 4.5 ns (ss, 1.2 V, run 6) and 3.5 ns (tt, run 4) |
+| minimum low time | 5 ns | 2 ns | passes at 4.0 ns, fails at 3.2 ns (ss, run 3); passes at 1.7 ns (ss, 1.2 V, run 6); passes at 1.4 ns, fails at 1.1 ns (tt, run 4) |
 | minimum high time | 4 ns | 2 ns | passes at 3.5 ns (ss, run 3) and 1.5 ns (tt, run 4); not searched |
-| input setup to the rising edge | 1.5 ns | 0.8 ns | WE: passes at 1.29 ns, fails at 1.09 ns (ss, run 3); passes at 0.43 ns, fails at 0.33 ns (tt, run 4) |
+| input setup to the rising edge | 1.5 ns | 0.8 ns | WE: passes at 1.29 ns, fails at 1.09 ns (ss, run 3); all inputs pass at 0.60 ns (ss, 1.2 V, run 6); WE passes at 0.43 ns, fails at 0.33 ns (tt, run 4) |
 | input hold after the rising edge | 0.2 ns | 0.2 ns | A: passes at 0 ns, fails at -0.03 ns (ff, run 2); passes at -0.03 ns (ss, run 1) |
 | RST_N low time | 1.5 ns | 0.6 ns | a pulse at the pin from 0.60 ns at ss and from 0.25 ns at ff cleared the synchroniser; shorter ones left a runt on its output or a release off the falling edge (review decks of the synchroniser, 2026-12-26; design review, finding 29) |
 
@@ -150,14 +149,20 @@ the access and energy benches at 12 ns and 8 ns. The macro-level benches step at
   just after the edge at which the last read's data is due. They allow the 32 clocks of calibration that
   the specification gives.
 - The macro bench writes the checkerboard to every row going up, then reads each row and writes its
-  inverse going up, then reads each row going down (64 accesses), with one idle clock (CE low) before
+  inverse going up, then reads each row going down (64 accesses), with two idle clocks (CE low) before
   the downward read of row 8. It runs at the limits of the ports' table: the clock at its minimum period
   and low time, and every latched input moved to its next level at the setup limit and to the inverse of
-  that level at the hold limit, so a late CE at the idle clock writes row 8 and a read that takes the
-  address late reads the complementary row. An unloaded source keeps a corner at every setup and hold
-  instant, because a source moved while the run goes loses its corners as the simulator's breakpoints.
-  A write or a read that also reaches a higher row, or two shorted word lines, read wrong; a write that
-  lands one way only in a lower row of the same parity does not (a listed miss in its tests).
+  that level at the hold limit. D carries the last written word through the reads, so that each D pin
+  leaves a written level at the hold limit in both directions. A CE that misses its setup or hold at the
+  idle clocks writes row 8, and a read that takes the address late reads the complementary row. An
+  unloaded source keeps a corner at every setup and hold instant, because a source moved while the run
+  goes loses its corners as the simulator's breakpoints. The check prints the tightest setup and hold
+  seen at the pins and `limits_excess_ns`, the most by which any pin in either direction, the period or
+  the low time was looser than the table (row `timing_applied`).
+- The march sees a row-decoder fault that selects a second row, one way or both, since the decoder's
+  selects drive both ports, and two shorted word lines. A fault of one port alone that reaches one way
+  into another row of the same parity is not seen when a write lands in a lower row or a read reaches a
+  higher one (listed misses in `tests/test_check_macro.py`); the march of 80 accesses caught those.
 - The standby bench writes all 0s to the 16 rows, stops the clock (held low 4 us, one edge with CE low,
   held high 4 us) and reads rows 0 and 15 back, then does the same with all 1s, 85 clocks in all when a
   stretch counts as 6. Standby current is averaged over the last 1 us of each stretch. At the end of each

@@ -63,42 +63,44 @@ hold and setup times each input carried the inverse of its next level.
 Run 1's D hold steps were lost, because the reads that should have shown them were the WE setup steps
 that failed. Run 2's D hold steps and the A hold steps of runs 1 and 2 carry the hold limit.
 
-## Timing bench
+## The march at the limits
 
-`benches/timing.sp` (written by `benches/gen_benches.py`, pin sequence `timing_ops` in
-`tools/alym_stimulus.py`) runs the clock at the minimum period and low time of its supply from the supply
-ramp on, and waits for READY through the calibration window of the other benches. It then writes six rows,
-leaves one edge with CE low, reads the six back in reverse order, writes a seventh row and reads two.
+The macro bench (`benches/macro.sp`, written by `benches/gen_benches.py` from `macro_ops` in
+`tools/alym_stimulus.py`) runs its march of the checkerboard and its inverse at the limits of this table at
+every sign-off corner, so the row timing_limits (ss and ff) and the checkerboard row (every corner) are
+judged at the limits. The separate timing bench of earlier commits is gone, and its data-bit signature
+words are read after the warm reset in the reset bench.
 
-- The address changes on every edge. The rows go in pairs at complementary addresses holding complementary
-  words, so an address latched late or early reaches another row, most often the other row of its pair,
-  and gives a wrong word.
-- The words of rows 0, 5 and 3 and the word written last give each data bit its own four-bit signature
-  (bit i of the four words is bit k of (7 i + 3) mod 16), so two data bits swapped anywhere between D and Q
-  read wrong. The macro bench's one-hot pass, which caught such a swap before, gave way to its march
-  (CPU-time note); the words before this change (row x 1111h XOR 3C5Ah) left 8 pairs of bits untold.
+- The clock runs at the minimum period and low time of its supply from the supply ramp on. Below 1.2 V
+  the 0.9 V column applies, from 1.2 V up the faster one.
 - Between its hold time after one edge and its setup time before the next, each latched input carries the
   inverse of the level due at the next edge, so a latch that closes early or late takes a wrong level.
-- The edge with CE low presents a write of 0 to row 0, which a CE latched late would let through.
-- The input sources move 86 ps (0.9 V) or 32 ps (1.2 V and above) later than the limits, the lead of the
-  input pins over the clock pin in the search runs, so the limits hold at the pins.
+  D carries the last word written through the reads, so each D pin leaves a written level at the hold
+  limit in both directions.
+- The address changes on every edge, and the rows at complementary addresses hold complementary words, so
+  an address latched late or early reads the complementary row.
+- Two edges with CE low present a write of the checkerboard word into row 8, whose inverse the next read
+  expects, so a CE that misses its setup or hold at either edge shows.
+- The input sources move 86 ps (below 1.2 V) or 32 ps (from 1.2 V up) later than the limits, the lead of
+  the input pins over the clock pin in the search runs, so the limits hold at the pins. The inputs start
+  once READY is seen, by whole clocks, and an unloaded source keeps a corner at every setup and hold
+  instant so that the simulator still steps onto them.
 
-`tools/check_waves.py timing` counts wrong read bits, fails when READY is low at the first access, and
-prints the shortest period, low time, setup and hold that it finds at the pins over the accesses.
+`tools/check_waves.py macro` prints the tightest period, low time, setup and hold found at the pins over the
+accesses, and `limits_excess_ns`, the most by which the period, the low time, or any pin's setup or hold in
+either direction was looser than the table. The row timing_applied holds that to 0.05 ns at every corner.
 
-The bench runs at ss and ff in the sign-off (row timing_limits, at most 0 bit errors). The figures below
-come from `signoff sim signoff/alym.toml timing --corner C` on the tree of the commit that added the
-bench, with `--at temp=125` for ss at 125 C. The runs at tt, ss at 125 C, sf and fs are outside CI: tt is
-the slow end of the 1.2 V column, and the others cover the rest of the 0.9 V range. Calibration took 3
-clocks and chose tap 1 in each run. The pin figures differ from the limits where the lead of the input
-pins over the clock pin differs from the 86 ps or 32 ps that the sources allow for, by up to 37 ps (setup
-at fs).
+## The 1.2 V column at ss, -40 C
 
-| Corner | bit_errors | period_ns | low_ns | setup_ns | hold_ns | CPU time |
-|---|---|---|---|---|---|---|
-| ss, 0.9 V, -40 C | 0 | 12 | 5.025 | 1.495 | 0.1998 | 1056 s |
-| ff, 1.32 V, 125 C | 0 | 4.999 | 2.009 | 0.7999 | 0.1948 | 972 s |
-| tt, 1.2 V, 27 C | 0 | 4.997 | 2.005 | 0.7989 | 0.1923 | 945 s |
-| ss, 0.9 V, 125 C | 0 | 12 | 5.022 | 1.483 | 0.2046 | 1064 s |
-| sf, 0.9 V, -40 C | 0 | 11.99 | 5.029 | 1.478 | 0.205 | 1078 s |
-| fs, 0.9 V, 125 C | 0 | 12 | 5.012 | 1.463 | 0.2226 | 1049 s |
+The 1.2 V column was first measured at tt and ff. At ss, 1.2 V, -40 C two scratch copies of the macro
+bench's sign-off deck were run on 2026-12-27 (sources of commit 3f25367, whose march had one idle clock and
+D at 0 on reads; one ngspice thread each, beside six other runs):
+
+| Run | Clock | Setup at the pins | Result | Wall time |
+|---|---|---|---|---|
+| 5 | 5 ns, low 2 ns (the column) | 0.8 ns | stopped at 283.7 ns with "timestep too small" (node xalym.xctrl.clkdb, 1.2 ns after the edge of the read of row 14); see the corner crossings note | 30 min to the stop |
+| 6 | 4.5 ns, low 1.7 ns | 0.600 ns (hold 0.186 ns) | 0 bit errors, tap 4, first passing tap 2, calibration 9 clocks | 38 min |
+
+Run 6 passes at a period 0.5 ns, a low time 0.3 ns and a setup 0.2 ns tighter than the column, so the 1.2 V
+column holds at ss, -40 C with that margin. The hold limit is set at ff, where it binds. The 0.9 V column
+holds from 0.9 V up to 1.2 V, and the benches take the faster clock only from 1.2 V.
