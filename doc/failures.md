@@ -239,6 +239,14 @@ their bench.
   the wrong symbol library and wrote "IS MISSING" devices. The Makefile now sets PDK itself and refuses a
   netlist with unresolved symbols.
 
+- **The rebuilt reset bench's first run at ss failed its own check.** It ended 0.2 ns after the clock
+  source's last edge, but the CLK pin lags its source by 0.29 ns at ss, so the edge at which the last read's
+  data is due never crossed VDD/2 in the waveform. The waiting benches now end 0.5 ns after that edge.
+- **The energy bench printed a figure with no reads behind it.** With READY never rising it printed
+  `read_pj = -1`, with the window past the end of the run `-0`, and with fewer reads inside the window it
+  still divided by four (design review, row 42). It now prints `read_pj` only when READY is high at the
+  first read and the run reaches the edge after the last, and otherwise no figure, which fails the row.
+
 ## Standby
 
 - **Standby current was 3.29 uA at ff against 3 uA, and the bench saw the better data state.** The array
