@@ -39,41 +39,35 @@ cell (the drift record note gives what was measured). The sense timing therefore
 ## Results
 
 The figures below come from `signoff run` on `signoff/alym_array.toml` and `signoff/alym.toml` inside
-`.ci/run` on a clean clone of commit 64751bc, on 2026-12-27 (exit 0, wall time 6962 s, the machine to itself
-but for its last 16 minutes). Corners are the specification's: tt 1.2 V 27 C;
-ss 0.9 V -40 C; ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C. Every macro bench ran the extracted array,
-with the other blocks as schematics (the sign-off table calls such a figure "on the schematic"). The hold
-and write benches simulate one cell alone and do not use the array. The drawn array passed (SIGNOFF PASS);
-the macro run ended SIGNOFF OPEN, with every failing row on the pending list. The commit after it changed
-only the benches' clocks and lengths (below the table); its changed benches were run once each with
-`signoff sim`, and are not in this table.
+`.ci/run` on a clean clone of commit b48f5f5, on 2026-12-27 (exit 0, wall time 2306 s, 16,096 s of ngspice
+CPU, the machine to itself; CPU-time note). Corners are the specification's: tt 1.2 V 27 C; ss 0.9 V
+-40 C; ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C. Every macro bench ran the extracted array, with the
+other blocks as schematics (the sign-off table calls such a figure "on the schematic"). The hold and write
+benches simulate one cell alone and do not use the array. The drawn array passed (SIGNOFF PASS); the macro
+run ended SIGNOFF OPEN, with every failing row on the pending list.
 
 | Row | Limit | Result | Run | Status |
 |---|---|---|---|---|
 | function_typical | 0 bit errors | 0 | macro bench, tt | met |
-| checkerboard | 0 bit errors | 0 at each of tt, ss, ff, sf, fs | macro bench, all five corners | met |
-| calibration_clocks | at most 32 | tt 9, ss 9, ff 11, sf 11, fs 7 | macro bench, all five corners | met |
-| calibration_range (project row) | first passing tap 1 to 6 | tt 2, ss 2, ff 3, sf 3, fs 1 (taps chosen 4, 4, 5, 5, 3) | macro bench, all five corners | met |
+| checkerboard | 0 bit errors | 0 at each of tt, ss, ff, sf, fs | macro bench, all five corners, at the input timing limits | met |
+| calibration_clocks | at most 32 | tt 9, ss 9, ff 11, sf 9, fs 7 | macro bench, all five corners | met |
+| calibration_range (project row) | first passing tap 1 to 6 | tt 2, ss 2, ff 3, sf 2, fs 1 (taps chosen 4, 4, 5, 4, 3) | macro bench, all five corners | met |
 | access_time | at most 6 ns | 5.060 ns at -40 C (tap 5), 4.204 ns at 125 C (tap 4); narrowest SAE pulse 0.838 and 0.775 ns | access bench, ss at 0.9 V | met |
 | access_time_typical (stretch) | at most 3 ns | 1.679 ns (tap 4) | access bench, tt | met |
 | hold_margin | at least 120 mV | worst 245.1 mV (ff); tt 344.6, ss 387.5, sf 360.8, fs 259.1 | hold bench at 0.9 V, 50 mismatch samples a corner | met |
-| write_margin | at least 150 mV | worst 183.8 mV (ss); tt 499.1, ff 693.5, sf 198.2, fs 383.8 | write bench, both polarities, 50 mismatch samples a corner | met |
-| write_margin of the drawn array | at least 150 mV | 242.4 mV (ss); tt 560.0, ff 863.3, sf 259.8, fs 441.1 | array write bench on the extracted array, far cell, both polarities, bitlines driven from ideal sources at the ports | met |
+| write_margin | at least 150 mV | worst 183.75 mV (ss) | write bench, both polarities, 50 mismatch samples a corner | met |
+| write_margin of the drawn array | at least 150 mV | 242.4 mV (ss) | array write bench on the extracted array, far cell, both polarities, bitlines driven from ideal sources at the ports | met |
 | standby_current | at most 3 uA | 2.541 uA (all 0s, clock high); all 0s low 2.492, all 1s low 2.483, all 1s high 2.527 | standby bench, ff, all 0s and all 1s, clock stopped low and high | met |
-| standby_retention (project row) | 0 bit errors | 0: all 32 rows read back right after the stretches | standby bench, ff | met |
-| timing_limits (project row) | 0 bit errors | 0 at ss and at ff | timing bench at the limits of the ports' timing table | met |
-| reset_release (project row) | 0 hangs | 0 of 9 releases at ss (45 requested reads) and at ff (46) | reset bench, ss and ff | met |
-| read_energy | at most 2 pJ | 1.696 pJ (eight reads) | energy bench, tt | met |
+| standby_retention (project row) | 0 cells | 0: every cell held at 1320 mV or more at the end of the four stretches and after the reads | standby bench, ff, Q - QB of all 256 data cells | met |
+| standby_readback (project row) | 0 bit errors | 0 in the four reads after the stops | standby bench, ff | met |
+| timing_limits (project row) | 0 bit errors | 0 at ss and at ff | macro bench at the limits of the ports' timing table | met |
+| timing_applied (project row) | at most 0.05 ns | worst 0.043 ns (sf); tt 0.010, ss 0.029, ff 0.013, fs 0.029 | macro bench, pins against the ports' timing table | met |
+| reset_release (project row) | 0 hangs | 0 of 6 releases at ss (19 requested reads) and at ff (21) | reset bench, ss and ff | met |
+| warm_reset (project row) | 0 bit errors | 0 at ss and ff; VDDF drained to 2.6 and 4.4 mV, the same tap chosen as cold (4 and 5) | reset bench, ss and ff | met |
+| read_energy | at most 2 pJ | 1.697 pJ (four reads) | energy bench, tt | met |
 | model_agreement | at most 15% | not built | - | pending |
 | logic_bench, logic_reset | 0 | not built | - | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | - | pending |
-
-The commit after 64751bc runs the standby bench's accesses, the macro bench at tt and ff and the reset bench
-at ff at 5 ns, releases RST_N every 8 clocks, averages the read energy over four reads and runs the macro
-sign-off 10 runs at a time. Its changed benches, each run once with `signoff sim` on 2026-12-27 (CPU-time
-note): standby 2.541 uA with every row read back; macro 0 bit errors at tt and ff (taps 4 and 5);
-reset 0 hangs at ss and ff (37 and 38 requested reads); read energy 1.700 pJ. Its whole `.ci/run` was not
-run.
 
 The leakage bench at ff (`signoff sim signoff/alym.toml leakage --corner ff` on the sources of commit
 53975da, extracted array) puts the blocks' worst states at 2.47 uA, of which the reset synchroniser draws
@@ -92,9 +86,8 @@ the hot code with no tap to spare; each of the others keeps at least one. Sample
 finished (signoff/pending). The "Mismatch record", "Drift record"
 and "Corner crossings" notes in `doc/` give the runs.
 
-The read and write plots below are older: they come from the macro bench at tt in the run of commit 466a8df,
-with the first cut's read path, and are not redrawn yet. The layout plot is the drawn array of this commit
-(`make layout-picture`).
+The read and write plots below come from the macro bench at tt in the `.ci/run` above (`python3
+tools/plot_waves.py` on its waveform). The layout plot is the drawn array (`make layout-picture`).
 
 ![Read of row 1 at tt](doc/read_tt.png)
 ![Write of row 1 at tt](doc/write_tt.png)
@@ -192,12 +185,13 @@ is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every leaf schematic and the calibration logic, draws the array, then runs the macro bench at tt and prints its figures |
+| `make` | netlists every leaf schematic and the calibration logic, draws the array, then runs the access bench at tt (about 19 clocks, under 10 minutes on one core) and prints its figures |
+| `make macro` | the same build, then the macro bench's whole march at tt (about 79 clocks, about 30 minutes) |
 | `make layout` | draws the array in Magic and writes `build/layout/alym_array.gds` |
 | `make check` | the project's tests, the latch-up and wide-metal rules on the drawn array, `signoff run` on `signoff/alym_array.toml` and on `signoff/alym.toml`, then prints `signoff/pending` (this is what CI runs) |
 | `make mismatch` | 20 fixed-seed mismatch samples of the access and macro benches at ss, 0.9 V, -40 C, outside CI |
 | `make drift` | the drift record outside CI: codes that calibration chooses at one end of the temperature range, read at the other with the code forced (`tools/run_drift.py`) |
-| `make plots` | the macro bench at tt, then the datasheet's read and write plots in `doc/` |
+| `make plots` | `make macro`, then the datasheet's read and write plots in `doc/` |
 
 `.ci/run` installs what it uses and calls `make check`.
 
@@ -214,7 +208,7 @@ is on the pending list.
 | `rtl/alym_cal.sv` | the calibration state machine |
 | `rtl/alym_rstsync.sv` | behavioural view of the reset synchroniser `alym_rstsync`, for the Icarus test of the release |
 | `syn/` | Yosys script and make rules that map it to the kit's cells; `tools/verilog_to_spice.py` turns the result into SPICE |
-| `benches/` | sign-off decks; `macro`, `access`, `energy`, `standby`, `leakage`, `timing` and `reset` are written by `benches/gen_benches.py` |
+| `benches/` | sign-off decks; `macro`, `access`, `energy`, `standby`, `leakage` and `reset` are written by `benches/gen_benches.py` |
 | `signoff/` | the macro's configuration (kind models), the drawn array's (kind analog), their locked limits and the pending list |
 | `mismatch/` | the configuration of `make mismatch`, 20 samples of the access and macro benches at ss, -40 C |
 | `tools/` | the waveform checks, the butterfly measurement, the latch-up and wide-metal rule measurement and the plot script |

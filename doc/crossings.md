@@ -8,6 +8,18 @@ Every run below used the one-tap code. Since commit 313a04d calibration adds two
 tap, so the taps and access times below are a tap below today's. On the two-tap code only the access bench
 has run at crossings, at twelve of them, as the calibration runs of the drift record (drift record note).
 
+## The march at the input limits, ss, 1.2 V, -40 C
+
+The macro bench that runs its march at the ports' table limits (sources of commit 3f25367, one idle clock, D
+at 0 on reads) stopped at ss, 1.2 V, -40 C, the crossing at which the table's 1.2 V column is measured:
+"timestep too small" at 283.7 ns, node xalym.xctrl.clkdb, 1.2 ns after the edge of the upward read of row
+14, with 1025 of its 6749 time points rejected (`signoff sim signoff/alym.toml macro --corner ss --at
+vdd=1.2 -j 1`, 2026-12-27). The same deck ran whole at tt and ss, and a copy at ss, 1.2 V with the clock at
+4.5 ns, low 1.7 ns and setup 0.6 ns ran whole with 0 bit errors (input timing note, run 6). A copy that
+saved the control's and the timer's nets stopped at the same point, but its nets were not written (a name
+in its list was a port, not an inner net), so the stop is not split yet; it stays in `signoff/pending` with
+the other crossings, which run once on the final code.
+
 ## On the sources with the reset repair
 
 The reset synchroniser, the idle reset state of the calibration logic and the shorter read cycle (design

@@ -90,6 +90,18 @@ words are read after the warm reset in the reset bench.
 accesses, and `limits_excess_ns`, the most by which the period, the low time, or any pin's setup or hold in
 either direction was looser than the table. The row timing_applied holds that to 0.05 ns at every corner.
 
+The figures below come from the `.ci/run` of commit b48f5f5 (CPU-time note). The pins differ from the limits
+where the lead of the input pins over the clock pin differs from the 86 ps or 32 ps that the sources allow
+for: by up to 32 ps on setup and 18 ps on hold at fs, where the buffers are fastest at 0.9 V.
+
+| Corner | bit_errors | period_ns | low_ns | setup_ns | hold_ns | limits_excess_ns |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0 | 4.997 | 2.004 | 0.799 | 0.1901 | 0.0099 |
+| ss, 0.9 V, -40 C | 0 | 12 | 5.021 | 1.496 | 0.1944 | 0.0290 |
+| ff, 1.32 V, 125 C | 0 | 4.998 | 2.007 | 0.797 | 0.1947 | 0.0128 |
+| sf, 0.9 V, -40 C | 0 | 11.99 | 5.032 | 1.479 | 0.2022 | 0.0434 |
+| fs, 0.9 V, 125 C | 0 | 12 | 5.011 | 1.468 | 0.2182 | 0.0293 |
+
 ## The 1.2 V column at ss, -40 C
 
 The 1.2 V column was first measured at tt and ff. At ss, 1.2 V, -40 C two scratch copies of the macro
