@@ -292,7 +292,8 @@ rows 39 to 47 are that reviewer's findings. A case marked
      - blocks landing
      - The sign-off is planned in clocks: at most 700 in all and no run over 90 (rows 33 to 37). The CPU-time
        note keeps one table of clocks, time points and CPU per run.
-     - the ``.ci/run`` of the commit that closes this row (CPU-time note)
+     - the ``.ci/run`` of commit b48f5f5: 667.5 clocks, none over 90 (standby 85.5), 16,096 s of CPU, 2306 s
+       of wall time (CPU-time note)
    * - 33
      - Review of the sign-off's cost: the timing bench spent 40 clocks at each of ss and ff on reads and
        writes that the macro bench's march repeats at every corner.
@@ -342,7 +343,9 @@ rows 39 to 47 are that reviewer's findings. A case marked
      - datasheet unproven
      - The macro bench at ss, 1.2 V, -40 C at the 1.2 V column's limits, and a tighter scratch copy. The
        0.9 V column holds from 0.9 V up to 1.2 V, and the benches take the faster clock only from 1.2 V.
-     - "Input timing" note, section "Search runs"
+     - "Input timing" note, section "The 1.2 V column at ss, -40 C" (run 6: 0 bit errors at 4.5 ns, low
+       1.7 ns, setup 0.6 ns; run 5, at the column's limits, stopped with "timestep too small", a crossing
+       on the pending list)
    * - 39
      - Review of the cut: a read that also reaches a higher row of the same parity passes the 64-access
        march (0 bit errors with row 0 also reaching row 2), which the 80-access march caught; the README and
