@@ -135,7 +135,8 @@ The macro-level benches (`benches/`, written by `benches/gen_benches.py` from th
 `tools/alym_stimulus.py`) ramp the supply from 0 V with every node at 0 V and RST_N low, release RST_N
 after the second clock edge, and read the pins' waveforms with `tools/check_waves.py`. The macro, standby
 and reset benches clock at the minimum period of the ports' table (12 ns below 1.2 V, 5 ns from 1.2 V up);
-the access and energy benches at 12 ns and 8 ns. The macro-level benches step at 100 ps at most.
+the access and energy benches at 12 ns and 8 ns. The macro, reset and energy benches step at 100 ps at most,
+the access bench at 50 ps.
 
 - The macro, access and energy benches wait for the macro's READY: their control section finds READY's
   rise while the run goes, starts the inputs of the first access on the next rising edge, and ends the run
@@ -159,21 +160,24 @@ the access and energy benches at 12 ns and 8 ns. The macro-level benches step at
 - The standby bench writes all 0s to the 16 rows, stops the clock (held low 4 us, one edge with CE low,
   held high 4 us) and reads rows 0 and 15 back, then does the same with all 1s, 85 clocks in all when a
   stretch counts as 6. Standby current is averaged over the last 1 us of each stretch. At the end of each
-  of those windows the control section takes Q - QB of all 256 data cells of the extracted array into
-  `standby_cells.txt`, and a cell fails retention when it is on the wrong side or under VDD/4. The reads
-  check the first accesses after a stopped clock at the pins. The bench keeps fixed times (first access at
-  edge 22), since its stretches are part of the clock source, and an RC on nodes of its own, driven by a
-  gated 2 GHz sine, keeps the simulator's step near 100 ps while the clock runs and lets it grow to 20 ns
-  in the stretches.
+  of those windows, and again after the two reads that follow each stop, the control section takes Q - QB
+  of all 256 data cells of the extracted array into `standby_cells.txt`, and a cell fails retention when it
+  is on the wrong side or under VDD/4. Each read after a stop must also pulse SAE and its own row's read
+  word line, since every row holds the same word. The bench keeps fixed times (first access at edge 22),
+  since its stretches are part of the clock source, and an RC on nodes of its own, driven by a gated 2 GHz
+  sine, keeps the simulator's step near 100 ps while the clock runs and lets it grow to 20 ns in the
+  stretches.
 - The reset bench releases RST_N six times, from 0.1 ns before to 0.35 ns after a falling edge of the clock
   source, on both sides of the point where the synchroniser's first flop moves from that edge to the next
-  one at ss and at ff. After each of the first four releases the check asks only that calibration's first
-  read pulse row A's read word line inside its clock and leave row B's low, and RST_N falls again a quarter
-  clock after the fifth rising edge, in the middle of a read. The fifth release runs a whole calibration.
-  Once READY is high and the logic's header has switched off, RST_N is asserted again, and the last release
-  must calibrate whole once more. VDDF is then still within a few percent of VDD on its MIM capacitor, so
-  the check judges the header's gate and prints VDDF's level. Four words that give each data bit its own
-  signature are then written and read back, and the run ends one clock after the last read.
+  one at ss and at ff; the check demands that RSTS_N rise with CLK low and that the releases reach it both
+  one and two clocks later. After each of the first four releases calibration's first read must pulse row
+  A's read word line inside its clock and leave row B's low, every later read before the cut must run, and
+  RST_N falls again a quarter clock after the fifth rising edge, in the middle of a read. The fifth release
+  runs a whole calibration. Once READY is high and the logic's header has switched off, a bench NMOS
+  drains VDDF for two clocks, as a long standby would, and RST_N is asserted a clock later; READY, FAIL and
+  TAP must still hold the result there. The last release must calibrate whole again, with as many reads and
+  the same tap as the cold calibration. Four words that give each data bit its own signature are then
+  written and read back, and the run ends one clock after the last read.
 - The energy bench averages the supply charge over four reads of alternating checkerboard words.
 
 ## Building and testing
