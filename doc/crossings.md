@@ -16,9 +16,16 @@ at 0 on reads) stopped at ss, 1.2 V, -40 C, the crossing at which the table's 1.
 14, with 1025 of its 6749 time points rejected (`signoff sim signoff/alym.toml macro --corner ss --at
 vdd=1.2 -j 1`, 2026-12-27). The same deck ran whole at tt and ss, and a copy at ss, 1.2 V with the clock at
 4.5 ns, low 1.7 ns and setup 0.6 ns ran whole with 0 bit errors (input timing note, run 6). A copy that
-saved the control's and the timer's nets stopped at the same point, but its nets were not written (a name
-in its list was a port, not an inner net), so the stop is not split yet; it stays in `signoff/pending` with
-the other crossings, which run once on the final code.
+saved the control's and the timer's nets (the same deck, only `.save` and `wrdata` added, run alone after
+the `.ci/run` of commit b48f5f5) stopped at the same time point. It splits the stop: read word line 14 was
+up (1.19 V), the replica bitline fell from 0.91 V at 283.5 ns to 0.30 V at 283.65 ns, and the replica
+detector was switching (DET 0.93 V, DETB 0.78 V at the last accepted point), while the last two accepted
+steps had grown to the 100 ps cap. The step that failed was the next 100 ps step over the detector's
+switching, and ngspice cut it down to the minimum from there. That is the mechanism of the second review
+(a long step over the replica detector's switching); the control's delayed clock CLKDB, which ngspice named,
+sat at 0 V and is only the first unconverged node in node order. No setting was changed. The crossing stays
+in `signoff/pending` with the others, which run once on the final code, where trtol=1 or a breakpoint
+window after each edge (tool and kit notes, second review) is the next thing to try.
 
 ## On the sources with the reset repair
 
