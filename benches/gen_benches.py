@@ -102,7 +102,8 @@ def relative_edge(edge, offset="0"):
     return f"{{tck*{edge}{signed(offset)}}}"
 
 
-# The run ends this long after the edge at which the last read's data is due.
+# The run ends this long after the clock source's edge at which the last read's data is due; the CLK
+# pin lags its source by up to 0.29 ns (ss), and the check must see that edge at the pin.
 END_AFTER_EDGE_NS = 0.5
 
 
@@ -115,17 +116,25 @@ def wait_for_ready(pins, ops):
     takes at least four clocks after it, so READY is looked for only from 40 ns on, when the supply has
     settled and reset has cleared any level that READY powered up with.
     """
-    return (["* WAIT FOR READY"] + settle_then([
-            "stop when v(ready) > half",
+    return ["* WAIT FOR READY"] + settle_then(next_edge_after("v(ready) > half", "tfirst") + start_inputs(pins, ops))
+
+
+def next_edge_after(condition, name):
+    """Control lines that run until `condition` holds, then set `name` to the next rising edge of the clock."""
+    return [f"stop when {condition}",
             "resume",
             "delete all",
             "let last = length(time) - 1",
-            "let tfirst = period * (floor(time[last] / period - 0.5) + 1.5)"]
-            + [f"alter @v{pin}[td] = tfirst" for pin in pins]
+            f"let {name} = period * (floor(time[last] / period - 0.5) + 1.5)"]
+
+
+def start_inputs(pins, ops):
+    """Control lines that start the held inputs at tfirst and end the run just after the last access."""
+    return ([f"alter @v{pin}[td] = tfirst" for pin in pins]
             + [f"let tend = tfirst + period * {len(ops) + 1} + {END_AFTER_EDGE_NS}n",
                "stop when time > $&tend",
                "resume",
-               "echo first rising edge after READY at $&tfirst s"]))
+               "echo first rising edge after READY at $&tfirst s"])
 
 
 def settle_then(lines):
@@ -477,32 +486,18 @@ def reset_deck():
         "delete all",
         "stop when v(ready) > half",
         "resume",
-        "delete all",
-        "stop when v(xalym.xcalpower.hdr) > half",
-        "resume",
-        "delete all",
-        "let last = length(time) - 1",
-        "let tbleed = period * (floor(time[last] / period - 0.5) + 1.5)",
-        "alter @vbleed[td] = tbleed",
-        f"let tassert = tbleed + period * {stim.RESET_BLEED_CLOCKS + 1 + stim.RESET_ASSERT_SHARE}",
-        "alter @vrst_warm[td] = tassert",
-        "echo warm reset at $&tassert s",
-        f"let trelease = tassert + period * {1.5 - stim.RESET_ASSERT_SHARE}",
-        "stop when time > $&trelease",
-        "resume",
-        "delete all",
-        "stop when v(ready) > half",
-        "resume",
-        "delete all",
-        "let last = length(time) - 1",
-        "let tfirst = period * (floor(time[last] / period - 0.5) + 1.5)"]
-        + [f"alter @v{pin}[td] = tfirst" for pin in PINS_IN if pin != "rst_n"]
-        + ["echo first rising edge after READY at $&tfirst s",
-           # One clock after the last access. The CLK pin lags its source by 0.29 ns at ss, so the run
-           # ends 0.5 ns after the source's edge to let the check see the edge at which the data is due.
-           f"let tend = tfirst + period * {len(ops) + 1} + {stim.RESET_END_NS}n",
-           "stop when time > $&tend",
-           "resume"])
+        "delete all"]
+        + next_edge_after("v(xalym.xcalpower.hdr) > half", "tbleed")
+        + ["alter @vbleed[td] = tbleed",
+           f"let tassert = tbleed + period * {stim.RESET_BLEED_CLOCKS + 1 + stim.RESET_ASSERT_SHARE}",
+           "alter @vrst_warm[td] = tassert",
+           "echo warm reset at $&tassert s",
+           f"let trelease = tassert + period * {1.5 - stim.RESET_ASSERT_SHARE}",
+           "stop when time > $&trelease",
+           "resume",
+           "delete all"]
+        + next_edge_after("v(ready) > half", "tfirst")
+        + start_inputs([pin for pin in PINS_IN if pin != "rst_n"], ops))
 
     # The clock runs at the minimum period of the ports' timing table (12 ns at 0.9 V, 5 ns from 1.2 V up),
     # where a release has the least time to settle before the next edge. CE and WE stay high at the pins

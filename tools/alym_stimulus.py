@@ -92,7 +92,6 @@ RESET_RELEASE_CLOCKS = 5
 RESET_CUT = 4             # releases cut short; the next runs a whole calibration, the last a warm one
 RESET_ASSERT_SHARE = 0.25  # RST_N falls this share of a clock after a rising edge
 RESET_BOUND_CLOCKS = 110  # the run ends here at the latest, when calibration does not end
-RESET_END_NS = 0.5        # the run ends this long after the clock source's last edge
 # Before the warm reset a bench NMOS drains the logic's gated supply for this many clocks, as a long
 # standby would through leakage, and RST_N falls a clock after it lets go.
 RESET_BLEED_CLOCKS = 2

@@ -166,7 +166,11 @@ def first_access_edge(waves, vdd):
         if not rises:
             raise WaveError("READY never rose, so the bench made no access")
         seen = rises[0]
-    edges = crossings(time, column(waves, "clk"), half)
+    return access_edge_after(crossings(time, column(waves, "clk"), half), seen)
+
+
+def access_edge_after(edges, seen):
+    """Edge of the first access when READY was seen at `seen`: the inputs start on the next edge."""
     later = [index for index, at in enumerate(edges) if at > seen]
     if not later:
         raise WaveError(f"no clock edge after READY rose at {seen * 1e9:.3f} ns")
@@ -429,9 +433,9 @@ def check_reset(waves, vdd):
     drained = value_at(time, gate, warm_at) > half and value_at(time, supply, warm_at) < vdd / 4
 
     # SYNCHRONISED RELEASES
+    ends = [next((at for at in asserts if at > release), time[-1]) for release in releases]
     off_edge, clocks_to_sync = 0, []
-    for number, release in enumerate(releases):
-        end = next((at for at in asserts if at > release), time[-1])
+    for release, end in zip(releases, ends):
         rises = crossings(time, synced, half, after=release, before=end)
         if not rises:
             off_edge += 1
@@ -444,8 +448,7 @@ def check_reset(waves, vdd):
 
     hangs, reads = off_edge, 0
     taps, counts = [], []
-    for number, release in enumerate(releases):
-        end = next((at for at in asserts if at > release), time[-1])
+    for number, (release, end) in enumerate(zip(releases, ends)):
         cycles = [(start, stop) for start, stop in zip(edges, edges[1:]) if release < start and stop < end]
         requested = [(start, stop) for start, stop in cycles if value_at(time, request, start - before) > half]
         if number < stim.RESET_CUT:
@@ -479,14 +482,8 @@ def check_reset(waves, vdd):
     rises = crossings(time, ready, half, after=releases[-1])
     if not rises:
         raise WaveError("READY never rose after the warm release, so the bench made no access")
-    later = [index for index, at in enumerate(edges) if at > rises[0]]
-    if not later:
-        raise WaveError(f"no clock edge after READY rose at {rises[0] * 1e9:.3f} ns")
-    if edges[later[0]] - rises[0] < EDGE_GUARD_NS * 1e-9:
-        raise WaveError(f"READY rose {(edges[later[0]] - rises[0]) * 1e9:.3f} ns before a clock edge, "
-                        "too close to tell on which edge the bench started")
     ops = stim.reset_ops()
-    first = later[0] + 1
+    first = access_edge_after(edges, rises[0])
     if len(edges) < first + len(ops) + 1:
         raise WaveError(f"waveform has {len(edges)} clock edges, the accesses need {first + len(ops) + 1}")
     figures["bit_errors"] = read_errors(waves, vdd, ops, edges, first)
