@@ -292,7 +292,7 @@ rows 39 to 47 are that reviewer's findings. A case marked
      - blocks landing
      - The sign-off is planned in clocks: at most 700 in all and no run over 90 (rows 33 to 37). The CPU-time
        note keeps one table of clocks, time points and CPU per run.
-     - the ``.ci/run`` of commit b48f5f5: 667.5 clocks, none over 90 (standby 85.5), 16,096 s of CPU, 2306 s
+     - the ``.ci/run`` of commit f684209: 667.5 clocks, none over 90 (standby 85.5), 17,672 s of CPU, 2657 s
        of wall time (CPU-time note)
    * - 33
      - Review of the sign-off's cost: the timing bench spent 40 clocks at each of ss and ff on reads and

@@ -39,8 +39,8 @@ cell (the drift record note gives what was measured). The sense timing therefore
 ## Results
 
 The figures below come from `signoff run` on `signoff/alym_array.toml` and `signoff/alym.toml` inside
-`.ci/run` on a clean clone of commit b48f5f5, on 2026-12-27 (exit 0, wall time 2306 s, 16,096 s of ngspice
-CPU, the machine to itself; CPU-time note). Corners are the specification's: tt 1.2 V 27 C; ss 0.9 V
+`.ci/run` on a clean clone of commit f684209, on 2026-12-27 (exit 0, wall time 2657 s, 17,672 s of ngspice
+CPU, the machine to itself; CPU-time note). The `.ci/run` of commit b48f5f5 before it gave the same figures. Corners are the specification's: tt 1.2 V 27 C; ss 0.9 V
 -40 C; ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C. Every macro bench ran the extracted array, with the
 other blocks as schematics (the sign-off table calls such a figure "on the schematic"). The hold and write
 benches simulate one cell alone and do not use the array. The drawn array passed (SIGNOFF PASS); the macro

@@ -15,7 +15,7 @@ No run is over 90 clocks, and the sum stays at or under 700 with room for a cali
 later (about two clocks more in each of the 15 calibrations, below).
 
 Before is the count in the design review of the sign-off's cost (the sources of commit 5dadf12); now is
-the `.ci/run` below.
+the `.ci/run` of commit f684209 below.
 
 | Bench | Runs | Clocks a run before | Clocks a run now | What changed |
 |---|---|---|---|---|
@@ -27,10 +27,10 @@ the `.ci/run` below.
 | energy | 1 (tt) | 21 | 18.6 | as the access bench; step 100 ps |
 | all | 14 runs before, 12 now | 929 | 667.5 | |
 
-## The `.ci/run` of commit b48f5f5
+## The `.ci/run` of commit f684209
 
-`.ci/run` on a clean clone of commit b48f5f5 (2026-12-27, 13:29 to 14:08, `env -i` with an empty HOME and
-CI=true, nothing else running on the 8 cores) exited 0 after 2306 s of wall time (`ci: wall time`). The
+`.ci/run` on a clean clone of commit f684209 (2026-12-27, 14:34 to 15:18, `env -i` with an empty HOME and
+CI=true, nothing else running on the 8 cores) exited 0 after 2657 s of wall time (`ci: wall time`). The
 drawn array's configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, with 15 of 21 rows met and the
 six rows not built yet open (figures in the README). The table gives each ngspice run of the macro's
 configuration: clocks simulated from time 0 to the end of its waveform, time points and Newton iterations
@@ -40,29 +40,34 @@ is low by at most 10 s.
 
 | Bench | Corner | Clocks | Time points (accepted) | Iterations | CPU | Start | End |
 |---|---|---|---|---|---|---|---|
-| macro | tt | 78.6 | 10017 (8291) | 52200 | 1807 s | 161 s | 2137 s |
-| macro | ss | 78.5 | 11758 (11611) | 55362 | 1869 s | 161 s | 2177 s |
-| macro | ff | 80.6 | 11197 (9116) | 56885 | 1926 s | 161 s | 2237 s |
-| macro | sf | 78.5 | 12351 (11972) | 57966 | 1972 s | 161 s | 2277 s |
-| macro | fs | 76.5 | 11988 (11598) | 53828 | 1845 s | 161 s | 2177 s |
-| access | tt | 18.6 | 3483 (3336) | 13394 | 462 s | 161 s | 712 s |
-| access | ss, -40 C | 20.5 | 5207 (5206) | 20069 | 699 s | 161 s | 1013 s |
-| access | ss, 125 C | 18.5 | 4703 (4702) | 16775 | 582 s | 161 s | 873 s |
-| energy | tt | 18.6 | 2572 (2212) | 12269 | 435 s | 411 s | 983 s |
-| standby | ff | 61.5 and four 4 us stretches: 85.5 | 13399 (9743) | 47915 | 1654 s | 411 s | 2197 s |
-| reset | ff | 58.6 | 6691 (5488) | 31820 | 1170 s | 722 s | 1947 s |
-| reset | ss | 54.5 | 7486 (7398) | 33148 | 1178 s | 883 s | 2087 s |
-| hold and write samples, the drawn array's write bench at five corners, and the planted fault's reruns | | | | | 497 s | 40 s | 2297 s |
-| all | | 667.5 | | | 16096 s | | |
+| macro | tt | 78.6 | 10017 (8291) | 52200 | 1954 s | 210 s | 2378 s |
+| macro | ss | 78.5 | 11758 (11611) | 55362 | 2059 s | 210 s | 2488 s |
+| macro | ff | 80.6 | 11197 (9116) | 56885 | 2127 s | 210 s | 2558 s |
+| macro | sf | 78.5 | 12351 (11972) | 57966 | 2164 s | 210 s | 2608 s |
+| macro | fs | 76.5 | 11988 (11598) | 53828 | 2012 s | 210 s | 2458 s |
+| access | tt | 18.6 | 3483 (3336) | 13394 | 529 s | 210 s | 873 s |
+| access | ss, -40 C | 20.5 | 5207 (5206) | 20069 | 779 s | 210 s | 1204 s |
+| access | ss, 125 C | 18.5 | 4703 (4702) | 16775 | 668 s | 210 s | 1074 s |
+| energy | tt | 18.6 | 2572 (2212) | 12269 | 492 s | 491 s | 1134 s |
+| standby | ff | 61.5 and four 4 us stretches: 85.5 | 13399 (9743) | 47915 | 1813 s | 491 s | 2498 s |
+| reset | ff | 58.6 | 6691 (5488) | 31820 | 1197 s | 883 s | 2157 s |
+| reset | ss | 54.5 | 7486 (7398) | 33148 | 1217 s | 1084 s | 2338 s |
+| hold and write samples, the drawn array's write bench at five corners, and the planted fault's reruns | | | | | 661 s | 50 s | 2648 s |
+| all | | 667.5 | | | 17672 s | | |
 
 Start and end are seconds after `.ci/run` began; the tests and the drawn array's configuration took the
-first 160 s. The longest run, the macro bench at sf, ended 29 s before `.ci/run` did (the planted fault
-took 27 s after it). The macro, energy and reset benches cost 20 to 25 s of CPU a clock, the access bench
-at ss 31 to 34 s (its 50 ps step at a 12 ns clock), and the standby bench 19 s a clock-equivalent. Against the `.ci/run` of commit
-5dadf12 on a quiet day (3374 s of wall time and 21284 s of CPU, design review of the sign-off's cost),
-wall time fell by 32% and CPU by 24%; the clocks fell by 28%. The one-tap margin of calibration may add a
-first passing tap or two: a tap more costs about two clocks in each of the 15 calibrations (13 runs, the
-reset bench's two), 30 clocks, which fits under 700; two taps (about 60) would reach about 727.
+first 210 s. The longest run, the macro bench at sf, ended 49 s before `.ci/run` did (the planted fault
+took 39 s after it). The macro, energy and reset benches cost 20 to 28 s of CPU a clock, the access bench
+at ss 36 to 38 s (its 50 ps step at a 12 ns clock), and the standby bench 21 s a clock-equivalent.
+
+The `.ci/run` of commit b48f5f5 an hour before, whose decks differ from these only in where the reset
+bench echoes its first edge, gave every figure, time point and iteration count the same, in 2306 s of wall
+time and 16,096 s of CPU: the machine was about 10% slower for the second run. Against the `.ci/run` of
+commit 5dadf12 on a quiet day (3374 s of wall time and 21284 s of CPU, design review of the sign-off's
+cost), wall time fell by 21 to 32% and CPU by 17 to 24% over the two runs; the clocks fell by 28%. The
+one-tap margin of calibration may add a first passing tap or two: a tap more costs about two clocks in each
+of the 15 calibrations (13 runs, the reset bench's two), 30 clocks, which fits under 700; two taps (about
+60) would reach about 727.
 
 ## Levers taken
 

@@ -219,14 +219,16 @@ their bench.
   bench at tt and ff and the reset bench at ff at the minimum period of the ports' table (5 ns from
   1.2 V up), releases RST_N every 8 clocks instead of 9, averages the read energy over four reads, and
   runs the macro's sign-off 10 runs at a time on 8 cores, so that the standby bench starts sooner. Its
-  whole `.ci/run` was not run (CPU-time note).
+  whole `.ci/run` was not run. The sign-off is now planned in clocks, 667.5 in all and none over 90, and
+  the `.ci/run` of commit f684209 took 2657 s (CPU-time note).
 - **A bench that waited for READY lost its inputs' breakpoints.** The accesses of the macro, access and
   energy benches now start at a time that the control section finds (READY), by moving each input source's
   delay with `alter @vX[td]`. ngspice sets a PWL source's breakpoints one corner ahead as it passes each
   one, so after the move none of the moved corners is a breakpoint (a deck of one RC: a corner 0.5 ns off
   at a 1 ns maximum step). The inputs change 0.2 ns after a clock edge, which stays a breakpoint, so the
   step there is already short and an input's ramp is off by tens of ps at most, which no figure of those
-  benches reads. The timing bench, whose inputs move at their setup and hold limits, keeps fixed times.
+  benches reads. The macro bench, whose inputs now move at their setup and hold limits once READY is seen,
+  carries an unloaded source with a corner at every setup and hold instant from the start instead.
 - **The drawn array's write bench let the bitline under test float.** It ramped WBL and WBLB through a
   kit buffer whose ground pin carried the ramp, so until the ramp had fallen a threshold below VDD the
   buffer's output NMOS was off and the bitline floated inside it. The bitlines of the far cell are now ideal

@@ -90,7 +90,7 @@ words are read after the warm reset in the reset bench.
 accesses, and `limits_excess_ns`, the most by which the period, the low time, or any pin's setup or hold in
 either direction was looser than the table. The row timing_applied holds that to 0.05 ns at every corner.
 
-The figures below come from the `.ci/run` of commit b48f5f5 (CPU-time note). The pins differ from the limits
+The figures below come from the `.ci/run` of commit f684209 (CPU-time note; that of b48f5f5 gave the same). The pins differ from the limits
 where the lead of the input pins over the clock pin differs from the 86 ps or 32 ps that the sources allow
 for: by up to 32 ps on setup and 18 ps on hold at fs, where the buffers are fastest at 0.9 V.
 
