@@ -1,4 +1,4 @@
-"""Reset synchroniser and the calibration logic's first clocks after release, in Icarus."""
+"""Reset synchroniser and calibration logic in Icarus: releases at every phase of the clock, and the code."""
 import pathlib
 import re
 import shutil
@@ -12,11 +12,18 @@ BENCH = CASES / "cal_reset_tb.sv"
 RTL = {"alym_rstsync": ROOT / "rtl" / "alym_rstsync.sv", "alym_cal": ROOT / "rtl" / "alym_cal.sv"}
 
 
-def simulate(tmp_path, sources, passing_tap=None):
+NONE = 8  # no tap reads the row right
+TWO_TAPS = pytest.mark.xfail(strict=True, reason="listed miss: alym_cal adds two taps to the first passing tap")
+
+
+def simulate(tmp_path, sources, passing_taps=None):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog is not installed")
     image = tmp_path / "sim.vvp"
-    parameters = [] if passing_tap is None else ["-P", f"cal_reset_tb.PASSING_TAP={passing_tap}"]
+    parameters = []
+    if passing_taps is not None:
+        parameters = ["-P", f"cal_reset_tb.PASSING_TAP_A={passing_taps[0]}",
+                      "-P", f"cal_reset_tb.PASSING_TAP_B={passing_taps[1]}"]
     build = subprocess.run(["iverilog", "-g2012", *parameters, "-o", str(image), str(BENCH), *map(str, sources)],
                            capture_output=True, text=True, timeout=120)
     assert build.returncode == 0, build.stderr
@@ -36,22 +43,29 @@ def patched(tmp_path, block, patch_name):
     return copy
 
 
+@TWO_TAPS
 def test_release_at_every_phase(tmp_path):
     errors, output = simulate(tmp_path, RTL.values())
     assert errors == 0, output
 
 
-@pytest.mark.parametrize("passing_tap", [0, 4, 5, 6, 7])
-def test_code_is_first_passing_tap_plus_two_saturated(tmp_path, passing_tap):
-    errors, output = simulate(tmp_path, RTL.values(), passing_tap)
+# First passing taps of rows A and B; the later one sets the code.
+@pytest.mark.parametrize("passing_taps", [
+    pytest.param((0, 0), marks=TWO_TAPS), pytest.param((1, 1), marks=TWO_TAPS),
+    pytest.param((2, 2), marks=TWO_TAPS), pytest.param((3, 3), marks=TWO_TAPS),
+    pytest.param((4, 4), marks=TWO_TAPS), pytest.param((5, 5), marks=TWO_TAPS),
+    (6, 6), (7, 7),
+    pytest.param((1, 4), marks=TWO_TAPS), pytest.param((4, 1), marks=TWO_TAPS),
+])
+def test_code_is_first_passing_tap_plus_one_saturated(tmp_path, passing_taps):
+    errors, output = simulate(tmp_path, RTL.values(), passing_taps)
     assert errors == 0, output
 
 
-def test_code_of_one_tap_of_margin_is_caught(tmp_path):
-    buggy = patched(tmp_path, "alym_cal", "one_tap_of_margin.patch")
-    errors, output = simulate(tmp_path, [RTL["alym_rstsync"], buggy])
-    assert "calibration ended READY=1 FAIL=0 TAP=3" in output
-    assert errors == 1
+@pytest.mark.parametrize("passing_taps", [(NONE, NONE), (3, NONE), (NONE, 3)])
+def test_no_passing_tap_ends_with_fail_at_tap_7(tmp_path, passing_taps):
+    errors, output = simulate(tmp_path, RTL.values(), passing_taps)
+    assert errors == 0, output
 
 
 def test_request_in_reset_is_caught(tmp_path):

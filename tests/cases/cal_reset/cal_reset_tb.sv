@@ -1,8 +1,11 @@
 // Test input: reset released at sixteen phases of the clock through alym_rstsync into alym_cal.
 `timescale 1ns/1ps
-module cal_reset_tb #(parameter int PASSING_TAP = 2);
+module cal_reset_tb #(parameter int PASSING_TAP_A = 2, parameter int PASSING_TAP_B = 2);
     localparam real PERIOD = 10.0;
-    localparam int CODE = (PASSING_TAP + 2 > 7) ? 7 : PASSING_TAP + 2;
+    localparam int NONE = 8;                // a first passing tap that no tap reaches
+    localparam int PASSING_TAP = (PASSING_TAP_A > PASSING_TAP_B) ? PASSING_TAP_A : PASSING_TAP_B;
+    localparam int CODE = (PASSING_TAP + 1 > 7) ? 7 : PASSING_TAP + 1;
+    localparam bit FAILS = PASSING_TAP >= NONE;
 
     logic CLK = 0, RST_N = 1;
     logic RSTS_N, CE, FSEL, READY, FAIL;
@@ -17,10 +20,15 @@ module cal_reset_tb #(parameter int PASSING_TAP = 2);
     always #(PERIOD / 2) CLK = ~CLK;
 
     // FIXED ROWS
-    // Both rows read right from PASSING_TAP on; Q follows the request of the previous edge.
+    // Row A reads right from PASSING_TAP_A on and row B from PASSING_TAP_B on; a read that is
+    // too early finds every bitline still high. Q follows the request of the previous edge.
     always @(posedge CLK) begin
-        if (CE && RSTS_N)
-            Q <= (TAP >= PASSING_TAP) ? (FSEL ? 16'hAAAA : 16'h5555) : 16'h0000;
+        if (CE && RSTS_N) begin
+            if (FSEL)
+                Q <= (TAP >= PASSING_TAP_B) ? 16'hAAAA : 16'hFFFF;
+            else
+                Q <= (TAP >= PASSING_TAP_A) ? 16'h5555 : 16'hFFFF;
+        end
     end
 
     // CHECKS
@@ -86,7 +94,7 @@ module cal_reset_tb #(parameter int PASSING_TAP = 2);
         release_time = $realtime;
         RST_N = 1;
         repeat (32) @(posedge CLK);
-        if (READY !== 1'b1 || FAIL !== 1'b0 || TAP !== CODE) begin
+        if (READY !== 1'b1 || FAIL !== FAILS || TAP !== CODE) begin
             errors++; $display("calibration ended READY=%b FAIL=%b TAP=%0d", READY, FAIL, TAP);
         end
         $display("errors = %0d", errors);
