@@ -35,14 +35,13 @@ module alym_cal (
 
     // NEXT TAP
     // Tap 7 saturates, so the failing and the passing exit of the last tap share one path.
-    // The code is the first passing tap plus two: one tap of margin for the temperature drift
-    // after reset and one for a data cell slower than the fixed rows under mismatch.
+    // The code is the first passing tap plus one, the margin for the temperature drift after
+    // reset. The fixed rows read slower than the data cells, so the data need no tap of their own.
     logic       last_tap;
-    logic [2:0] tap_next, tap_code;
+    logic [2:0] tap_next;
 
     assign last_tap = &tap;
     assign tap_next = last_tap ? tap : tap + 3'd1;
-    assign tap_code = (tap[2] & tap[1]) ? 3'd7 : tap + 3'd2;
 
     // STATE
     // Once done, step[0] holds FAIL, which keeps the register count at six.
@@ -68,7 +67,7 @@ module alym_cal (
 
                 CHECK_B:
                     if (match_b) begin
-                        tap  <= tap_code;
+                        tap  <= tap_next;
                         step <= READ_A;
                         done <= 1'b1;
                     end else begin

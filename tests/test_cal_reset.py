@@ -11,9 +11,7 @@ CASES = ROOT / "tests" / "cases" / "cal_reset"
 BENCH = CASES / "cal_reset_tb.sv"
 RTL = {"alym_rstsync": ROOT / "rtl" / "alym_rstsync.sv", "alym_cal": ROOT / "rtl" / "alym_cal.sv"}
 
-
 NONE = 8  # no tap reads the row right
-TWO_TAPS = pytest.mark.xfail(strict=True, reason="listed miss: alym_cal adds two taps to the first passing tap")
 
 
 def simulate(tmp_path, sources, passing_taps=None):
@@ -43,20 +41,13 @@ def patched(tmp_path, block, patch_name):
     return copy
 
 
-@TWO_TAPS
 def test_release_at_every_phase(tmp_path):
     errors, output = simulate(tmp_path, RTL.values())
     assert errors == 0, output
 
 
 # First passing taps of rows A and B; the later one sets the code.
-@pytest.mark.parametrize("passing_taps", [
-    pytest.param((0, 0), marks=TWO_TAPS), pytest.param((1, 1), marks=TWO_TAPS),
-    pytest.param((2, 2), marks=TWO_TAPS), pytest.param((3, 3), marks=TWO_TAPS),
-    pytest.param((4, 4), marks=TWO_TAPS), pytest.param((5, 5), marks=TWO_TAPS),
-    (6, 6), (7, 7),
-    pytest.param((1, 4), marks=TWO_TAPS), pytest.param((4, 1), marks=TWO_TAPS),
-])
+@pytest.mark.parametrize("passing_taps", [(0, 0), (1, 1), (2, 2), (3, 3), (4, 4), (5, 5), (6, 6), (7, 7), (1, 4), (4, 1)])
 def test_code_is_first_passing_tap_plus_one_saturated(tmp_path, passing_taps):
     errors, output = simulate(tmp_path, RTL.values(), passing_taps)
     assert errors == 0, output
@@ -66,6 +57,13 @@ def test_code_is_first_passing_tap_plus_one_saturated(tmp_path, passing_taps):
 def test_no_passing_tap_ends_with_fail_at_tap_7(tmp_path, passing_taps):
     errors, output = simulate(tmp_path, RTL.values(), passing_taps)
     assert errors == 0, output
+
+
+def test_code_of_two_taps_of_margin_is_caught(tmp_path):
+    buggy = patched(tmp_path, "alym_cal", "two_taps_of_margin.patch")
+    errors, output = simulate(tmp_path, [RTL["alym_rstsync"], buggy])
+    assert "calibration ended READY=1 FAIL=0 TAP=4" in output
+    assert errors == 1
 
 
 def test_request_in_reset_is_caught(tmp_path):
