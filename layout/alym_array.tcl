@@ -133,8 +133,8 @@ proc draw_cell {name kind} {
         poly_contact 5.04 0.47
     }
     if {[string match fixed* $kind]} {
-        # RX gate up to VDD, 0.37 long: Gat.b from the RD pad and from RA
-        rect poly 4.275 0.655 4.645 2.2
+        # RX gate up to VDD, 0.35 long, centred: Gat.b from the RD pad and from RA
+        rect poly 4.285 0.655 4.635 2.2
         rect poly 4.31 2.2 4.61 2.5
         poly_contact 4.46 2.35
         rect metal1 4.33 2.22 4.59 $height

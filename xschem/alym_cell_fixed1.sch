@@ -65,13 +65,13 @@ T {WA minimum: a wider WA leaks more per cell} 940 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MRA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -100 0 1 {name=l11 lab=VSS}
 T {RA minimum: about 11 uA at ss, -40 C} 1260 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MRX l=0.37u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MRX l=0.35u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 100 0 0 {name=l40 lab=VDD}
 C {lab_pin.sym} 1220 100 0 1 {name=l41 lab=VSS}
 N 1220 130 1220 200 {lab=N2}
 N 1220 200 1220 270 {lab=N2}
 C {lab_wire.sym} 1220 200 0 0 {name=l42 lab=N2}
-T {RX in series, gate high, minimum width and the longest gate that the read stack holds: the fixed rows read 1.7 times slower than a data cell at -40 C and 2 times at 125 C, slower than the slowest data cell under mismatch} 1260 180 0 0 0.2 0.2 {}
+T {RX in series, gate high, minimum width, 0.35 long: the fixed rows read slower than the slowest data cell under mismatch; 0.37 left the first passing tap at ff on the sense threshold} 1260 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MRD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1220 330 1220 420 {lab=RVSS}
 C {lab_pin.sym} 1220 300 0 1 {name=l13 lab=VSS}
