@@ -235,12 +235,9 @@ rows 39 to 47 are that reviewer's findings. A case marked
      - margin unmeasured
      - A forced-code access deck on a build-time copy of the top level whose tap latches take the code from
        the bench (``tools/gen_drift.py``, ``drift/alym_drift.toml``), reading rows 0 and 15 at the code and at
-       each code below it in one run. Its first case, one mismatch draw at ss, 0.9 V, -40 C with the code
-       chosen hot (3), read one bit wrong below code 4, so the calibration logic now adds two taps to the
-       first passing tap, saturating at 7.
-     - the drift record on the two-tap code (drift record note); the Icarus test of the code rule
-       (``tests/test_cal_reset.py``, first passing taps 0 and 4 to 7, and a deliberate-bug patch with one tap
-       of margin)
+       each code below it in one run (``make drift``). The code is the first passing tap plus one; row 48
+       gives the fixed rows' read stack that this needs.
+     - the drift record (drift record note); the Icarus test of the code rule (``tests/test_cal_reset.py``)
    * - 28
      - Third review: ngspice retries a failed step from the failed iterate, and the kit's OSDI models have no
        history-based starting guess, so one failed long step across the replica's restore fell to
@@ -414,3 +411,8 @@ rows 39 to 47 are that reviewer's findings. A case marked
      - style
      - Left as it is; the check's guard of 0.2 ns stands.
      - reading
+   * - 48
+     - Seed 17 read wrong cold at the hot code; calibration added two taps, not the specification's one.
+     - departs from the specification
+     - A 0.35 um RX makes the fixed rows as slow as mismatched data; one tap.
+     - drift record; Icarus code-rule test

@@ -36,7 +36,8 @@ module alym_cal (
     // NEXT TAP
     // Tap 7 saturates, so the failing and the passing exit of the last tap share one path.
     // The code is the first passing tap plus one, the margin for the temperature drift after
-    // reset. The fixed rows read slower than the data cells, so the data need no tap of their own.
+    // reset. The fixed rows read about as slow as the slowest data cell under mismatch, so the
+    // data need no tap of their own.
     logic       last_tap;
     logic [2:0] tap_next;
 

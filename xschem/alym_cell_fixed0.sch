@@ -71,7 +71,7 @@ C {lab_pin.sym} 1220 100 0 1 {name=l41 lab=VSS}
 N 1220 130 1220 200 {lab=N2}
 N 1220 200 1220 270 {lab=N2}
 C {lab_wire.sym} 1220 200 0 0 {name=l42 lab=N2}
-T {RX in series, gate high, minimum width, 0.35 long: the fixed rows read slower than the slowest data cell under mismatch; 0.37 left the first passing tap at ff on the sense threshold} 1260 180 0 0 0.2 0.2 {}
+T {RX in series, gate high, minimum width, 0.35 long: the fixed rows read 1.67 times slower than a data cell at ss, -40 C, about as slow as the slowest data cell under mismatch; 0.37 left the first passing tap at ff on the sense threshold} 1260 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MRD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1220 330 1220 420 {lab=RVSS}
 C {lab_pin.sym} 1220 300 0 1 {name=l13 lab=VSS}

@@ -8,11 +8,11 @@ The read timing is what sets the design apart. A replica read bitline, loaded li
 through a replica cell on the same read word line as the accessed word, at the far end of that word line,
 with eight times a cell's read current. Its discharge starts a delay line with eight taps, and the selected
 tap fires a short sense-enable (SAE) pulse. At reset, a SystemVerilog state machine reads two hard-wired
-words at each tap, picks the fastest tap that reads both correctly and adds two taps of margin, saturating
-at tap 7. The hard-wired rows read through a stack slower than a data cell's, but under mismatch one data
-cell was still found that needed a tap more than the fixed rows, and the first passing tap moves by a tap
-between -40 and 125 C, so one tap of margin is meant for the drift and the other for the slowest data
-cell (the drift record note gives what was measured). The sense timing therefore follows process, supply and temperature through the replica.
+words at each tap, picks the fastest tap that reads both correctly and adds one tap of margin, saturating
+at tap 7, so that the code holds as the temperature drifts. The hard-wired rows read through a stack of
+three devices whose middle one is 0.35 um long, so they read 1.67 times slower than a data cell at -40 C
+and 1.94 times slower at 125 C (ss, DC currents), about as slow as the slowest of 512 data cells under
+mismatch at -40 C, and the data need no margin of their own. The sense timing therefore follows process, supply and temperature through the replica.
 
 ## Block diagram
 
@@ -73,18 +73,16 @@ The leakage bench at ff (`signoff sim signoff/alym.toml leakage --corner ff` on 
 53975da, extracted array) puts the blocks' worst states at 2.47 uA, of which the reset synchroniser draws
 33 nA with the clock low (leakage note).
 
-`make mismatch` on the sources of commit ead8ca6, with the one-tap code (ss, 0.9 V, -40 C, 20 fixed-seed
-samples a bench, 2026-12-26): the macro bench read every word right in 20 of 20 samples (first passing tap
-3 to 5), and the access bench gave 4.967 to 5.454 ns, every sample under the 6 ns limit. It has not run
-again on the two-tap code, which reads a tap (0.2 to 0.28 ns at ss) later (signoff/pending). The macro
-bench also ran whole with no bit error and no simulator stop at five 1.32 V crossings on the one-tap code.
-The drift record on the two-tap code (commit 313a04d) read rows 0 and 15 right wherever it finished. At
-the crossings where the first passing tap moved with temperature, a code chosen at one end read right at
-the other in each of the six cases that finished (two more did not). At ss, -40 C with the code chosen
-hot, mismatch samples 1 to 18 read right. Seed 17, which read wrong on the one-tap code, reads right at
-the hot code with no tap to spare; each of the others keeps at least one. Samples 19 and 20 have not
-finished (signoff/pending). The "Mismatch record", "Drift record"
-and "Corner crossings" notes in `doc/` give the runs.
+`make mismatch` has not run whole on the current sources (signoff/pending). With the fixed rows' RX at
+0.37 um (commit 081ca97), the access bench at ss, 0.9 V, -40 C under mismatch gave 5.088 to 5.573 ns in
+the fourteen samples that finished, each under the 6 ns limit, at taps 5 to 7; its last whole run, with
+RX at minimum length, read every word right in 20 of 20 samples of both benches. The drift record
+calibrated at ss, 0.9 V, 125 C on nominal devices (code 5, first passing tap 4) and read rows 0 and 15 at
+-40 C with that code: each of the 20 mismatch samples read both rows right at code 5 and down to
+code 3 at least. At the six combinations of process and supply where the first
+passing tap moves with temperature (by one tap each), a code chosen at one end read right at the other in each of the ten
+cases run of twelve (two have not finished). The "Mismatch record", "Drift
+record" and "Corner crossings" notes in `doc/` give the runs.
 
 The read and write plots below come from the macro bench at tt in the `.ci/run` above (`python3
 tools/plot_waves.py` on its waveform). The layout plot is the drawn array (`make layout-picture`).

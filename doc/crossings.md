@@ -4,9 +4,11 @@ The five sign-off corners cover the specification's ranges only at chosen combin
 can break at another one, so the macro is also run at the other crossings of process (tt, ss, ff, sf, fs),
 supply (0.9 and 1.32 V) and temperature (-40 and 125 C), twenty in all, outside CI.
 
-Every run below used the one-tap code. Since commit 313a04d calibration adds two taps to the first passing
-tap, so the taps and access times below are a tap below today's. On the two-tap code only the access bench
-has run at crossings, at twelve of them, as the calibration runs of the drift record (drift record note).
+Every run below ran on earlier sources, with the code rule of today (one tap of margin) but with the fixed
+rows' RX at minimum length. The fixed rows now read slower (RX 0.35 um long), so
+the first passing tap and the tap chosen sit up to two taps higher than in the tables below. On the
+current sources only the access bench has run at crossings, at twelve of them, as the drift record's
+calibrations (drift record note).
 
 ## The march at the input limits, ss, 1.2 V, -40 C
 

@@ -6,16 +6,28 @@ their bench.
 
 ## Cell and bitline periphery
 
-- **One tap of margin did not cover a data cell read cold at the hot code.** In one mismatch draw of the
-  drift deck at ss, 0.9 V, -40 C, with the code forced to 3 (the tap chosen at 125 C without mismatch), the
-  fixed rows read right at code 3 but bit 9 of row 15 read wrong at codes 3 to 1 and right from code 4
-  (drift record note). Cause, as far as split: in that draw one data column needs a later code than the
-  fixed rows do, and a code chosen hot gives no tap to spare cold; the fixed rows' own first passing tap
-  in that draw was not measured, and whether the cell or the column's sense stage takes the time is not
-  split. Fixed in the calibration logic: the code is now the first passing tap plus two, saturating at 7,
-  which costs one tap (0.2 to 0.28 ns at ss) of access time. A slower fixed row would have meant redrawing
-  the array, and the case needs one tap more, not a fraction of one. The drift record on the changed
-  logic (drift record note) shows whether two taps hold.
+- **Calibration needed a second tap for the data.** In one mismatch draw of the drift deck at ss, 0.9 V,
+  -40 C, with the code chosen at 125 C on nominal devices (3, one tap above the first passing tap), the
+  fixed rows read right at code 3 but bit 9 of row 15 read right only from code 4. Calibration then added
+  two taps, one more than the specification's rule. Cause: the fixed rows' series RX, at minimum length,
+  made their read stacks only 1.49 times slower than a data cell's at ss, -40 C (DC currents at 0.56 VDD),
+  while under mismatch the slowest of 512 data stacks there was 1.68 times slower than the median (scratch
+  DC decks, fixed seeds). Fixed in the cell: RX is now 0.35 um long (1.67 times slower at -40 C, 1.94 at
+  125 C), and calibration adds one tap again. RX at 0.23 and 0.30 um moved the first passing tap at ss,
+  0.9 V, 125 C from 2 to 3 only, 0.33 to 0.37 um to 4 (scratch copies of the access deck with RX changed in
+  the extracted netlist). With the code that calibration then chooses there (5), the twenty mismatch
+  samples of the drift record read rows 0 and 15 right at -40 C (drift record note).
+
+- **RX at 0.37 um put the first passing tap at ff on the sense threshold.** The reset bench at ff, 1.32 V,
+  125 C (CI run of commit 081ca97) chose tap 6 in the cold calibration and 5 in the warm one, so
+  reset_release counted a hang. Cause: row B's read at tap 4 left its discharging read bitlines at 0.529 V
+  when SAE rose in the cold calibration, which read 1, and at 0.523 V in the warm one, which read right; the
+  two reads' SAE came 7 ps apart (a copy of the reset deck that saved the bitlines, SAE and the tap
+  latches). Fixed with RX at 0.35 um, which lowers those bitlines by 18 mV at tap 4 and 14 mV at tap 3
+  (scratch copies of the access deck at ff with RX changed in the extracted netlist: 0.504 and 0.573 V at
+  0.37 um, 0.486 and 0.559 V at 0.35 um); the first passing tap stays 4 at ff and at ss, 0.9 V, 125 C.
+  With it the reset bench chose tap 5 cold and warm at ff and 4 at ss (`signoff sim signoff/alym.toml
+  reset`, one run a corner).
 
 - **Sense stage tripped at 0.45 VDD.** A longer NMOS in the first stage was meant to weaken it, but the
   reverse short-channel effect made it stronger. Fixed with a stack of two minimum NMOS under a
@@ -38,10 +50,10 @@ their bench.
   column, while all 256 data cells must read. At ss, 0.9 V, -40 C a data cell's read has a sigma of about
   0.18 ns on 1.67 ns (second design review, 60 mismatch samples of the read stack), and the gap between
   the slowest data cell and the slowest cell that calibration sees reached 0.57 ns at 99.9%, more than one
-  tap. The fixed rows' read stacks now hold a third device (gate high) between RA and RD. At 0.45 um it made
-  them only 1.20 to 1.29 times slower than a data cell, about 20% against a 34% gap, so it is now of minimum
-  width and they read 1.39 to 1.53 times slower (DC stack currents at 0.56 VDD and at VDD, five corners). The
-  bitline sees the same RA drain as from a data cell.
+  tap. The fixed rows' read stacks now hold a third device (gate high) between RA and RD. At 0.45 um wide it
+  made them only 1.20 to 1.29 times slower than a data cell, about 20% against a 34% gap, so it is of minimum
+  width (1.39 to 1.53 times slower at minimum length, DC stack currents at 0.56 VDD and at VDD, five corners)
+  and now 0.35 um long (first item). The bitline sees the same RA drain as from a data cell.
 
 ## Timing and control
 
