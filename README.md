@@ -43,7 +43,8 @@ The figures below come from `signoff run` on `signoff/alym_array.toml` and `sign
 CPU, the machine to itself; CPU-time note). The `.ci/run` of commit b48f5f5 before it gave the same figures. Corners are the specification's: tt 1.2 V 27 C; ss 0.9 V
 -40 C; ff 1.32 V 125 C; sf 0.9 V -40 C; fs 0.9 V 125 C. Every macro bench ran the extracted array, with the
 other blocks as schematics (the sign-off table calls such a figure "on the schematic"). The hold and write
-benches simulate one cell alone and do not use the array. The drawn array passed (SIGNOFF PASS); the macro
+benches simulate one cell alone and do not use the array. Every figure of a macro-level bench is with each output (Q,
+READY, FAIL, TAP) driving one sg13g2_inv_1 input and 5 fF. The drawn array passed (SIGNOFF PASS); the macro
 run ended SIGNOFF OPEN, with every failing row on the pending list.
 
 | Row | Limit | Result | Run | Status |
