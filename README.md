@@ -81,8 +81,8 @@ RX at minimum length, read every word right in 20 of 20 samples of both benches.
 calibrated at ss, 0.9 V, 125 C on nominal devices (code 5, first passing tap 4) and read rows 0 and 15 at
 -40 C with that code: each of the 20 mismatch samples read both rows right at code 5 and down to
 code 3 at least. At the six combinations of process and supply where the first
-passing tap moves with temperature (by one tap each), a code chosen at one end read right at the other in each of the ten
-cases run of twelve (two have not finished). The "Mismatch record", "Drift
+passing tap moves with temperature (by one tap each), a code chosen at one end read right at the other in each of the twelve
+cases. The "Mismatch record", "Drift
 record" and "Corner crossings" notes in `doc/` give the runs.
 
 The read and write plots below come from the macro bench at tt in the `.ci/run` above (`python3

@@ -43,7 +43,7 @@ beside one another on the 8 cores. They ran on two trees:
   fixed row, and each fixed cell puts the same RA drain on its bitline at either length, so those reads
   ran the data path of the product as it stands; only the fixed rows' result at the forced code
   (calibration's FAIL) and the code that calibration chooses depend on RX. The calibrations on 8f4a84d
-  chose the same code as on 081ca97 at each end where both ran (eleven; the twelfth, sf, 0.9 V, 125 C, has not finished on 8f4a84d).
+  chose the same code as on 081ca97 at each of the twelve ends.
 
 The figures are what `tools/check_drift.py` and `tools/check_waves.py` wrote in each run's `post.log`; the
 fixed rows' result at the forced code is FAIL at the end of the run's waveform (low: both fixed rows read
@@ -62,14 +62,13 @@ The access bench on nominal devices, sources of commit 8f4a84d, one run a temper
 | fs, 1.32 V | -40 C | 3 | 4 | 1.321 | 11 |
 | fs, 1.32 V | 125 C | 4 | 5 | 1.59 | 13 |
 | sf, 0.9 V | -40 C | 3 | 4 | 3.625 | 11 |
-| sf, 0.9 V | 125 C | not finished | | | |
+| sf, 0.9 V | 125 C | 4 | 5 | 3.317 | 13 |
 | sf, 1.32 V | -40 C | 3 | 4 | 1.307 | 11 |
 | sf, 1.32 V | 125 C | 4 | 5 | 1.544 | 13 |
 | ss, 0.9 V | -40 C | 3 | 4 | 4.866 | 11 |
 | ss, 0.9 V | 125 C | 4 | 5 | 4.37 | 13 |
 
-The first passing tap is one higher at 125 C than at -40 C at each of the six combinations (at sf, 0.9 V
-from the run on 081ca97: 3 at -40 C and 4 at 125 C, code 5).
+The first passing tap is one higher at 125 C than at -40 C at each of the six combinations.
 
 ### Codes read at the other end
 
@@ -78,8 +77,8 @@ from the run on 081ca97: 3 at -40 C and 4 at 125 C, code 5).
 | ff, 0.9 V | -40 C | 125 C | 3 | pass | 0 | 2.317 | 2.022 | 081ca97, folder lost |
 | ff, 0.9 V | 125 C | -40 C | 4 | pass | 0 | 2.599 | 2.157 | 081ca97, folder lost |
 | ff, 1.32 V | -40 C | 125 C | 4 | pass | 0 | 1.257 | 1.053 | 8f4a84d |
-| ff, 1.32 V | 125 C | -40 C | - | not finished | | | | 8f4a84d |
-| fs, 1.32 V | -40 C | 125 C | - | not finished | | | | 8f4a84d |
+| ff, 1.32 V | 125 C | -40 C | 5 | pass | 0 | 1.133 | 0.919 | 8f4a84d |
+| fs, 1.32 V | -40 C | 125 C | 4 | pass | 0 | 1.511 | 1.261 | 8f4a84d |
 | fs, 1.32 V | 125 C | -40 C | 5 | pass | 0 | 1.352 | 1.086 | 8f4a84d |
 | sf, 0.9 V | -40 C | 125 C | 4 | pass | 0 | 3.201 | 2.73 | 081ca97, folder lost |
 | sf, 0.9 V | 125 C | -40 C | 5 | pass | 0 | 3.761 | 3.056 | 081ca97 |
@@ -94,8 +93,7 @@ at the code in each. A code chosen cold equals the hot end's first passing tap, 
 tap to spare for the fixed rows, and the data rows read right at it with three or four taps below it. The
 four 0.9 V reads marked "folder lost" ran on 2026-12-28 before the machine restarted, which removed their
 run folders; their figures were read from each run's `post.log` before that, and only the access times at
-the code and at code 0 were kept. Two reads at 1.32 V (fs calibrated at -40 C, ff calibrated at 125 C) have not finished
-(`signoff/pending`).
+the code and at code 0 were kept.
 
 ### Cold reads at the hot code under mismatch
 
